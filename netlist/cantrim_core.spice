@@ -1,0 +1,58 @@
+* cantrim_core: the whole analog macro of Cantrim. The filter, its bias and the two trim DACs,
+* the phase comparator on A1, and the amplitude path of the Q search: AC coupling of the input
+* and output pins, the swap switches (asw), two peak detectors and their comparator.
+* Logic inputs (codes and modes) are CMOS levels from the controller; complements are made here
+* with the kit's inverters.
+.subckt cantrim_core vdd vss ibias inp inn outp outn vcm
++ fc5 fc4 fc3 fc2 fc1 fc0 fh qc5 qc4 qc3 qc2 qc1 qc0
++ iso gin_off gin_q az swa pdrst ten cmp_ph cmp_am
+* ---- bias and trim DACs
+Xbias ibias ten gin_off gin_q if_ref if_in iq_ref iq_in ig1 ig2 ig3 ig4 it1 it2 iin iq1 iq2
++ ibo1 ibo2 ibo3 ibo4 ibo5 ibuf icp1 icp2 ica1 ica2 ipd1 ipd2 vcm vdd vss bias
+Xdacf fc5 fc4 fc3 fc2 fc1 fc0 fh if_ref if_in vdd vss idac6
+* the Q DAC has no half bit: tied low
+Xdacq qc5 qc4 qc3 qc2 qc1 qc0 vss iq_ref iq_in vdd vss idac6
+* ---- filter
+Xflt inp inn outp outn a1p a1n iso isob ig1 ig2 ig3 ig4 it1 it2 iin iq1 iq2
++ ibo1 ibo2 ibo3 ibo4 ibo5 ibuf vcm vdd vss filter
+* ---- phase comparator, DC-coupled to A1; input stage always biased (icp1), gain on icp2
+Xcph a1p a1n cmp_ph ten az icp1 icp2 vdd vss comp
+* ---- amplitude path: AC coupling of the input and output pins, each coupled node reset to
+* vcm by pdrst and then held on its 1 pF capacitor through the Q search (the switches'
+* junction leakage is the only discharge path; both sides see alike)
+XCxi1 inp xip cap_cmim w=25.8u l=25.8u
+XCxi2 inn xin cap_cmim w=25.8u l=25.8u
+XCxo1 outp xop cap_cmim w=25.8u l=25.8u
+XCxo2 outn xon cap_cmim w=25.8u l=25.8u
+Xrxi1 xip vcm pdrst pdrstb vdd vss tsw
+Xrxi2 xin vcm pdrst pdrstb vdd vss tsw
+Xrxo1 xop vcm pdrst pdrstb vdd vss tsw
+Xrxo2 xon vcm pdrst pdrstb vdd vss tsw
+* asw: swa = 0 puts the input on detector a and the output on detector b; swa = 1 swaps them
+Xsa1 xip dap swab swa vdd vss tsw
+Xsa2 xin dan swab swa vdd vss tsw
+Xsa3 xop dbp swab swa vdd vss tsw
+Xsa4 xon dbn swab swa vdd vss tsw
+Xsb1 xop dap swa swab vdd vss tsw
+Xsb2 xon dan swa swab vdd vss tsw
+Xsb3 xip dbp swa swab vdd vss tsw
+Xsb4 xin dbn swa swab vdd vss tsw
+Xpda dap dan pda ten pdrst ipd1 vdd vss pdet
+Xpdb dbp dbn pdb ten pdrst ipd2 vdd vss pdet
+* comp_am: out = 1 when detector b (the output, swa = 0) reads more than detector a
+Xcam pdb pda cmp_am ten vss ica1 ica2 vdd vss comp
+* ---- complements for the switches (kit inverters)
+Xinv1 isob iso vdd vss sg13g2_inv_1
+Xinv2 swab swa vdd vss sg13g2_inv_1
+Xinv3 pdrstb pdrst vdd vss sg13g2_inv_1
+* ---- estimated wire loads: the amplitude path runs about 200 um from the pins to the detectors
+Cw_xip xip vss 6f
+Cw_xin xin vss 6f
+Cw_xop xop vss 6f
+Cw_xon xon vss 6f
+Cw_dap dap vss 4f
+Cw_dan dan vss 4f
+Cw_dbp dbp vss 4f
+Cw_dbn dbn vss 4f
+Cw_vcm vcm vss 20f
+.ends cantrim_core

@@ -1,0 +1,251 @@
+// Cantrim trim controller.
+//
+// Runs the successive-approximation trim of centre frequency and Q against the tester tone,
+// holds the codes, shifts them out for fuse programming, and in use passes the code pins
+// through. clk is the bench's 2.000 MHz square wave, rising at the tone's rising zero crossing.
+//
+// Phases (lengths in clk periods, parameters):
+//   use       trim = 0 or reset: codes from the pins, gm_in full, trim blocks off.
+//   warm-up   WARM: iso on, gm_in off, f code at its first trial; the detectors' bias nodes are
+//             reset in the first WARM/2, comp_ph auto-zeroes in the last AZ.
+//   f-search  7 decisions of FBIT each, fc[5] ... fc[0] then fh (the half-LSB bit); iso on,
+//             gm_in at 1/4. A trial bit is kept when comp_ph says A1 lags the tone (f0 low).
+//   ring-down RING: iso off, gm_in off, so resonator 2 rings down with its DC loop closed; the
+//             detectors' bias nodes are reset in its last PDRST, released on a clk rising edge
+//             (a zero crossing of the tone).
+//   settle    SETTLE: gm_in full, Q code at its first trial.
+//   q-search  6 decisions of QBIT each, twice: swa = 0, then swa = 1 (detectors swapped). A trial
+//             bit is kept when cmp_am XOR swa says output > input (too little damping).
+//             qc = (c0 + c1 + 1) >> 1.
+//   done      codes held, done = 1, trim blocks off; sdo shifts fc[5..0], fh, qc[5..0] out, one
+//             bit a clk period from the first period of done (MSB first), then stays low.
+// Each decision is a majority vote over the last FVOTE (QVOTE) clk rising edges of its window.
+// Dropping trim returns to use at once; raising it again restarts from warm-up.
+`timescale 1ns/1ps
+
+// FBIT and FVOTE default to the silicon values: A1's thermal noise (about 0.5 mV rms against a
+// sampled signal of under 1 mV far from tune) is averaged by voting each frequency bit over
+// FVOTE = 300 edges. ngspice's transient is noiseless, so its bench overrides them with
+// FBIT = 24, FVOTE = 3, the plan's first windows. The Q decisions read the peak detectors,
+// which filter the noise themselves: QVOTE = 3.
+module ctrl #(
+    parameter int WARM   = 128,
+    parameter int AZ     = 8,
+    parameter int FBIT   = 320,
+    parameter int RING   = 32,
+    parameter int PDRST  = 16,
+    parameter int SETTLE = 16,
+    parameter int QBIT   = 32,
+    parameter int FVOTE  = 300,
+    parameter int QVOTE  = 3
+) (
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic       trim,
+    input  logic [5:0] fc_pin,
+    input  logic       fh_pin,
+    input  logic [5:0] qc_pin,
+    input  logic       cmp_ph,
+    input  logic       cmp_am,
+    output logic [5:0] fc,
+    output logic       fh,
+    output logic [5:0] qc,
+    output logic       iso,
+    output logic       gin_off,
+    output logic       gin_q,
+    output logic       az,
+    output logic       swa,
+    output logic       pdrst,
+    output logic       ten,
+    output logic       done,
+    output logic       sdo
+);
+
+    typedef enum logic [2:0] {
+        S_IDLE  = 3'd0,
+        S_WARM  = 3'd1,
+        S_FSRCH = 3'd2,
+        S_RING  = 3'd3,
+        S_SETTL = 3'd4,
+        S_QSRCH = 3'd5,
+        S_DONE  = 3'd6
+    } state_t;
+
+    localparam int CW = 10;  // window counter width: holds the longest window (WARM)
+
+    state_t        state;
+    logic [CW-1:0] cnt;       // clk periods into the present window
+    logic [2:0]    bitn;      // decision index within a search
+    logic [6:0]    fsar;      // {fc, fh} under search
+    logic [5:0]    qsar;      // Q code under search
+    logic [5:0]    qfirst;    // result of the swa = 0 search
+    logic          pass;      // 0: swa = 0 search, 1: swa = 1 search
+    logic [CW-1:0] votes;     // decisions for 'keep' within the vote window
+    logic [3:0]    shcnt;     // shift-out position
+    logic [12:0]   shreg;
+
+    // The vote: samples taken on the last N rising edges of a window of length LEN.
+    function automatic logic in_vote(input logic [CW-1:0] c, input int len, input int n);
+        return (c >= CW'(len - n));
+    endfunction
+
+    wire last_f = (cnt == CW'(FBIT - 1));
+    wire last_q = (cnt == CW'(QBIT - 1));
+    wire keep_f = ~cmp_ph;                // A1 still below zero at the tone's rising crossing: lags
+    wire keep_q = cmp_am ^ pass;          // output above input: too little damping
+    wire [CW-1:0] votes_f = votes + CW'(keep_f);
+    wire [CW-1:0] votes_q = votes + CW'(keep_q);
+    wire win_f = (votes_f > CW'(FVOTE / 2));
+    wire win_q = (votes_q > CW'(QVOTE / 2));
+    wire [6:0] fbit = 7'b100_0000 >> bitn;  // trial bit of the f search, fc[5] first, fh last
+    wire [5:0] qbit = 6'b10_0000 >> bitn;
+    wire [5:0] qnext = win_q ? qsar : (qsar & ~qbit);  // code with the present decision made
+    wire [6:0] qsum = {1'b0, qfirst} + {1'b0, qnext} + 7'd1;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            state  <= S_IDLE;
+            cnt    <= '0;
+            bitn   <= '0;
+            fsar   <= 7'b100_0000;
+            qsar   <= 6'b10_0000;
+            qfirst <= '0;
+            pass   <= 1'b0;
+            votes  <= '0;
+            shcnt  <= '0;
+            shreg  <= '0;
+        end else if (!trim) begin
+            state  <= S_IDLE;
+            cnt    <= '0;
+            bitn   <= '0;
+            fsar   <= 7'b100_0000;
+            qsar   <= 6'b10_0000;
+            pass   <= 1'b0;
+            votes  <= '0;
+            shcnt  <= '0;
+        end else begin
+            cnt <= cnt + 1'b1;
+            case (state)
+                S_IDLE: begin
+                    state <= S_WARM;
+                    cnt   <= '0;
+                end
+                S_WARM: if (cnt == CW'(WARM - 1)) begin
+                    state <= S_FSRCH;
+                    cnt   <= '0;
+                    votes <= '0;
+                end
+                S_FSRCH: begin
+                    if (in_vote(cnt, FBIT, FVOTE)) votes <= votes_f;
+                    if (last_f) begin
+                        cnt   <= '0;
+                        votes <= '0;
+                        // clear the trial bit if lost, set the next one
+                        fsar  <= (win_f ? fsar : (fsar & ~fbit)) | (fbit >> 1);
+                        if (bitn == 3'd6) begin
+                            state <= S_RING;
+                            bitn  <= '0;
+                        end else begin
+                            bitn <= bitn + 1'b1;
+                        end
+                    end
+                end
+                S_RING: if (cnt == CW'(RING - 1)) begin
+                    state <= S_SETTL;
+                    cnt   <= '0;
+                end
+                S_SETTL: if (cnt == CW'(SETTLE - 1)) begin
+                    state <= S_QSRCH;
+                    cnt   <= '0;
+                    votes <= '0;
+                end
+                S_QSRCH: begin
+                    if (in_vote(cnt, QBIT, QVOTE)) votes <= votes_q;
+                    if (last_q) begin
+                        cnt   <= '0;
+                        votes <= '0;
+                        if (bitn == 3'd5) begin
+                            bitn <= '0;
+                            if (!pass) begin
+                                qfirst <= qnext;
+                                qsar   <= 6'b10_0000;
+                                pass   <= 1'b1;
+                            end else begin
+                                qsar  <= qsum[6:1];
+                                state <= S_DONE;
+                                shreg <= {fsar, qsum[6:1]};
+                                shcnt <= '0;
+                            end
+                        end else begin
+                            qsar <= qnext | (qbit >> 1);
+                            bitn <= bitn + 1'b1;
+                        end
+                    end
+                end
+                S_DONE: begin
+                    cnt <= cnt;
+                    if (shcnt != 4'd13) begin
+                        shcnt <= shcnt + 1'b1;
+                        shreg <= {shreg[11:0], 1'b0};
+                    end
+                end
+                default: state <= S_IDLE;
+            endcase
+        end
+    end
+
+    // Outputs, decoded from the state; dropping trim returns to use at once.
+    logic run;
+    assign run = trim && rst_n && (state != S_IDLE);
+
+    always_comb begin
+        fc      = fc_pin;
+        fh      = fh_pin;
+        qc      = qc_pin;
+        iso     = 1'b0;
+        gin_off = 1'b0;
+        gin_q   = 1'b0;
+        az      = 1'b0;
+        swa     = 1'b0;
+        pdrst   = 1'b0;
+        ten     = 1'b0;
+        done    = 1'b0;
+        sdo     = 1'b0;
+        if (run) begin
+            fc  = fsar[6:1];
+            fh  = fsar[0];
+            qc  = 6'd32;
+            ten = 1'b1;
+            case (state)
+                S_WARM: begin
+                    iso     = 1'b1;
+                    gin_off = 1'b1;
+                    fh      = 1'b0;
+                    pdrst   = (cnt < CW'(WARM / 2));
+                    az      = (cnt >= CW'(WARM - AZ));
+                end
+                S_FSRCH: begin
+                    iso   = 1'b1;
+                    gin_q = 1'b1;
+                end
+                S_RING: begin
+                    gin_off = 1'b1;
+                    pdrst   = (cnt >= CW'(RING - PDRST));
+                end
+                S_SETTL: ;
+                S_QSRCH: begin
+                    qc  = qsar;
+                    swa = pass;
+                end
+                S_DONE: begin
+                    qc   = qsar;
+                    ten  = 1'b0;
+                    done = 1'b1;
+                    sdo  = (shcnt != 4'd13) ? shreg[12] : 1'b0;
+                end
+                default: ;
+            endcase
+        end
+    end
+
+endmodule

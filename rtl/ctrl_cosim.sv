@@ -1,0 +1,47 @@
+// ngspice d_cosim wrapper of ctrl: one input vector and one output vector.
+// In the deck, the nodes of each [ ] list map onto these vectors most significant bit first.
+//   i = {clk, rst_n, trim, cmp_ph, cmp_am, fc_pin[5:0], fh_pin, qc_pin[5:0]}       (18 bits)
+//   o = {fc[5:0], fh, qc[5:0], iso, gin_off, gin_q, az, swa, pdrst, ten, done, sdo} (22 bits)
+// The window parameters are set at compile time (iverilog -P), see the trim bench.
+`timescale 1ns/1ps
+
+module ctrl_cosim #(
+    parameter int WARM   = 128,
+    parameter int AZ     = 8,
+    parameter int FBIT   = 320,
+    parameter int RING   = 32,
+    parameter int PDRST  = 16,
+    parameter int SETTLE = 16,
+    parameter int QBIT   = 32,
+    parameter int FVOTE  = 300,
+    parameter int QVOTE  = 3
+) (
+    input  logic [17:0] i,
+    output logic [21:0] o
+);
+    ctrl #(
+        .WARM(WARM), .AZ(AZ), .FBIT(FBIT), .RING(RING), .PDRST(PDRST), .SETTLE(SETTLE),
+        .QBIT(QBIT), .FVOTE(FVOTE), .QVOTE(QVOTE)
+    ) u_ctrl (
+        .clk    (i[17]),
+        .rst_n  (i[16]),
+        .trim   (i[15]),
+        .cmp_ph (i[14]),
+        .cmp_am (i[13]),
+        .fc_pin (i[12:7]),
+        .fh_pin (i[6]),
+        .qc_pin (i[5:0]),
+        .fc     (o[21:16]),
+        .fh     (o[15]),
+        .qc     (o[14:9]),
+        .iso    (o[8]),
+        .gin_off(o[7]),
+        .gin_q  (o[6]),
+        .az     (o[5]),
+        .swa    (o[4]),
+        .pdrst  (o[3]),
+        .ten    (o[2]),
+        .done   (o[1]),
+        .sdo    (o[0])
+    );
+endmodule

@@ -1,0 +1,200 @@
+"""Measurements of Cantrim's benches: tone phasors, the bandpass response, noise, codes.
+
+Every function raises MeasureError on input that it cannot read or that cannot give the
+figure; a bench that catches none of them fails, as it must.
+"""
+
+import math
+
+import numpy as np
+
+
+class MeasureError(Exception):
+    """A figure could not be taken from the given data."""
+
+
+def read_wrdata(path, ncols):
+    """Read an ngspice `wrdata` file holding ncols vectors of one scale.
+
+    wrdata writes each vector with its own copy of the scale: x y1 x y2 ... Returns
+    (scale, [y1, y2, ...]) as float arrays. A missing file, a short or non-numeric line, or a
+    scale that differs between vectors raises MeasureError.
+    """
+    try:
+        with open(path) as fh:
+            lines = [ln for ln in fh if ln.strip()]
+    except OSError as exc:
+        raise MeasureError(f"cannot read {path}: {exc}") from exc
+    if not lines:
+        raise MeasureError(f"{path} holds no data")
+    rows = []
+    for n, line in enumerate(lines, 1):
+        parts = line.split()
+        if len(parts) != 2 * ncols:
+            raise MeasureError(f"{path}:{n}: {len(parts)} columns, expected {2 * ncols}")
+        try:
+            rows.append([float(p) for p in parts])
+        except ValueError as exc:
+            raise MeasureError(f"{path}:{n}: not a number: {line.strip()!r}") from exc
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: holds nan or inf")
+    scale = data[:, 0]
+    for k in range(1, ncols):
+        if not np.allclose(data[:, 2 * k], scale, rtol=0, atol=1e-18 + 1e-9 * np.max(np.abs(scale))):
+            raise MeasureError(f"{path}: vector {k + 1} has another scale")
+    return scale, [data[:, 2 * k + 1] for k in range(ncols)]
+
+
+def phasor(t, v, freq, t0, t1, points_per_period=64):
+    """Complex amplitude of the component at freq of v(t) over [t0, t1].
+
+    The window is cut to a whole number of periods, v is resampled on a uniform grid and
+    correlated with exp(-j w t): for v = A cos(w t + p) the result is A exp(j p).
+    """
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.shape != v.shape or t.size < 2:
+        raise MeasureError("phasor: time and value vectors differ or are empty")
+    if not np.all(np.diff(t) >= 0):
+        raise MeasureError("phasor: time is not monotonic")
+    period = 1.0 / freq
+    nper = math.floor((t1 - t0) / period + 1e-9)
+    if nper < 1:
+        raise MeasureError("phasor: window shorter than one period")
+    if t0 < t[0] - 1e-15 or t0 + nper * period > t[-1] + 1e-15:
+        raise MeasureError("phasor: window outside the data")
+    npts = nper * points_per_period
+    grid = t0 + np.arange(npts) * (period / points_per_period)
+    vg = np.interp(grid, t, v)
+    return 2.0 * np.mean(vg * np.exp(-2j * math.pi * freq * grid))
+
+
+def db(x):
+    if x <= 0:
+        raise MeasureError(f"db of a non-positive value {x}")
+    return 20.0 * math.log10(x)
+
+
+def _crossing(f, g, level, lo, hi):
+    """Frequency where g (dB) crosses level between indices lo and hi, interpolated in log f."""
+    step = 1 if hi > lo else -1
+    for i in range(lo, hi, step):
+        a, b = g[i], g[i + step]
+        if (a - level) * (b - level) <= 0 and a != b:
+            x = (level - a) / (b - a)
+            return math.exp(math.log(f[i]) + x * (math.log(f[i + step]) - math.log(f[i])))
+    raise MeasureError(f"response does not fall {level:.2f} dB inside the swept band")
+
+
+def gain_at(f, g, freq):
+    """Gain in dB at freq, interpolated in log f; freq must lie inside the sweep."""
+    if freq < f[0] or freq > f[-1]:
+        raise MeasureError(f"{freq} Hz lies outside the sweep {f[0]} ... {f[-1]} Hz")
+    return float(np.interp(math.log(freq), np.log(f), g))
+
+
+def bandpass(freq, mag, f_att=(1.2e6, 3.0e6)):
+    """Centre, bandwidth, centre gain and attenuations of a bandpass magnitude response.
+
+    The -3 dB points are taken from the peak on both sides; the centre is their geometric
+    mean and the centre gain is the gain there. Attenuations are centre gain minus the gain
+    at each frequency of f_att. Returns a dict of f0_hz, bw_hz, gain_db, att_db (list).
+    """
+    f = np.asarray(freq, dtype=float)
+    m = np.asarray(mag, dtype=float)
+    if f.shape != m.shape or f.size < 5:
+        raise MeasureError("bandpass: frequency and magnitude vectors differ or are too short")
+    if not np.all(np.diff(f) > 0):
+        raise MeasureError("bandpass: frequency is not increasing")
+    if np.any(m <= 0) or not np.all(np.isfinite(m)):
+        raise MeasureError("bandpass: magnitude holds a non-positive or non-finite value")
+    g = 20.0 * np.log10(m)
+    ipk = int(np.argmax(g))
+    if ipk == 0 or ipk == f.size - 1:
+        raise MeasureError("bandpass: the peak lies at an end of the sweep")
+    level = g[ipk] - 3.0103
+    f_lo = _crossing(f, g, level, ipk, 0)
+    f_hi = _crossing(f, g, level, ipk, f.size - 1)
+    f0 = math.sqrt(f_lo * f_hi)
+    g0 = gain_at(f, g, f0)
+    return {
+        "f0_hz": f0,
+        "bw_hz": f_hi - f_lo,
+        "gain_db": g0,
+        "att_db": [g0 - gain_at(f, g, fa) for fa in f_att],
+    }
+
+
+def integrated_noise(freq, density, f1, f2):
+    """RMS of a noise density (V/sqrt(Hz)) integrated from f1 to f2 (trapezoids in f)."""
+    f = np.asarray(freq, dtype=float)
+    d = np.asarray(density, dtype=float)
+    if f.shape != d.shape or f.size < 2:
+        raise MeasureError("noise: frequency and density vectors differ or are empty")
+    if np.any(d < 0) or not np.all(np.isfinite(d)):
+        raise MeasureError("noise: density holds a negative or non-finite value")
+    if f1 < f[0] * (1 - 1e-9) or f2 > f[-1] * (1 + 1e-9) or f2 <= f1:
+        raise MeasureError(f"noise: band {f1} ... {f2} Hz not inside the sweep")
+    grid = np.linspace(f1, f2, 2001)
+    p = np.interp(grid, f, d * d)
+    return math.sqrt(float(np.sum((p[1:] + p[:-1]) * np.diff(grid)) / 2.0))
+
+
+def logic_word(levels, vdd):
+    """Integer from logic levels given MSB first; each must lie within 10% of a rail."""
+    if len(levels) == 0:
+        raise MeasureError("logic_word: no levels")
+    word = 0
+    for v in levels:
+        if not math.isfinite(v):
+            raise MeasureError("logic_word: a level is not a number")
+        if v <= 0.1 * vdd:
+            bit = 0
+        elif v >= 0.9 * vdd:
+            bit = 1
+        else:
+            raise MeasureError(f"logic_word: level {v:.3f} V is neither 0 nor 1 at vdd {vdd} V")
+        word = 2 * word + bit
+    return word
+
+
+def mean_over(t, v, t0, t1):
+    """Time average of v over [t0, t1] (trapezoids on the simulator's own steps)."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t1 <= t0 or t0 < t[0] or t1 > t[-1]:
+        raise MeasureError("mean_over: window outside the data")
+    grid = np.union1d(t[(t > t0) & (t < t1)], [t0, t1])
+    vg = np.interp(grid, t, v)
+    return float(np.sum((vg[1:] + vg[:-1]) * np.diff(grid)) / 2.0 / (t1 - t0))
+
+
+def worst(values, sense):
+    """The worst of several figures: the least for sense 'min', the largest for 'max'."""
+    vals = list(values)
+    if not vals:
+        raise MeasureError("worst: no values")
+    if sense == "min":
+        return min(vals)
+    if sense == "max":
+        return max(vals)
+    raise MeasureError(f"worst: unknown sense {sense!r}")
+
+
+def settle_time(t, v, tol):
+    """Last time at which v differs from its final value by more than tol (0 if never).
+
+    A node still outside the band in the last tenth of the record has not settled: that
+    raises MeasureError, since its final value is not known."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.shape != v.shape or t.size < 2:
+        raise MeasureError("settle_time: time and value vectors differ or are empty")
+    out = np.nonzero(np.abs(v - v[-1]) > tol)[0]
+    if out.size == 0:
+        return 0.0
+    k = out[-1]
+    if t[k + 1] > t[0] + 0.9 * (t[-1] - t[0]):
+        raise MeasureError("settle_time: still moving in the last tenth of the run")
+    return float(t[k + 1])

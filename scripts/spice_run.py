@@ -1,0 +1,84 @@
+"""Running ngspice for the command benches (trim, tempco): corner, folder, decks, errors.
+
+The sign-off hands a command bench its corner in SIGNOFF_* variables, the kit's models in
+$SIGNOFF_HEADER and the listed cells in $SIGNOFF_NETLIST; the levels above the leaf cells
+are included from netlist/. A simulation that fails raises SimError.
+"""
+
+import os
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+LEVELS = ["filter", "cantrim_core", "cantrim"]
+
+SPICEINIT = """\
+set num_threads=1
+set ngbehavior=hsa
+osdi '{pdk}/ihp-sg13g2/libs.tech/ngspice/osdi/psp103.osdi'
+osdi '{pdk}/ihp-sg13g2/libs.tech/ngspice/osdi/psp103_nqs.osdi'
+osdi '{pdk}/ihp-sg13g2/libs.tech/ngspice/osdi/r3_cmc.osdi'
+osdi '{pdk}/ihp-sg13g2/libs.tech/ngspice/osdi/mosvar.osdi'
+"""
+
+
+class SimError(Exception):
+    """A simulation did not run to its end."""
+
+
+class Corner:
+    """The corner and folder of one run, from the sign-off's environment."""
+
+    def __init__(self, env=None):
+        env = os.environ if env is None else env
+        try:
+            self.name = env["SIGNOFF_CORNER"]
+            self.vdd = float(env["SIGNOFF_VDD"])
+            self.temp = float(env["SIGNOFF_TEMP"])
+            self.header = env["SIGNOFF_HEADER"]
+            self.netlist = env["SIGNOFF_NETLIST"]
+            self.dir = Path(env["SIGNOFF_DIR"])
+        except KeyError as exc:
+            raise SimError(f"not run by the sign-off: {exc.args[0]} is not set") from exc
+        except ValueError as exc:
+            raise SimError(f"a corner value is not a number: {exc}") from exc
+        self.seed = env.get("SIGNOFF_SEED", "1")
+
+    def ptat(self, temp=None):
+        """The bench's PTAT bias current (A) at temp (C): 1.00 uA at 27 C."""
+        t = self.temp if temp is None else temp
+        return 1.0e-6 * (273.15 + t) / 300.15
+
+    def includes(self, levels=LEVELS):
+        lines = [f".include {self.header}", f".include {self.netlist}"]
+        lines += [f".include {ROOT / 'netlist' / (lv + '.spice')}" for lv in levels]
+        return "\n".join(lines)
+
+
+def prepare(folder):
+    folder.mkdir(parents=True, exist_ok=True)
+    pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
+    (folder / ".spiceinit").write_text(SPICEINIT.format(pdk=pdk))
+
+
+def run_deck(folder, name, text, timeout_s=3600):
+    """Write deck NAME.sp in folder and run it in batch; returns the log text."""
+    prepare(folder)
+    deck = folder / f"{name}.sp"
+    deck.write_text(text)
+    log = folder / f"{name}.log"
+    env = dict(os.environ, PDK="ihp-sg13g2")
+    with open(log, "w") as fh:
+        try:
+            proc = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=fh,
+                                  stderr=subprocess.STDOUT, env=env, timeout=timeout_s)
+        except subprocess.TimeoutExpired as exc:
+            raise SimError(f"{deck}: ngspice ran past {timeout_s} s") from exc
+    out = log.read_text(errors="replace")
+    bad = [ln for ln in out.splitlines()
+           if ln.lower().startswith("error") or "timestep too small" in ln.lower()
+           or "simulation(s) aborted" in ln.lower() or "no such vector" in ln.lower()]
+    if proc.returncode != 0 or bad:
+        tail = "\n".join((bad or out.splitlines())[-8:])
+        raise SimError(f"{deck}: ngspice failed (exit {proc.returncode}):\n{tail}")
+    return out

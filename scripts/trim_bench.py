@@ -1,0 +1,170 @@
+"""Bench 'trim': Cantrim trims itself, then filters; figures of the whole circuit.
+
+1. Transient of cantrim (cantrim_core on transistors, ctrl in d_cosim) from reset through the
+   trim run to done, then 20 us of use with the trim blocks off: tran_gain_db (2.000 MHz tone,
+   output pins over input pins) and idd_ua (supply current averaged over the use window).
+2. .ac and .noise of cantrim_core at the codes the run found: f0_mhz (geometric centre of the
+   -3 dB points), bw_khz, gain_db (at f0), att_1m2_db, att_3m0_db, noise_uvrms (1.9 to 2.1 MHz
+   at the output pins). Also prints fcode, fh and qcode.
+
+Bench set-up: PTAT current into ibias; the tone, 8 mV peak differential around vcm, through
+1 kOhm per side; the synchronous 2 MHz square wave as clk through 50 Ohm with 2 ns edges,
+rising at the tone's rising zero crossing; outputs loaded with 200 fF cap_cmim per side.
+The controller runs with the short windows (FBIT = 24, FVOTE = 3): ngspice's transient is
+noiseless. Exits non-zero when a simulation or a measurement fails.
+"""
+
+import subprocess
+import sys
+
+from cantrim_meas import MeasureError, bandpass, db, integrated_noise, logic_word, mean_over, phasor, read_wrdata
+from spice_run import ROOT, Corner, SimError, run_deck
+
+F_TONE = 2.0e6
+T_CLK = 1.0 / F_TONE
+# controller windows for ngspice (see rtl/ctrl.sv)
+WINDOWS = {"WARM": 128, "AZ": 8, "FBIT": 24, "RING": 32, "PDRST": 16, "SETTLE": 16, "QBIT": 32,
+           "FVOTE": 3, "QVOTE": 3}
+T_TRIM_ON = 3.0e-6     # trim rises (reset released at 2 us)
+T_USE = 20.0e-6        # use window after done, after T_SETTLE_USE
+T_SETTLE_USE = 10.0e-6
+CODES = ["fc5", "fc4", "fc3", "fc2", "fc1", "fc0", "fh", "qc5", "qc4", "qc3", "qc2", "qc1", "qc0"]
+
+
+def trim_clocks(w=WINDOWS):
+    """Clock periods from trim's rise to done (one to leave idle, then the phases)."""
+    return 1 + w["WARM"] + 7 * w["FBIT"] + w["RING"] + w["SETTLE"] + 12 * w["QBIT"]
+
+
+def compile_ctrl(folder):
+    args = ["iverilog", "-g2012", "-s", "ctrl_cosim", "-o", str(folder / "ctrl_vvp")]
+    for key, val in WINDOWS.items():
+        args += ["-P", f"ctrl_cosim.{key}={val}"]
+    args += [str(ROOT / "rtl" / "ctrl.sv"), str(ROOT / "rtl" / "ctrl_cosim.sv")]
+    proc = subprocess.run(args, capture_output=True, text=True)
+    if proc.returncode != 0:
+        raise SimError("iverilog failed:\n" + proc.stdout + proc.stderr)
+
+
+def tone_sources(vdd_expr="{vdd}"):
+    return f"""\
+* tone: 8 mV peak differential around vcm, 1 kOhm per side
+Vtp tp vcm dc 0 ac 0.5 sin(0 4m {F_TONE} 0 0 0)
+Vtn tn vcm dc 0 ac 0.5 180 sin(0 4m {F_TONE} 0 0 180)
+Rsp tp inp 1k
+Rsn tn inn 1k
+* output pins loaded with 200 fF cap_cmim per side
+XCl1 outp 0 cap_cmim w=11.5u l=11.5u
+XCl2 outn 0 cap_cmim w=11.5u l=11.5u
+"""
+
+
+def tran_deck(c, t_stop):
+    pins = " ".join(["0"] * 13)
+    return f"""* Cantrim trim run, {c.name}
+{c.includes()}
+.param vdd={c.vdd}
+.temp {c.temp}
+.option seed={c.seed}
+Vdd vdd 0 {c.vdd}
+* PTAT bias from the bench's own supply
+Vbench vb 0 {c.vdd}
+Iptat vb ibias {c.ptat():.6e}
+{tone_sources()}
+* clk: 2 MHz square wave, 2 ns edges through 50 Ohm, rising edge centred on the tone's rising
+* zero crossing (t = k x 500 ns)
+Vclk clks 0 pulse(0 {c.vdd} {T_CLK - 1e-9} 2n 2n {T_CLK / 2 - 2e-9} {T_CLK})
+Rclk clks clk 50
+Cclk clk 0 20f
+Vrst rsts 0 pwl(0 0 2u 0 2.01u {c.vdd})
+Rrst rsts rst_n 1k
+Vtrim trims 0 pwl(0 0 {T_TRIM_ON} 0 {T_TRIM_ON + 10e-9} {c.vdd})
+Rtrim trims trim 1k
+Xdut vdd 0 ibias inp inn outp outn vcm clk rst_n trim {pins} done sdo cantrim
+.save v(inp) v(inn) v(outp) v(outn) v(done) i(Vdd) {' '.join('v(xdut.' + n + ')' for n in CODES)}
+.control
+tran 5n {t_stop} 0 10n
+wrdata tran_sig.txt v(inp) v(inn) v(outp) v(outn) i(Vdd) v(done)
+wrdata tran_codes.txt {' '.join('v(xdut.' + n + ')' for n in CODES)}
+.endc
+.end
+"""
+
+
+def core_deck(c, fcode, fh, qcode):
+    """AC and noise of cantrim_core in use at the given codes."""
+    bits = [(fcode >> (5 - k)) & 1 for k in range(6)] + [fh] + [(qcode >> (5 - k)) & 1 for k in range(6)]
+    names = ["fc5", "fc4", "fc3", "fc2", "fc1", "fc0", "fh", "qc5", "qc4", "qc3", "qc2", "qc1", "qc0"]
+    codes = "\n".join(f"V{n} {n} 0 {c.vdd if b else 0}" for n, b in zip(names, bits))
+    return f"""* Cantrim in use at the trimmed codes: .ac and .noise, {c.name}
+{c.includes(["filter", "cantrim_core"])}
+.param vdd={c.vdd}
+.temp {c.temp}
+.option seed={c.seed}
+Vdd vdd 0 {c.vdd}
+Vbench vb 0 {c.vdd}
+Iptat vb ibias {c.ptat():.6e}
+{tone_sources()}
+{codes}
+* use: iso off, gm_in full, trim blocks off
+Vmode0 lo 0 0
+Xdut vdd 0 ibias inp inn outp outn vcm {' '.join(names)} lo lo lo lo lo lo lo cph cam cantrim_core
+.control
+ac lin 2201 1.0meg 3.2meg
+let hm = mag(v(outp,outn)/v(inp,inn))
+wrdata ac_mag.txt hm
+noise v(outp,outn) Vtp lin 401 1.9meg 2.1meg
+setplot noise1
+wrdata noise_out.txt onoise_spectrum
+.endc
+.end
+"""
+
+
+def main():
+    c = Corner()
+    compile_ctrl(c.dir)
+    t_done = T_TRIM_ON + trim_clocks() * T_CLK
+    t_stop = t_done + T_SETTLE_USE + T_USE + 2 * T_CLK
+    run_deck(c.dir, "trim_tran", tran_deck(c, t_stop))
+    t, (vip, vin, vop, von, idd, vdone) = read_wrdata(c.dir / "tran_sig.txt", 6)
+    tc, code_levels = read_wrdata(c.dir / "tran_codes.txt", len(CODES))
+    if vdone[-1] < 0.9 * c.vdd:
+        raise MeasureError("the trim run did not reach done")
+    t_end = t[-1]
+    t0 = t_end - T_USE
+    vin_ph = phasor(t, vip - vin, F_TONE, t0, t_end)
+    vout_ph = phasor(t, vop - von, F_TONE, t0, t_end)
+    tran_gain = db(abs(vout_ph) / abs(vin_ph))
+    idd = -mean_over(t, idd, t0, t_end)
+    last = [lv[-1] for lv in code_levels]
+    fcode = logic_word(last[0:6], c.vdd)
+    fh = logic_word(last[6:7], c.vdd)
+    qcode = logic_word(last[7:13], c.vdd)
+
+    run_deck(c.dir, "trim_ac", core_deck(c, fcode, fh, qcode))
+    f, (hm,) = read_wrdata(c.dir / "ac_mag.txt", 1)
+    bp = bandpass(f, hm)
+    fn, (dens,) = read_wrdata(c.dir / "noise_out.txt", 1)
+    noise = integrated_noise(fn, dens, 1.9e6, 2.1e6)
+
+    print(f"fcode = {fcode}")
+    print(f"fh = {fh}")
+    print(f"qcode = {qcode}")
+    print(f"tran_gain_db = {tran_gain:.3f}")
+    print(f"idd_ua = {idd * 1e6:.3f}")
+    print(f"f0_mhz = {bp['f0_hz'] / 1e6:.5f}")
+    print(f"bw_khz = {bp['bw_hz'] / 1e3:.2f}")
+    print(f"gain_db = {bp['gain_db']:.3f}")
+    print(f"att_1m2_db = {bp['att_db'][0]:.2f}")
+    print(f"att_3m0_db = {bp['att_db'][1]:.2f}")
+    print(f"noise_uvrms = {noise * 1e6:.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (SimError, MeasureError) as exc:
+        print(f"trim bench failed: {exc}", file=sys.stderr)
+        sys.exit(1)
