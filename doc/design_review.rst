@@ -1,0 +1,143 @@
+Design review of the Cantrim plan
+=================================
+
+The plan was reviewed before design work by reviewers who had no part in it and worked from
+the requirements and the plan alone, by reading and arithmetic; nothing was simulated in that
+review. Each row: the failing case, its severity, the fix taken (or the reason for none), and
+the test or run in this project that covers it. "pending: corners-and-mismatch runs" marks a
+covering run that comes with the corner and mismatch work.
+
+First round
+-----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - DR-1
+     - Frequency search with a comparator swap: far from tune the sampled A1 is 0.6 to 0.8 mV,
+       so a 0.7 to 0.9 mV path offset sends both swapped searches to opposite rails; their
+       mean leaves f0 18 to 28 % off.
+     - fatal
+     - No swap in the frequency search. comp_ph is auto-zeroed in warm-up with gm_in off,
+       storing A1's DC level with its own offset (rtl/ctrl.sv warm-up; netlist/comp.spice).
+     - trim bench f0 at every corner (row f0); pending: corners-and-mismatch runs (make target)
+   * - DR-2
+     - A1 sits at minus the A1-to-B1 gyrator's offset (about 1 mV sigma); a comparator swap
+       moves it with the tone, so it survives the mean: 40 % of parts outside 1 %.
+     - serious
+     - The auto-zero of DR-1 stores it.
+     - pending: corners-and-mismatch runs (f0 of every sample)
+   * - DR-3
+     - The mean of two 6-bit SAR floors is a half-integer when their sum is odd: up to one LSB
+       (0.82 % at ff_hot) plus one-sided terms.
+     - serious
+     - One frequency search of 7 decisions, fh its half-LSB seventh bit, held and shifted out
+       (rtl/ctrl.sv); the Q code keeps the rounded mean of two searches.
+     - trim bench prints fcode and fh; row f0; logic bench cases at half-LSB boundaries
+       (pending: logic bench)
+   * - DR-4
+     - A detector built for 0.1 mV ripple (tau 17 to 30 us) cannot follow a 2.2 dB step within
+       a Q window; every Q bit is kept, gain -4.3 dB.
+     - serious
+     - pdet specified by settling (tau <= 2.5 us, 32-clk window >= 5 tau) with the sampled
+       ripple difference budgeted.
+     - block bench benches/blocks/pdet_*.sp; rows function and gain
+   * - DR-5
+     - Pins and obuf carry mV of DC offset; a DC-coupled detector reads it as amplitude (+10 %
+       at 3 sigma), over-damping by up to 0.9 dB.
+     - serious
+     - Detector inputs AC-coupled, bias reset at warm-up and held (netlist/cantrim_core.spice
+       coupling ahead of the swap; netlist/pdet.spice).
+     - row bw_mismatch; pending: corners-and-mismatch runs (gain of every sample)
+   * - DR-6
+     - The planted fault "gQ as a negative conductance" cannot fail filter_stable at Q code 0:
+       gQ is off there.
+     - serious
+     - The stable deck rings down at Q codes 0 and 63 and f codes 0 and 63 (benches/stable.sp).
+     - row filter_stable; the fault itself is not built yet (signoff/pending)
+   * - DR-7
+     - Minimum-length switches at ss_cold: thresholds add up to the 1.08 V supply, R_on 0.2
+       to 0.5 MOhm; iso fails to hold B2.
+     - serious
+     - Long-channel transmission gates (L >= 1 um), <= 20 kOhm at ss_cold (netlist/tsw.spice).
+     - block bench benches/blocks/tsw_ron.sp at the corners; row f0 at ss_cold
+   * - DR-8
+     - f-DAC range stated as 0.78 to 1.26 but (104 + code + 1/2)/136.5 spans 0.766 to 1.227;
+       ss_cold needs code 63.4.
+     - serious
+     - I_lsb = I_F,nom/134: 0.776 to 1.250 (netlist/bias.spice base of 104 LSB,
+       netlist/idac6.spice).
+     - trim bench prints fcode at every corner (at least 2 from either end)
+   * - DR-9
+     - CI time: eight transient trims fill eight cores; a transient trim in tempco makes a ninth.
+     - serious
+     - tempco finds its codes by an .ac search with the trim's own decisions
+       (scripts/tempco_bench.py); the tt trim is timed.
+     - CI wall time printed by .ci/run; trim CPU time in the README
+   * - DR-10
+     - gm_in at a cut tail keeps its Cgd: a right-half-plane zero gives 0.9 to 1.9 deg of lag,
+       0.06 to 0.13 % of f0.
+     - minor
+     - gm_in's pair neutralised by cross-coupled dummies (netlist/ota_term.spice).
+     - row f0 at every corner
+   * - DR-11
+     - Warm-up shorter than start-up: the MSB decided on biases 2 % low.
+     - minor
+     - Warm-up 128 clk (64 us) after reset; start-up row 50 us.
+     - row startup; trim bench
+   * - DR-12
+     - A 16 mV tone compresses every Gm by 2.35 % at -40 C: +0.62 dB of gain in use.
+     - minor
+     - Tone 8 mV peak; gm_in at 1/4 in the frequency search.
+     - row gain at ss_cold
+   * - DR-13
+     - Isolated resonator 1 (tau 4.5 clk) leaves 5.6 % of its transient after a 16-clk window.
+     - minor
+     - 24 clk per frequency bit (FBIT).
+     - row f0
+
+Second round
+------------
+
+Cases found by reading the plan and the specification; nothing was simulated in that review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R2-1
+     - Thermal noise at A1 (about 0.5 mV rms with iso on) against a sampled signal of 0.6 mV
+       far from tune: a majority of 3 samples within one resonator time constant hardly
+       averages it; ngspice's transient is noiseless, so no run shows it.
+     - serious
+     - The frequency vote is a parameter: FBIT = 320, FVOTE = 300 in the product
+       (rtl/ctrl.sv defaults); the ngspice trim uses the short windows (24, 3), since its
+       devices are silent. A refresh of the auto-zero between bits is not built.
+     - not simulated (transient noise is absent in ngspice); the noise budget from .noise with
+       iso on is pending
+   * - R2-2
+     - Detector coupling nodes reset with B2 shorted: A2's DC moves when iso opens, and the
+       held difference reads as amplitude; both Q searches run to code 63.
+     - serious
+     - After the frequency search: iso off with gm_in off (RING = 32 clk, A2 rings down), pdrst
+       again in its last 16 clk, released on a clk rising edge (a tone zero crossing), then
+       gm_in full (rtl/ctrl.sv).
+     - rows function, gain; gain under mismatch pending: corners-and-mismatch runs
+   * - R2-3
+     - The loops bench measures each CMFB alone, but two or three act on each filter node;
+       their loop gains add, and a cell passing at 45 deg alone may have 37 deg together.
+     - serious
+     - The loops bench also breaks all CMFBs on one node together: one gyrator and two
+       termination cells on one node pair with its real capacitance (benches/loops.sp).
+     - row loops_pm; the same measurement inside cantrim_core is not built
