@@ -1,0 +1,39 @@
+* obuf_ac: closed-loop gain of obuf at 2 MHz (feedback inputs tied to the outputs, as in the filter),
+* DC gain, input capacitance per side, output common mode and supply current.
+* Load: 200 fF cap_cmim per side to vss plus an estimated 20 fF of pin wiring and pad.
+.include netlist/obuf.spice
+.param vcmv=0.55 ibuf=1.0u
+Vdd vdd 0 {vdd}
+Vcm vcm 0 {vcmv}
+Bib vdd ib I = {ibuf}*(273.15+temper)/300.15
+Vip ip 0 dc {vcmv} ac 0.5
+Vin in 0 dc {vcmv} ac 0.5 180
+* the cell alone on vddc: its supply current
+Vddc vddc 0 {vdd}
+X1 ip in op on op on ib vcm cm cm vddc 0 obuf
+XCLp op 0 cap_cmim w=11.5u l=11.5u
+XCLn on 0 cap_cmim w=11.5u l=11.5u
+* estimated pin wiring and pad
+Cpinp op 0 20f
+Cpinn on 0 20f
+.control
+op
+let idd_ua = -i(vddc)*1e6
+let vocm = (v(op) + v(on))/2
+echo "idd_ua = $&idd_ua"
+echo "vout_cm = $&vocm"
+ac dec 50 1e3 1e9
+let av = v(op) - v(on)
+let avdb = db(av)
+let yin = imag(i(vip))
+meas ac g2m find avdb at=2e6
+meas ac g1k find avdb at=1e3
+meas ac yin_2m find yin at=2e6
+meas ac f3db when avdb=-3
+let gain_err_db = g2m
+let cin_ff = -yin_2m/(2*pi*2e6*0.5)*1e15
+echo "gain_2mhz_db = $&gain_err_db"
+echo "gain_1khz_db = $&g1k"
+echo "cin_per_side_ff = $&cin_ff"
+.endc
+.end

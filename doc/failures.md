@@ -27,3 +27,28 @@ schematic simulation unless a line says otherwise.
   segment is one device of 8 (4, 2, 1) unit fingers with one switch of as many fingers (786
   MOSFETs in cantrim_core); the trim transient runs at reltol 1e-3 with a 20 ns maximum step.
   The first 10 us then took 4,846 iterations against 13,633 (tt).
+
+## Transconductors and output buffer
+
+- **Mirror ratios off by 25 to 60 %.** Cause: the kit's current per um of width changes 2.7 x
+  between W = 1 and 16 um. Fix: equal-width unit devices; two units in series for half a unit.
+- **Output common mode up to 80 mV off.** Cause: drain current rises about 8 % per 0.15 V of VDS
+  even at L = 4 um. Fix: cascoded references, a width-corrected tail, a replica pair device
+  (MN_RP) feeding the reference in `ota_term`, L = 16 um units in `obuf`.
+- **ss_cold operating point with the outputs at 0 V.** Cause: the bias loop vpr, MP_NB, vnc,
+  MN_RK had a zero-current state. Fix: MP_NB takes its gate from vpc.
+- **CMFB sensed level 25 mV off.** Cause: unequal VDS on the sense devices. Fix: a dummy diode
+  on the outer sense drains.
+- **Shared-node CMFB phase margin 24 to 30 deg** (one gyrator and two termination cells on one
+  node). Cause: `ota_term`'s high gain to cmo and slow internal poles added to the gyrator's
+  loop. Fix: a fixed, cascoded current into `ota_term`'s CMFB diode; a 20 fF MIM from each
+  `ota_gyr` output to vss. Now 56 deg or more (loops.sp, three corners).
+- **`ota_gyr` excess phase 1.26 deg at 2 MHz (limit 0.8).** Cause: fold-node capacitance of the
+  first pair (20/0.5 um). Fix: pair 12/0.3 um and smaller PMOS units: 0.70 deg at tt.
+- **`obuf` gain -0.11 to -0.20 dB at 2 MHz.** Cause: a single-pole loop droops as 1/|T|. Fix: a
+  40 fF MIM on each fold node puts the second pole near twice the loop bandwidth, which
+  flattens the response: -0.017 dB at tt.
+- **Sink VDS drifting 0.11 to 0.33 V across corners.** Cause: the NMOS cascode gate came from one
+  long diode that does not track. Fix: two stacked diodes, one at the cascode's density.
+- **`ota_term` output common mode at 0.885 V** (ss_cold, gm_in at full tail). Cause: the top
+  current followed ib through a mirror at another VDS than the tail's. Fix: the replica MN_RP.
