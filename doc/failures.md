@@ -52,3 +52,22 @@ schematic simulation unless a line says otherwise.
   long diode that does not track. Fix: two stacked diodes, one at the cascode's density.
 - **`ota_term` output common mode at 0.885 V** (ss_cold, gm_in at full tail). Cause: the top
   current followed ib through a mirror at another VDS than the tail's. Fix: the replica MN_RP.
+
+## Comparator, peak detector, switch
+
+- **Comparator bias pins reached nothing.** The mirror diodes sat on internal nets, so ib1 and ib2
+  fed no device. Fix: the diodes on the pins.
+- **Comparator output stuck low.** The five-transistor amplifier balances at 0.73 V, above the
+  inverter's threshold. Fix: a common-source stage (S5) whose trip point tracks the amplifier's
+  balance.
+- **Comparator trip point off at ff_hot** (0.2 mV input-referred with L = 0.13 um in S5). Fix:
+  L = 0.3 um, 0.14 mV; still over the 0.1 mV residual at ff_hot (open, see signoff/pending).
+- **Mirror ratios in the comparator off** (a 10/1 um copy of a 1/1 um diode carries about 20 x):
+  narrow-width effect and channel-length modulation. Fix: sized by simulation.
+- **Detector reset sampled the tone.** A 0.5 um reset switch (30 ns x 1 pF) left 1.5 mV at
+  release. Fix: 4 um switches; release on a tone zero crossing (controller).
+- **Detector gain varied 7 x over corners** with rhigh loads (72 to 160 kOhm). Fix: rppd loads.
+- **Bench faults met on the way**: the load inverter's port order (Y A VDD VSS) had it driving
+  the comparator output; the offset bench's ramp began during auto-zero, so it stored its own
+  ramp; the detector's settling read through ripple larger than the 1 % band (fix: sample once
+  per ripple period).
