@@ -2,6 +2,9 @@
 * The kick is a 100 ns, 20 mV differential pulse at the input pins (gm_in turns it into a
 * current kick into A1). decay_db = envelope of the output at 10 us over that at 30 us, in dB:
 * positive is a decaying (stable) filter.
+* trapezoidal integration with a 10 ns maximum step: gear's numerical damping would add decay
+* and could show an unstable filter as stable
+.option method=trap
 .include $ROOT/netlist/filter.spice
 .include $ROOT/netlist/cantrim_core.spice
 Vdd vdd 0 {vdd}
@@ -30,13 +33,15 @@ Vqc0 qc0 0 0
 Vlo lo 0 0
 Xdut vdd 0 ibias inp inn outp outn vcm fc5 fc4 fc3 fc2 fc1 fc0 fh qc5 qc4 qc3 qc2 qc1 qc0
 + lo lo lo lo lo lo lo cph cam cantrim_core
-.save v(outp) v(outn)
+* differential output, for the measures (a bench element)
+Bvd vd 0 V=v(outp)-v(outn)
+.save v(vd)
 .control
 let vh = @vdd[dc]
 * f code 0, Q code 0
-tran 5n 31u 0 20n
-meas tran a10_00 pp v(outp,outn) from=10u to=10.5u
-meas tran a30_00 pp v(outp,outn) from=29.5u to=30u
+tran 5n 31u 0 10n
+meas tran a10_00 pp v(vd) from=10u to=10.5u
+meas tran a30_00 pp v(vd) from=29.5u to=30u
 let decay_db = 20*log10(a10_00/a30_00)
 echo "decay_db = $&decay_db"
 * f code 0, Q code 63
@@ -46,9 +51,9 @@ alter vqc3 dc = vh
 alter vqc2 dc = vh
 alter vqc1 dc = vh
 alter vqc0 dc = vh
-tran 5n 31u 0 20n
-meas tran a10_06 pp v(outp,outn) from=10u to=10.5u
-meas tran a30_06 pp v(outp,outn) from=29.5u to=30u
+tran 5n 31u 0 10n
+meas tran a10_06 pp v(vd) from=10u to=10.5u
+meas tran a30_06 pp v(vd) from=29.5u to=30u
 let decay_db = 20*log10(a10_06/a30_06)
 echo "decay_db = $&decay_db"
 * f code 63, Q code 63
@@ -59,9 +64,9 @@ alter vfc2 dc = vh
 alter vfc1 dc = vh
 alter vfc0 dc = vh
 alter vfh dc = vh
-tran 5n 31u 0 20n
-meas tran a10_66 pp v(outp,outn) from=10u to=10.5u
-meas tran a30_66 pp v(outp,outn) from=29.5u to=30u
+tran 5n 31u 0 10n
+meas tran a10_66 pp v(vd) from=10u to=10.5u
+meas tran a30_66 pp v(vd) from=29.5u to=30u
 let decay_db = 20*log10(a10_66/a30_66)
 echo "decay_db = $&decay_db"
 * f code 63, Q code 0
@@ -71,9 +76,9 @@ alter vqc3 dc = 0
 alter vqc2 dc = 0
 alter vqc1 dc = 0
 alter vqc0 dc = 0
-tran 5n 31u 0 20n
-meas tran a10_60 pp v(outp,outn) from=10u to=10.5u
-meas tran a30_60 pp v(outp,outn) from=29.5u to=30u
+tran 5n 31u 0 10n
+meas tran a10_60 pp v(vd) from=10u to=10.5u
+meas tran a30_60 pp v(vd) from=29.5u to=30u
 let decay_db = 20*log10(a10_60/a30_60)
 echo "decay_db = $&decay_db"
 .endc

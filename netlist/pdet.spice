@@ -1,4 +1,5 @@
 * pdet: peak (amplitude) detector for the Q search.
+* OUTPUT SIGN: pdet.out rises with the input amplitude (the comparator after it relies on that sign).
 * inp/inn -> series MIM (1 pF) -> preamp A (NMOS pair, gain ~7) -> preamp B (gain ~7) ->
 * full-wave rectifier (source-coupled NMOS followers: the common source follows max(vp, vn)) ->
 * two RC poles (~0.8 us each) -> out (single-ended, about 0.5 ... 0.9 V: inside comp's input range).
@@ -49,13 +50,13 @@ XMhnb hnm hnm gb gb sg13_lv_pmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=
 XMta ta ib vss vss sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMa1 an ga ta vss sg13_lv_nmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 XMa2 ap gb ta vss sg13_lv_nmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-* loads 110 kOhm rppd: gain ~7 with a ~0.28 V drop; pole 110k x ~70 fF ~ 8 ns (far above 2 MHz);
+* loads 150 kOhm rppd (second cut, was 110k: slope 0.36 mV/% at ff_hot, now 0.60): gain ~9 with a ~0.28 V drop; pole 110k x ~70 fF ~ 8 ns (far above 2 MHz);
 * rppd, not rhigh: rhigh spans 72k ... 160k over the corners (gain, hence slope, 7x apart), rppd +/-9%;
 * total ~50 puts ~200 mV peak per side on the rectifier, 6 nUT: near-linear full-wave
-XRa1 vdd an vss rppd w=0.5u l=216u
-XRa2 vdd ap vss rppd w=0.5u l=216u
+XRa1 vdd an vss rppd w=0.5u l=300u
+XRa2 vdd ap vss rppd w=0.5u l=300u
 
-* ---- preamp B: copy of A, DC-coupled (its input sits at vdd - 0.2 V)
+* ---- preamp B: copy of A with the 110 kOhm loads, DC-coupled (input at vdd - 0.3 V); its loads set out's level
 XMtb tb ib vss vss sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMb1 bn ap tb vss sg13_lv_nmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 XMb2 bp an tb vss sg13_lv_nmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
@@ -68,12 +69,12 @@ XMtr vs ib vss vss sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.6
 XMr1 vdd bp vs vss sg13_lv_nmos w=10u l=0.5u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 XMr2 vdd bn vs vss sg13_lv_nmos w=10u l=0.5u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 
-* ---- filter: two RC poles of ~0.8 us (400 kOhm rhigh, 2 pF MIM): settles to 1% of a step in
+* ---- filter: two RC poles of ~0.56 us (280 kOhm rhigh, 2 pF MIM; second cut, was 0.8 us: 13 us settling at ss_cold): settles to 1% of a step in
 * ~10 us (rhigh is 1.45x at ss_cold, 0.66x at ff_hot: settling there, ripple here); 4 MHz ripple
 * ~1/400 of the rectified swing
-XRf1 vs f1 vss rhigh w=0.5u l=123.5u
+XRf1 vs f1 vss rhigh w=0.5u l=86.5u
 XCf1 f1 vss cap_cmim w=36.5u l=36.5u
-XRf2 f1 out vss rhigh w=0.5u l=123.5u
+XRf2 f1 out vss rhigh w=0.5u l=86.5u
 XCf2 out vss cap_cmim w=36.5u l=36.5u
 
 * ---- estimated wire loads (schematic only)

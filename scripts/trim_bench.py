@@ -66,9 +66,12 @@ def tran_deck(c, t_stop):
 .param vdd={c.vdd}
 .temp {c.temp}
 .option seed={c.seed}
-* the transient's own tolerance: reltol 1e-3 (the tone's phasor and the codes need no more),
-* which took a third fewer Newton iterations than 1e-4 on the first 10 us at tt
-.option reltol=1e-3
+* the transient's own settings: trapezoidal integration with a 10 ns maximum step (50 points a
+* period). Gear's numerical damping with 20 ns steps shifted isolated resonator 1's phase at
+* 2 MHz by 23 deg (1.5 % of centre frequency) against .ac; trapezoidal at 10 ns (and gear at
+* 5 ns) by 2.6 deg. reltol 1e-3 (the tone's phasor and the codes need no more) took a third
+* fewer Newton iterations than 1e-4.
+.option reltol=1e-3 method=trap
 Vdd vdd 0 {c.vdd}
 * PTAT bias from the bench's own supply
 Vbench vb 0 {c.vdd}
@@ -86,7 +89,7 @@ Rtrim trims trim 1k
 Xdut vdd 0 ibias inp inn outp outn vcm clk rst_n trim {pins} done sdo cantrim
 .save v(inp) v(inn) v(outp) v(outn) v(done) i(Vdd) {' '.join('v(xdut.' + n + ')' for n in CODES)}
 .control
-tran 5n {t_stop} 0 20n
+tran 5n {t_stop} 0 10n
 wrdata tran_sig.txt v(inp) v(inn) v(outp) v(outn) i(Vdd) v(done)
 wrdata tran_codes.txt {' '.join('v(xdut.' + n + ')' for n in CODES)}
 .endc
@@ -109,6 +112,10 @@ Vbench vb 0 {c.vdd}
 Iptat vb ibias {c.ptat():.6e}
 {tone_sources()}
 {codes}
+* a 1 TOhm shunt on every node: the operating point otherwise fails to converge at -40 C
+* (floating storage nodes of the auto-zero and the detectors' coupling); 1 pS against the
+* filter's 1.2 uS end conductance
+.option rshunt=1e12
 * use: iso off, gm_in full, trim blocks off
 Vmode0 lo 0 0
 Xdut vdd 0 ibias inp inn outp outn vcm {' '.join(names)} lo lo lo lo lo lo lo cph cam cantrim_core

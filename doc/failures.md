@@ -71,3 +71,28 @@ schematic simulation unless a line says otherwise.
   the comparator output; the offset bench's ramp began during auto-zero, so it stored its own
   ramp; the detector's settling read through ripple larger than the 1 % band (fix: sample once
   per ripple period).
+- **The first comparator cost more simulation than the rest of the circuit** (24,700 Newton
+  iterations in the first 25 us of the trim run with its gain stages on, 10,200 with them off).
+  Cause: about 100 iterations for each output edge, spread over six cascaded saturating stages
+  (not its resistors or delay cells). Fix: fewer stages after the gain chain, the last stage
+  driving out directly, 2 to 4 uA stages (4,128 against 8,295 iterations in 20 us of the block
+  alone); and comp_ph's gain stages enabled by iso, so that they run only in warm-up and the
+  frequency search. The second cut's delay grew to 13.4 ns and its residual offset to 117 uV at
+  tt (open). Capacitance added on its output nodes raised the cost (slower edges).
+- **Detector slope 0.36 mV/% at ff_hot** (preamp gain falls hot). Fix: preamp loads 110 k to
+  150 k: 0.60. **Detector settling 13 us at ss_cold** (rhigh 1.45 x nominal there). Fix: filter
+  resistors 400 k to 280 k: 11 us, at twice the ripple at ff_hot (0.155 dB).
+
+## Whole circuit
+
+- **The .ac and .noise operating point failed at -40 C** (gmin and source stepping failed; the
+  transient fallback left the output dead, -196 dB). Cause: floating storage nodes (the
+  comparator's auto-zero capacitors, the detectors' coupling nodes) held only by junctions.
+  Fix: `.option rshunt=1e12` in the op-based decks of the trim and tempco benches (1 pS on every
+  node against the filter's 1.2 uS end conductance).
+- **Centre frequency 2.4 % high after the first trim run at tt.** Cause: the transient's
+  integration, not the circuit: with gear and a 20 ns maximum step, isolated resonator 1 at code
+  30 lagged the tone by 24.5 deg in transient against 1.6 deg in .ac (numerical damping and
+  frequency warping of a Q-14 resonator at 25 points a period), so the search kept bits it should
+  have dropped. Trapezoidal integration at 10 ns, or gear at 5 ns, both gave 4.2 deg. Fix: the trim
+  and stable transients use trapezoidal integration with a 10 ns maximum step.
