@@ -5,7 +5,7 @@
 * with the kit's inverters.
 .subckt cantrim_core vdd vss ibias inp inn outp outn vcm
 + fc5 fc4 fc3 fc2 fc1 fc0 fh qc5 qc4 qc3 qc2 qc1 qc0
-+ iso gin_off gin_q az swa pdrst ten cmp_ph cmp_am
++ iso gin_off gin_q az phen swa pdrst ten cmp_ph cmp_am
 * ---- bias and trim DACs
 Xbias ibias ten gin_off gin_q if_ref if_in iq_ref iq_in ig1 ig2 ig3 ig4 it1 it2 iin iq1 iq2
 + ibo1 ibo2 ibo3 ibo4 ibo5 ibuf icp1 icp2 ica1 ica2 ipd1 ipd2 vcm vdd vss bias
@@ -16,9 +16,9 @@ Xdacq qc5 qc4 qc3 qc2 qc1 qc0 vss iq_ref iq_in vdd vss idac6
 Xflt inp inn outp outn a1p a1n iso isob ig1 ig2 ig3 ig4 it1 it2 iin iq1 iq2
 + ibo1 ibo2 ibo3 ibo4 ibo5 ibuf vcm vdd vss filter
 * ---- phase comparator, DC-coupled to A1; input stage always biased (icp1), gain stages on
-* icp2 and enabled by iso: they work only while resonator 1 is isolated (warm-up with its
-* auto-zero, and the frequency search)
-Xcph a1p a1n cmp_ph iso az icp1 icp2 vdd vss comp
+* icp2 and enabled by phen: from shortly before its auto-zero to the end of the frequency
+* search
+Xcph a1p a1n cmp_ph phen az icp1 icp2 vdd vss comp
 * ---- amplitude path: AC coupling of the input and output pins, each coupled node reset to
 * vcm by pdrst and then held on its 1 pF capacitor through the Q search (the switches'
 * junction leakage is the only discharge path; both sides see alike)

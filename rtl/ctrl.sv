@@ -7,7 +7,9 @@
 // Phases (lengths in clk periods, parameters):
 //   use       trim = 0 or reset: codes from the pins, gm_in full, trim blocks off.
 //   warm-up   WARM: iso on, gm_in off, f code at its first trial; the detectors' bias nodes are
-//             reset in the first WARM/2, comp_ph auto-zeroes in the last AZ.
+//             reset in the first WARM/2, comp_ph auto-zeroes in the last AZ. comp_ph's gain
+//             stages (phen) start PHLEAD periods before its auto-zero and stay on through the
+//             f-search.
 //   f-search  7 decisions of FBIT each, fc[5] ... fc[0] then fh (the half-LSB bit); iso on,
 //             gm_in at 1/4. A trial bit is kept when comp_ph says A1 lags the tone (f0 low).
 //   ring-down RING: iso off, gm_in off, so resonator 2 rings down with its DC loop closed; the
@@ -31,6 +33,7 @@
 module ctrl #(
     parameter int WARM   = 128,
     parameter int AZ     = 8,
+    parameter int PHLEAD = 8,
     parameter int FBIT   = 320,
     parameter int RING   = 32,
     parameter int PDRST  = 16,
@@ -54,6 +57,7 @@ module ctrl #(
     output logic       gin_off,
     output logic       gin_q,
     output logic       az,
+    output logic       phen,
     output logic       swa,
     output logic       pdrst,
     output logic       ten,
@@ -206,6 +210,7 @@ module ctrl #(
         gin_off = 1'b0;
         gin_q   = 1'b0;
         az      = 1'b0;
+        phen    = 1'b0;
         swa     = 1'b0;
         pdrst   = 1'b0;
         ten     = 1'b0;
@@ -223,10 +228,12 @@ module ctrl #(
                     fh      = 1'b0;
                     pdrst   = (cnt < CW'(WARM / 2));
                     az      = (cnt >= CW'(WARM - AZ));
+                    phen    = (cnt >= CW'(WARM - AZ - PHLEAD));
                 end
                 S_FSRCH: begin
                     iso   = 1'b1;
                     gin_q = 1'b1;
+                    phen  = 1'b1;
                 end
                 S_RING: begin
                     gin_off = 1'b1;

@@ -1,13 +1,14 @@
 // ngspice d_cosim wrapper of ctrl: one input vector and one output vector.
 // In the deck, the nodes of each [ ] list map onto these vectors most significant bit first.
 //   i = {clk, rst_n, trim, cmp_ph, cmp_am, fc_pin[5:0], fh_pin, qc_pin[5:0]}       (18 bits)
-//   o = {fc[5:0], fh, qc[5:0], iso, gin_off, gin_q, az, swa, pdrst, ten, done, sdo} (22 bits)
+//   o = {fc[5:0], fh, qc[5:0], iso, gin_off, gin_q, az, phen, swa, pdrst, ten, done, sdo} (23 bits)
 // The window parameters are set at compile time (iverilog -P), see the trim bench.
 `timescale 1ns/1ps
 
 module ctrl_cosim #(
     parameter int WARM   = 128,
     parameter int AZ     = 8,
+    parameter int PHLEAD = 8,
     parameter int FBIT   = 320,
     parameter int RING   = 32,
     parameter int PDRST  = 16,
@@ -17,10 +18,10 @@ module ctrl_cosim #(
     parameter int QVOTE  = 3
 ) (
     input  logic [17:0] i,
-    output logic [21:0] o
+    output logic [22:0] o
 );
     ctrl #(
-        .WARM(WARM), .AZ(AZ), .FBIT(FBIT), .RING(RING), .PDRST(PDRST), .SETTLE(SETTLE),
+        .WARM(WARM), .AZ(AZ), .PHLEAD(PHLEAD), .FBIT(FBIT), .RING(RING), .PDRST(PDRST), .SETTLE(SETTLE),
         .QBIT(QBIT), .FVOTE(FVOTE), .QVOTE(QVOTE)
     ) u_ctrl (
         .clk    (i[17]),
@@ -31,13 +32,14 @@ module ctrl_cosim #(
         .fc_pin (i[12:7]),
         .fh_pin (i[6]),
         .qc_pin (i[5:0]),
-        .fc     (o[21:16]),
-        .fh     (o[15]),
-        .qc     (o[14:9]),
-        .iso    (o[8]),
-        .gin_off(o[7]),
-        .gin_q  (o[6]),
-        .az     (o[5]),
+        .fc     (o[22:17]),
+        .fh     (o[16]),
+        .qc     (o[15:10]),
+        .iso    (o[9]),
+        .gin_off(o[8]),
+        .gin_q  (o[7]),
+        .az     (o[6]),
+        .phen   (o[5]),
         .swa    (o[4]),
         .pdrst  (o[3]),
         .ten    (o[2]),

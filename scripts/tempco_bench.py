@@ -40,8 +40,8 @@ Iptat vb ibias {c.ptat(temp):.6e}
 .option rshunt=1e12
 Vlo lo 0 0
 Vhi hi 0 {c.vdd}
-* iso gin_off gin_q az swa pdrst ten
-Xdut vdd 0 ibias inp inn outp outn vcm {' '.join(NAMES)} {iso} lo {gin_q} lo lo lo lo cph cam cantrim_core
+* iso gin_off gin_q az phen swa pdrst ten
+Xdut vdd 0 ibias inp inn outp outn vcm {' '.join(NAMES)} {iso} lo {gin_q} lo lo lo lo lo cph cam cantrim_core
 .control
 {analysis}
 {out}

@@ -116,9 +116,9 @@ Iptat vb ibias {c.ptat():.6e}
 * (floating storage nodes of the auto-zero and the detectors' coupling); 1 pS against the
 * filter's 1.2 uS end conductance
 .option rshunt=1e12
-* use: iso off, gm_in full, trim blocks off
+* use: iso off, gm_in full, trim blocks off (iso gin_off gin_q az phen swa pdrst ten)
 Vmode0 lo 0 0
-Xdut vdd 0 ibias inp inn outp outn vcm {' '.join(names)} lo lo lo lo lo lo lo cph cam cantrim_core
+Xdut vdd 0 ibias inp inn outp outn vcm {' '.join(names)} lo lo lo lo lo lo lo lo cph cam cantrim_core
 .control
 ac lin 2201 1.0meg 3.2meg
 let hm = mag(v(outp,outn)/v(inp,inn))

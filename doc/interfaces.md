@@ -61,6 +61,8 @@ output is scaled down in bias to I_Q (about 0.15 x). gin_off = 1 turns gm_in's t
 | comp | inp inn out en az ib1 ib2 vdd vss |
 | pdet | inp inn out en rst ib vdd vss |
 | tsw | a b en enb vdd vss |
+| cantrim_core | vdd vss ibias inp inn outp outn vcm fc5 ... fc0 fh qc5 ... qc0 iso gin_off gin_q az phen swa pdrst ten cmp_ph cmp_am |
+| cantrim | vdd vss ibias inp inn outp outn vcm clk rst_n trim fcp5 ... fcp0 fhp qcp5 ... qcp0 done sdo |
 
 Three changes to the first plan's ports, each so that a loop or a bias can be reached:
 - `pdet` has one port more (ib): its bias comes from `bias` like every other block, so that it
@@ -70,6 +72,9 @@ Three changes to the first plan's ports, each so that a loop or a bias can be re
   per instance; the loops bench breaks the loop there with a large L and C.
 - `obuf` brings out its feedback inputs `fbp fbn`, tied to `outp outn` by the level above, so
   that its differential loop can be broken the same way.
+- The controller has one output more, `phen`: it enables comp_ph's gain stages from 8 clk
+  before its auto-zero to the end of the frequency search, so that they draw no current and
+  make no edges outside it.
 
 ## Writing a block
 
