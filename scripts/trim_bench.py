@@ -112,10 +112,11 @@ Vbench vb 0 {c.vdd}
 Iptat vb ibias {c.ptat():.6e}
 {tone_sources()}
 {codes}
-* a 1 TOhm shunt on every node: the operating point otherwise fails to converge at -40 C
-* (floating storage nodes of the auto-zero and the detectors' coupling); 1 pS against the
-* filter's 1.2 uS end conductance
-.option rshunt=1e12
+* a 1 GOhm shunt on every node: the operating point otherwise fails to converge at -40 C
+* (floating storage nodes of the auto-zero and the detectors' coupling; 1 TOhm was not enough
+* at ss_cold); 1 nS against the filter's 1.2 uS end conductance and the transconductors'
+* output conductance of about 30 nS
+.option rshunt=1e9
 * use: iso off, gm_in full, trim blocks off (iso gin_off gin_q az phen swa pdrst ten)
 Vmode0 lo 0 0
 Xdut vdd 0 ibias inp inn outp outn vcm {' '.join(names)} lo lo lo lo lo lo lo lo cph cam cantrim_core

@@ -96,3 +96,13 @@ schematic simulation unless a line says otherwise.
   frequency warping of a Q-14 resonator at 25 points a period), so the search kept bits it should
   have dropped. Trapezoidal integration at 10 ns, or gear at 5 ns, both gave 4.2 deg. Fix: the trim
   and stable transients use trapezoidal integration with a 10 ns maximum step.
+- **The frequency search kept every bit at ss_cold** (f code 63 with fh; the ladder then sat at
+  2.103 MHz in .ac) with the second-cut comparator, which had not been run at ss_cold; at tt the
+  same netlist trimmed to +1.02 % (its 13.4 ns delay makes A1 look late by 9.6 deg, 0.6 % of
+  centre frequency). Fix: back to the first-cut comparator (5.7 ns at tt, run at all three
+  corners); its simulation cost is held down by phen instead.
+- **fh unknown after the search** (0.6 V on the code bit, 13.6 uA of crossover current in the f
+  DAC's decoder in use). Cause: the comparator output was between the controller's two input
+  thresholds on a sampling edge, and the unknown propagated through the vote. Fix: one input
+  threshold at vdd/2 (an input flip-flop resolves to 0 or 1) and a two-flip-flop synchroniser
+  on cmp_ph and cmp_am in the controller.

@@ -6,10 +6,9 @@ Each device's saturation margin, margin = VDS - max(VDSsat, 4 UT) (VDSsat is the
 inputs at the forced output levels, as with the loop closed), bias currents PTAT (1.00 uA at 27 C
 scaled by (273.15 + T)/300.15). Limit: 60 mV. Schematic, first cut.
 
-Runs (scratch, /work/scratch/ota, written by `headroom.py`): `hr_ota_gyr_ss_cold.sp`,
-`hr_ota_gyr_ff_hot.sp`, `hr_ota_term_ss_cold.sp`, `hr_ota_term_ff_hot.sp` (run once at a 0.15 uA and once at
-a 0.45 uA tail), `hr_obuf_ss_cold.sp`, `hr_obuf_ff_hot.sp`. ss_cold = mos_ss, cap_wcs, -40 C, 1.08 V;
-ff_hot = mos_ff, cap_bcs, 85 C, 1.32 V.
+Runs: one `.op` deck per cell and corner (ota_term once at a 0.15 uA and once at a 0.45 uA
+tail), made while designing the first cut and not kept in the repository; ss_cold = mos_ss,
+cap_wcs, -40 C, 1.08 V; ff_hot = mos_ff, cap_bcs, 85 C, 1.32 V.
 
 Not judged: diode-connected devices (gate on drain: saturated by construction) and the
 neutralisers MN_Np/MN_Nn of ota_term (source on drain: capacitors). The lower device of a
