@@ -21,7 +21,8 @@
 //             qc = (c0 + c1 + 1) >> 1.
 //   done      codes held, done = 1, trim blocks off; sdo shifts fc[5..0], fh, qc[5..0] out, one
 //             bit a clk period from the first period of done (MSB first), then stays low.
-// Each decision is a majority vote over the last FVOTE (QVOTE) clk rising edges of its window.
+// Each decision is a majority vote over FVOTE (QVOTE) clk rising edges at the end of its window,
+// each sample taken through a two-flip-flop synchroniser.
 // Dropping trim returns to use at once; raising it again restarts from warm-up.
 `timescale 1ns/1ps
 
@@ -87,6 +88,8 @@ module ctrl #(
     logic [CW-1:0] votes;     // decisions for 'keep' within the vote window
     logic [3:0]    shcnt;     // shift-out position
     logic [12:0]   shreg;
+    logic [1:0]    ph_s;      // cmp_ph through two flip-flops: it is asynchronous to clk
+    logic [1:0]    am_s;      // cmp_am likewise
 
     // The vote: samples taken on the last N rising edges of a window of length LEN.
     function automatic logic in_vote(input logic [CW-1:0] c, input int len, input int n);
@@ -95,8 +98,20 @@ module ctrl #(
 
     wire last_f = (cnt == CW'(FBIT - 1));
     wire last_q = (cnt == CW'(QBIT - 1));
-    wire keep_f = ~cmp_ph;                // A1 still below zero at the tone's rising crossing: lags
-    wire keep_q = cmp_am ^ pass;          // output above input: too little damping
+    // Each decision reads its comparator one clk period late (synchroniser), so the vote takes
+    // the edges before the window's last: all of them still belong to the window's trial code.
+    wire keep_f = ~ph_s[1];               // A1 still below zero at the tone's rising crossing: lags
+    wire keep_q = am_s[1] ^ pass;         // output above input: too little damping
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            ph_s <= '0;
+            am_s <= '0;
+        end else begin
+            ph_s <= {ph_s[0], cmp_ph};
+            am_s <= {am_s[0], cmp_am};
+        end
+    end
     wire [CW-1:0] votes_f = votes + CW'(keep_f);
     wire [CW-1:0] votes_q = votes + CW'(keep_q);
     wire win_f = (votes_f > CW'(FVOTE / 2));
