@@ -123,9 +123,11 @@ Cases found by reading the plan and the specification; nothing was simulated in 
      - serious
      - The frequency vote is a parameter: FBIT = 320, FVOTE = 300 in the product
        (rtl/ctrl.sv defaults); the ngspice trim uses the short windows (24, 3), since its
-       devices are silent. A refresh of the auto-zero between bits is not built.
-     - not simulated (transient noise is absent in ngspice); the noise budget from .noise with
-       iso on is pending
+       devices are silent. A refresh of the auto-zero between bits is not built; the
+       comparator's stored offset is specified to hold over 200 us instead.
+     - still open: not simulated (ngspice's transient is noiseless); the A1 noise budget from
+       .noise with iso on, and the vote's decision error from it, are listed in
+       signoff/pending (noise_fsearch)
    * - R2-2
      - Detector coupling nodes reset with B2 shorted: A2's DC moves when iso opens, and the
        held difference reads as amplitude; both Q searches run to code 63.
@@ -133,11 +135,14 @@ Cases found by reading the plan and the specification; nothing was simulated in 
      - After the frequency search: iso off with gm_in off (RING = 32 clk, A2 rings down), pdrst
        again in its last 16 clk, released on a clk rising edge (a tone zero crossing), then
        gm_in full (rtl/ctrl.sv).
-     - rows function, gain; gain under mismatch pending: corners-and-mismatch runs
+     - rows function and gain; the project's own row gain_mismatch (trim.gain_db over the
+       five mismatch samples at tt)
    * - R2-3
      - The loops bench measures each CMFB alone, but two or three act on each filter node;
        their loop gains add, and a cell passing at 45 deg alone may have 37 deg together.
      - serious
      - The loops bench also breaks all CMFBs on one node together: one gyrator and two
        termination cells on one node pair with its real capacitance (benches/loops.sp).
-     - row loops_pm; the same measurement inside cantrim_core is not built
+     - row loops_pm (the shared-node loop prints with the others); the same measurement inside
+       cantrim_core, at A1, B1, A2 and B2 with every CMFB on the node broken, is not built and is
+       listed in signoff/pending (loops_core)

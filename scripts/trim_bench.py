@@ -66,11 +66,11 @@ def tran_deck(c, t_stop):
 .param vdd={c.vdd}
 .temp {c.temp}
 .option seed={c.seed}
-* the transient's own settings: trapezoidal integration with a 10 ns maximum step (50 points a
-* period). Gear's numerical damping with 20 ns steps shifted isolated resonator 1's phase at
-* 2 MHz by 23 deg (1.5 % of centre frequency) against .ac; trapezoidal at 10 ns (and gear at
-* 5 ns) by 2.6 deg. reltol 1e-3 (the tone's phasor and the codes need no more) took a third
-* fewer Newton iterations than 1e-4.
+* the transient's own settings: trapezoidal integration with a 10 ns maximum step. Isolated
+* resonator 1 at a fixed code (tt) lags the tone by 3.5 deg with it; gear gave 24.5 deg at 20 ns,
+* 7.8 deg at 10 ns and 4.9 deg at 7 ns (gear's numerical damping shifts a Q-14 resonator), and
+* gear at 7 ns took twice the time of the whole run. reltol 1e-3 (the tone's phasor and the
+* codes need no more) took a third fewer Newton iterations than 1e-4.
 .option reltol=1e-3 method=trap
 Vdd vdd 0 {c.vdd}
 * PTAT bias from the bench's own supply
