@@ -42,7 +42,6 @@ class Corner:
             raise SimError(f"not run by the sign-off: {exc.args[0]} is not set") from exc
         except ValueError as exc:
             raise SimError(f"a corner value is not a number: {exc}") from exc
-        self.seed = env.get("SIGNOFF_SEED", "1")
 
     def ptat(self, temp=None):
         """The bench's PTAT bias current (A) at temp (C): 1.00 uA at 27 C."""
@@ -50,6 +49,7 @@ class Corner:
         return 1.0e-6 * (273.15 + t) / 300.15
 
     def includes(self, levels=LEVELS):
+        """The sign-off's header (models, corner, seed, options), its cells, and the levels above."""
         lines = [f".include {self.header}", f".include {self.netlist}"]
         lines += [f".include {ROOT / 'netlist' / (lv + '.spice')}" for lv in levels]
         return "\n".join(lines)

@@ -28,7 +28,6 @@ def deck(c, temp, fcode, fh, qcode, mode, analysis, out):
 {c.includes(["filter", "cantrim_core"])}
 .param vdd={c.vdd}
 .temp {temp}
-.option seed={c.seed}
 Vdd vdd 0 {c.vdd}
 Vbench vb 0 {c.vdd}
 Iptat vb ibias {c.ptat(temp):.6e}

@@ -65,7 +65,6 @@ def tran_deck(c, t_stop):
 {c.includes()}
 .param vdd={c.vdd}
 .temp {c.temp}
-.option seed={c.seed}
 * the transient's own settings: trapezoidal integration with a 10 ns maximum step. Isolated
 * resonator 1 at a fixed code (tt) lags the tone by 3.5 deg with it; gear gave 24.5 deg at 20 ns,
 * 7.8 deg at 10 ns and 4.9 deg at 7 ns (gear's numerical damping shifts a Q-14 resonator), and
@@ -106,7 +105,6 @@ def core_deck(c, fcode, fh, qcode):
 {c.includes(["filter", "cantrim_core"])}
 .param vdd={c.vdd}
 .temp {c.temp}
-.option seed={c.seed}
 Vdd vdd 0 {c.vdd}
 Vbench vb 0 {c.vdd}
 Iptat vb ibias {c.ptat():.6e}
