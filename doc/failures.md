@@ -106,3 +106,13 @@ schematic simulation unless a line says otherwise.
   thresholds on a sampling edge, and the unknown propagated through the vote. Fix: one input
   threshold at vdd/2 (an input flip-flop resolves to 0 or 1) and a two-flip-flop synchroniser
   on cmp_ph and cmp_am in the controller.
+- **The filter latched at ss_cold with the A nodes at 1.03 V and the B nodes at 0.24 V** (every
+  code; the pass band was gone and the f search ran to code 63). Cause: ota_gyr's tail current
+  rose about 22 % with its input common mode (the kit's devices carry a VDS-dependent current),
+  beyond the other cells' CMFB authority; since the two gyrators of a resonator feed each other,
+  A high with B low was a second stable state, and the bias waking up after the operating point
+  kicked the filter into it. Fix: a tail clamp MN_TK (gate at vcm) in series above ota_gyr's
+  tail source: the input-common-mode effect on the output common-mode current drops to 2 %
+  (benches/blocks/ota_gyr_cm.sp), every filter node settles within 14 mV of vcm at ss_cold and
+  ff_hot for f codes 0, 32, 63 and Q codes 0, 63, and the ring-down decays in all four stable
+  cases at ss_cold (32.6, 89.4, 72.9, 35.0 dB).
