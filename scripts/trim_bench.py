@@ -28,6 +28,17 @@ WINDOWS = {"WARM": 128, "AZ": 8, "FBIT": 24, "RING": 32, "PDRST": 16, "SETTLE": 
 T_TRIM_ON = 3.0e-6     # trim rises (reset released at 2 us)
 T_USE = 20.0e-6        # use window after done, after T_SETTLE_USE
 T_SETTLE_USE = 10.0e-6
+# Integration of the trim transient, first choice first. Isolated resonator 1 at a fixed code
+# (tt) lags the tone by 3.5 deg with trapezoidal integration at 10 ns; gear gave 24.5 deg at
+# 20 ns, 7.8 deg at 10 ns and 4.9 deg at 7 ns (its numerical damping shifts a Q-14 resonator),
+# and took about twice the time at 7 ns. Trapezoidal integration stops on 'timestep too small'
+# in some runs (ss_cold, some mismatch samples): such a run is repeated whole with gear at 7 ns.
+# reltol 1e-3 (the tone's phasor and the codes need no more) took a third fewer Newton
+# iterations than 1e-4.
+INTEGRATION = {
+    "trap": ("trapezoidal, 10 ns maximum step (see INTEGRATION in scripts/trim_bench.py)", "10n"),
+    "gear": ("gear, 7 ns maximum step, after trapezoidal stopped on 'timestep too small'", "7n"),
+}
 CODES = ["fc5", "fc4", "fc3", "fc2", "fc1", "fc0", "fh", "qc5", "qc4", "qc3", "qc2", "qc1", "qc0"]
 
 
@@ -59,18 +70,14 @@ XCl2 outn 0 cap_cmim w=11.5u l=11.5u
 """
 
 
-def tran_deck(c, t_stop):
+def tran_deck(c, t_stop, method):
     pins = " ".join(["0"] * 13)
     return f"""* Cantrim trim run, {c.name}
 {c.includes()}
 .param vdd={c.vdd}
 .temp {c.temp}
-* the transient's own settings: trapezoidal integration with a 10 ns maximum step. Isolated
-* resonator 1 at a fixed code (tt) lags the tone by 3.5 deg with it; gear gave 24.5 deg at 20 ns,
-* 7.8 deg at 10 ns and 4.9 deg at 7 ns (gear's numerical damping shifts a Q-14 resonator), and
-* gear at 7 ns took twice the time of the whole run. reltol 1e-3 (the tone's phasor and the
-* codes need no more) took a third fewer Newton iterations than 1e-4.
-.option reltol=1e-3 method=trap
+* the transient's own settings: {INTEGRATION[method][0]}
+.option reltol=1e-3 method={method}
 Vdd vdd 0 {c.vdd}
 * PTAT bias from the bench's own supply
 Vbench vb 0 {c.vdd}
@@ -88,7 +95,7 @@ Rtrim trims trim 1k
 Xdut vdd 0 ibias inp inn outp outn vcm clk rst_n trim {pins} done sdo cantrim
 .save v(inp) v(inn) v(outp) v(outn) v(done) i(Vdd) {' '.join('v(xdut.' + n + ')' for n in CODES)}
 .control
-tran 5n {t_stop} 0 10n
+tran 5n {t_stop} 0 {INTEGRATION[method][1]}
 wrdata tran_sig.txt v(inp) v(inn) v(outp) v(outn) i(Vdd) v(done)
 wrdata tran_codes.txt {' '.join('v(xdut.' + n + ')' for n in CODES)}
 .endc
@@ -135,7 +142,15 @@ def main():
     compile_ctrl(c.dir)
     t_done = T_TRIM_ON + trim_clocks() * T_CLK
     t_stop = t_done + T_SETTLE_USE + T_USE + 2 * T_CLK
-    run_deck(c.dir, "trim_tran", tran_deck(c, t_stop))
+    method = "trap"
+    try:
+        run_deck(c.dir, "trim_tran", tran_deck(c, t_stop, method))
+    except SimError as exc:
+        if "timestep too small" not in str(exc).lower():
+            raise
+        method = "gear"
+        print("# trapezoidal integration stopped on 'timestep too small'; repeated with gear, 7 ns")
+        run_deck(c.dir, "trim_tran", tran_deck(c, t_stop, method))
     t, (vip, vin, vop, von, idd, vdone) = read_wrdata(c.dir / "tran_sig.txt", 6)
     tc, code_levels = read_wrdata(c.dir / "tran_codes.txt", len(CODES))
     if vdone[-1] < 0.9 * c.vdd:
