@@ -5,14 +5,8 @@
 .subckt ota_gyr inp inn outp outn ib vcm cmo cmi vdd vss
 * ib diode: 8 units of 2/4 um at 0.3 uA, moderate inversion, long L for matching
 XMN_D ib ib vss vss sg13_lv_nmos w=2u l=4u ng=1 as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06 m=8
-* tail: 8 units, W 1.875 um: corrects the DIBL gain of its higher VDS (against MN_D), less the 20 mV MN_TK takes: tail = ib at tt
-XMN_T tx ib vss vss sg13_lv_nmos w=1.875u l=4u ng=1 as=6.375e-13 ad=6.375e-13 ps=4.43e-06 pd=4.43e-06 m=8
-* tail clamp: gate at vcm, twice the pair's W at its L. At the nominal input common mode it is in
-* triode (20 ... 30 mV); above it, it holds MN_T's VDS, so a high input common mode cannot raise
-* the tail current. Without it the tail rose 22 % from an input CM of 0.55 V to 1.03 V (ss_cold),
-* more than the other cells' CMFB returns: A high / B low was a second stable state of the
-* resonator (each gyrator's inputs sit on the other's outputs). benches/blocks/ota_gyr_cm.sp.
-XMN_TK tail vcm tx vss sg13_lv_nmos w=24u l=0.3u ng=1 as=8.16e-12 ad=8.16e-12 ps=4.868e-05 pd=4.868e-05
+* tail: 8 units, W 1.85 um: corrects the +9% of its higher VDS (0.37 V against 0.24 V of MN_D)
+XMN_T tail ib vss vss sg13_lv_nmos w=1.85u l=4u ng=1 as=6.29e-13 ad=6.29e-13 ps=4.38e-06 pd=4.38e-06 m=8
 * pair: W/L 40, inversion coefficient 0.035 (tt) ... 0.063 (ss_cold, top code); L 0.3 um keeps input C at 25 fF a side and the fold pole high
 XMN_Pp fn inp tail vss sg13_lv_nmos w=12u l=0.3u ng=1 as=4.08e-12 ad=4.08e-12 ps=2.468e-05 pd=2.468e-05
 * pair, matched to MN_Pp
@@ -90,7 +84,6 @@ XCMn outn vss cap_cmim w=3.6u l=3.6u
 Cw_fp fp vss 2f
 Cw_fn fn vss 2f
 Cw_tail tail vss 1f
-Cw_tx tx vss 1f
 Cw_outp outp vss 3f
 Cw_outn outn vss 3f
 Cw_cmo cmo vss 1f

@@ -198,3 +198,49 @@ def settle_time(t, v, tol):
     if t[k + 1] > t[0] + 0.9 * (t[-1] - t[0]):
         raise MeasureError("settle_time: still moving in the last tenth of the run")
     return float(t[k + 1])
+
+
+def read_raw_last(path):
+    """Last point of every voltage vector in an ngspice ASCII raw file: {node: volts}.
+
+    Branch currents and the scale are left out. A missing file, a header without variables or
+    values, or a point with the wrong number of values raises MeasureError.
+    """
+    try:
+        with open(path) as fh:
+            lines = fh.read().splitlines()
+    except OSError as exc:
+        raise MeasureError(f"cannot read {path}: {exc}") from exc
+    try:
+        nvar = int(next(ln.split(":", 1)[1] for ln in lines if ln.startswith("No. Variables:")))
+        ivar = lines.index("Variables:")
+        ival = lines.index("Values:")
+    except (StopIteration, ValueError) as exc:
+        raise MeasureError(f"{path}: not an ASCII raw file") from exc
+    names, kinds = [], []
+    for ln in lines[ivar + 1:ivar + 1 + nvar]:
+        parts = ln.split()
+        if len(parts) < 3:
+            raise MeasureError(f"{path}: garbled variable line {ln!r}")
+        names.append(parts[1])
+        kinds.append(parts[2])
+    values = []
+    for ln in lines[ival + 1:]:
+        parts = ln.split()
+        if not parts:
+            continue
+        values.append(parts[-1])
+    if len(values) < nvar or len(values) % nvar:
+        raise MeasureError(f"{path}: {len(values)} values for {nvar} variables")
+    try:
+        last = [float(v) for v in values[-nvar:]]
+    except ValueError as exc:
+        raise MeasureError(f"{path}: a value is not a number") from exc
+    out = {}
+    for name, kind, val in zip(names, kinds, last):
+        if kind == "voltage":
+            node = name[2:-1] if name.startswith("v(") and name.endswith(")") else name
+            out[node] = val
+    if not out:
+        raise MeasureError(f"{path}: no voltage vectors")
+    return out

@@ -17,7 +17,8 @@ noiseless. Exits non-zero when a simulation or a measurement fails.
 import subprocess
 import sys
 
-from cantrim_meas import MeasureError, bandpass, db, integrated_noise, logic_word, mean_over, phasor, read_wrdata
+from cantrim_meas import (MeasureError, bandpass, db, integrated_noise, logic_word, mean_over, phasor, read_raw_last,
+                          read_wrdata)
 from spice_run import ROOT, Corner, SimError, run_deck
 
 F_TONE = 2.0e6
@@ -32,12 +33,12 @@ T_SETTLE_USE = 10.0e-6
 # (tt) lags the tone by 3.5 deg with trapezoidal integration at 10 ns; gear gave 24.5 deg at
 # 20 ns, 7.8 deg at 10 ns and 4.9 deg at 7 ns (its numerical damping shifts a Q-14 resonator),
 # and took about twice the time at 7 ns. Trapezoidal integration stops on 'timestep too small'
-# in some runs (ss_cold, some mismatch samples): such a run is repeated whole with gear at 7 ns.
-# reltol 1e-3 (the tone's phasor and the codes need no more) took a third fewer Newton
+# in some runs (ss_cold, some mismatch samples): such a run fails (see signoff/pending); gear at
+# 7 ns, which runs them, is kept here for the runs made by hand. reltol 1e-3 (the tone's phasor and the codes need no more) took a third fewer Newton
 # iterations than 1e-4.
 INTEGRATION = {
     "trap": ("trapezoidal, 10 ns maximum step (see INTEGRATION in scripts/trim_bench.py)", "10n"),
-    "gear": ("gear, 7 ns maximum step, after trapezoidal stopped on 'timestep too small'", "7n"),
+    "gear": ("gear, 7 ns maximum step (see INTEGRATION in scripts/trim_bench.py)", "7n"),
 }
 CODES = ["fc5", "fc4", "fc3", "fc2", "fc1", "fc0", "fh", "qc5", "qc4", "qc3", "qc2", "qc1", "qc0"]
 
@@ -103,12 +104,12 @@ wrdata tran_codes.txt {' '.join('v(xdut.' + n + ')' for n in CODES)}
 """
 
 
-def core_deck(c, fcode, fh, qcode):
-    """AC and noise of cantrim_core in use at the given codes."""
+def core_body(c, fcode, fh, qcode, title):
+    """cantrim_core in use at the given codes: iso off, gm_in full, trim blocks off."""
     bits = [(fcode >> (5 - k)) & 1 for k in range(6)] + [fh] + [(qcode >> (5 - k)) & 1 for k in range(6)]
     names = ["fc5", "fc4", "fc3", "fc2", "fc1", "fc0", "fh", "qc5", "qc4", "qc3", "qc2", "qc1", "qc0"]
     codes = "\n".join(f"V{n} {n} 0 {c.vdd if b else 0}" for n, b in zip(names, bits))
-    return f"""* Cantrim in use at the trimmed codes: .ac and .noise, {c.name}
+    return f"""* {title}, {c.name}
 {c.includes(["filter", "cantrim_core"])}
 .param vdd={c.vdd}
 .temp {c.temp}
@@ -117,14 +118,39 @@ Vbench vb 0 {c.vdd}
 Iptat vb ibias {c.ptat():.6e}
 {tone_sources()}
 {codes}
-* a 1 GOhm shunt on every node: the operating point otherwise fails to converge at -40 C
+* use: iso off, gm_in full, trim blocks off (iso gin_off gin_q az phen swa pdrst ten)
+Vmode0 lo 0 0
+Xdut vdd 0 ibias inp inn outp outn vcm {' '.join(names)} lo lo lo lo lo lo lo lo cph cam cantrim_core
+"""
+
+
+def settle_deck(c, fcode, fh, qcode):
+    """40 us of cantrim_core in use from the transient's own start: every node's last value.
+
+    The DC operating point of the whole macro has more than one solution (a dead q path, a
+    gyrator cascode bias not yet discharged) and at -40 C fails to converge; the .ac and .noise
+    deck starts its operating point from these values (.nodeset), which the transient reached.
+    """
+    return core_body(c, fcode, fh, qcode, "Cantrim in use: settling for the operating point") + """.control
+set filetype=ascii
+tran 0.2u 40u 39u
+write settle.raw
+.endc
+.end
+"""
+
+
+def core_deck(c, fcode, fh, qcode, nodes):
+    """AC and noise of cantrim_core in use at the given codes, op started from `nodes`."""
+    nodeset = "\n".join(f".nodeset v({n})={v:.6f}" for n, v in sorted(nodes.items())
+                         if n not in ("vdd", "vb"))
+    return core_body(c, fcode, fh, qcode, "Cantrim in use at the trimmed codes: .ac and .noise") + f"""* a 1 GOhm shunt on every node: the operating point otherwise fails to converge at -40 C
 * (floating storage nodes of the auto-zero and the detectors' coupling; 1 TOhm was not enough
 * at ss_cold); 1 nS against the filter's 1.2 uS end conductance and the transconductors'
 * output conductance of about 30 nS
 .option rshunt=1e9
-* use: iso off, gm_in full, trim blocks off (iso gin_off gin_q az phen swa pdrst ten)
-Vmode0 lo 0 0
-Xdut vdd 0 ibias inp inn outp outn vcm {' '.join(names)} lo lo lo lo lo lo lo lo cph cam cantrim_core
+* the operating point starts from the settled transient (settle_deck)
+{nodeset}
 .control
 ac lin 2201 1.0meg 3.2meg
 let hm = mag(v(outp,outn)/v(inp,inn))
@@ -142,15 +168,7 @@ def main():
     compile_ctrl(c.dir)
     t_done = T_TRIM_ON + trim_clocks() * T_CLK
     t_stop = t_done + T_SETTLE_USE + T_USE + 2 * T_CLK
-    method = "trap"
-    try:
-        run_deck(c.dir, "trim_tran", tran_deck(c, t_stop, method))
-    except SimError as exc:
-        if "timestep too small" not in str(exc).lower():
-            raise
-        method = "gear"
-        print("# trapezoidal integration stopped on 'timestep too small'; repeated with gear, 7 ns")
-        run_deck(c.dir, "trim_tran", tran_deck(c, t_stop, method))
+    run_deck(c.dir, "trim_tran", tran_deck(c, t_stop, "trap"))
     t, (vip, vin, vop, von, idd, vdone) = read_wrdata(c.dir / "tran_sig.txt", 6)
     tc, code_levels = read_wrdata(c.dir / "tran_codes.txt", len(CODES))
     if vdone[-1] < 0.9 * c.vdd:
@@ -166,7 +184,9 @@ def main():
     fh = logic_word(last[6:7], c.vdd)
     qcode = logic_word(last[7:13], c.vdd)
 
-    run_deck(c.dir, "trim_ac", core_deck(c, fcode, fh, qcode))
+    run_deck(c.dir, "trim_settle", settle_deck(c, fcode, fh, qcode))
+    nodes = read_raw_last(c.dir / "settle.raw")
+    run_deck(c.dir, "trim_ac", core_deck(c, fcode, fh, qcode, nodes))
     f, (hm,) = read_wrdata(c.dir / "ac_mag.txt", 1)
     bp = bandpass(f, hm)
     fn, (dens,) = read_wrdata(c.dir / "noise_out.txt", 1)

@@ -116,3 +116,9 @@ schematic simulation unless a line says otherwise.
   (benches/blocks/ota_gyr_cm.sp), every filter node settles within 14 mV of vcm at ss_cold and
   ff_hot for f codes 0, 32, 63 and Q codes 0, 63, and the ring-down decays in all four stable
   cases at ss_cold (32.6, 89.4, 72.9, 35.0 dB).
+  **Not kept:** with the clamp, the trim at tt ended at f code 30 with fh (tran_gain 0.156 dB, and
+  a fixed-code transient at those codes gave -0.03 dB at 2.000 MHz and -4.3 dB at 2.113 MHz), but
+  .ac at the same codes put the centre at 2.113 MHz, from an operating point that matches the
+  settled transient's within 15 mV on every filter node. The cause of that disagreement between
+  .ac and transient is not found; the clamp is taken out again until it is, and ss_cold stays
+  listed in signoff/pending (attempt 1 of the ss_cold rows).

@@ -14,11 +14,7 @@ Not judged: diode-connected devices (gate on drain: saturated by construction) a
 neutralisers MN_Np/MN_Nn of ota_term (source on drain: capacitors). The lower device of a
 series stack (MN_CTPB, MN_CTNB, MN_RB in ota_gyr: two unit devices in series make half the unit
 current) is half of one 2L device and sits in triode by construction; the stack keeps its
-margin (the upper device's row). The tail clamp MN_TK of ota_gyr (gate at vcm)
-sits in triode while the inputs are at vcm (20 ... 30 mV across it) and saturates only when the
-input common mode rises: it then holds MN_T's VDS, so that the tail current cannot grow with the
-input common mode (that growth let the resonator latch with A high and B low at ss_cold). MN_T
-keeps its margin at the nominal input (its row, refreshed with the clamp in place).
+margin (the upper device's row).
 
 Open: MP_RK, the cascode on the PMOS reference diode (high-swing connection, not in the
 signal path), is in triode at ff_hot in all three cells: its VDS is VSG(MP_R) - VDS(MP_T), and
@@ -31,8 +27,7 @@ PMOS level-shift follower (vpr one VSG above the cascode's drain), which leaves 
 | device | VDS ss_cold | margin ss_cold | VDS ff_hot | margin ff_hot | note |
 |---|---|---|---|---|---|
 | MN_D | 0.311 | 216 mV | 0.176 | 30 mV | diode |
-| MN_T | 0.211 | 117 mV | 0.383 | 236 mV | under MN_TK (tail clamp) |
-| MN_TK | 0.020 | -69 mV | 0.030 | -106 mV | tail clamp, triode at the nominal input CM by design |
+| MN_T | 0.231 | 137 mV | 0.413 | 266 mV |  |
 | MN_PP | 0.677 | 590 mV | 0.514 | 380 mV |  |
 | MN_PN | 0.677 | 590 mV | 0.515 | 381 mV |  |
 | MN_BP | 0.317 | 223 mV | 0.267 | 120 mV |  |
