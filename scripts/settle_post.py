@@ -3,10 +3,10 @@ node written to startup.txt lies more than 2 mV from its final value. Also names
 slowest node. Fails when the file is missing or garbled."""
 
 import os
-import sys
 from pathlib import Path
 
-from cantrim_meas import MeasureError, read_wrdata, settle_time
+from cantrim_meas import read_wrdata, settle_time
+from spice_run import bench_exit
 
 NODES = ["vcm", "outp", "outn", "a1p", "a1n", "b1p", "b1n", "a2p", "a2n", "b2p", "b2n",
          "if_in", "iq_in", "ig1", "it1", "iin", "ibo1", "ibuf", "icp1"]
@@ -24,8 +24,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except MeasureError as exc:
-        print(f"startup post failed: {exc}", file=sys.stderr)
-        sys.exit(1)
+    bench_exit(main, "startup post")

@@ -7,7 +7,10 @@ are included from netlist/. A simulation that fails raises SimError.
 
 import os
 import subprocess
+import sys
 from pathlib import Path
+
+from cantrim_meas import MeasureError
 
 ROOT = Path(__file__).resolve().parent.parent
 LEVELS = ["filter", "cantrim_core", "cantrim"]
@@ -82,3 +85,12 @@ def run_deck(folder, name, text, timeout_s=3600):
         tail = "\n".join((bad or out.splitlines())[-8:])
         raise SimError(f"{deck}: ngspice failed (exit {proc.returncode}):\n{tail}")
     return out
+
+
+def bench_exit(main, what):
+    """Run a bench's main(); a failed simulation or measurement exits 1 with its reason."""
+    try:
+        sys.exit(main())
+    except (SimError, MeasureError) as exc:
+        print(f"{what} failed: {exc}", file=sys.stderr)
+        sys.exit(1)

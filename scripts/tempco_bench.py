@@ -9,10 +9,9 @@ when a simulation or a measurement fails.
 """
 
 import cmath
-import sys
 
-from cantrim_meas import MeasureError, bandpass, read_wrdata
-from spice_run import Corner, SimError, run_deck
+from cantrim_meas import bandpass, read_wrdata
+from spice_run import Corner, bench_exit, run_deck
 from trim_bench import tone_sources
 
 NAMES = ["fc5", "fc4", "fc3", "fc2", "fc1", "fc0", "fh", "qc5", "qc4", "qc3", "qc2", "qc1", "qc0"]
@@ -99,8 +98,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (SimError, MeasureError) as exc:
-        print(f"tempco bench failed: {exc}", file=sys.stderr)
-        sys.exit(1)
+    bench_exit(main, "tempco bench")

@@ -15,11 +15,10 @@ noiseless. Exits non-zero when a simulation or a measurement fails.
 """
 
 import subprocess
-import sys
 
 from cantrim_meas import (MeasureError, bandpass, db, integrated_noise, logic_word, mean_over, phasor, read_raw_last,
                           read_wrdata)
-from spice_run import ROOT, Corner, SimError, run_deck
+from spice_run import ROOT, Corner, SimError, bench_exit, run_deck
 
 F_TONE = 2.0e6
 T_CLK = 1.0 / F_TONE
@@ -207,8 +206,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (SimError, MeasureError) as exc:
-        print(f"trim bench failed: {exc}", file=sys.stderr)
-        sys.exit(1)
+    bench_exit(main, "trim bench")
