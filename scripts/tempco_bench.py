@@ -32,11 +32,10 @@ Vbench vb 0 {c.vdd}
 Iptat vb ibias {c.ptat(temp):.6e}
 {tone_sources()}
 {codes}
-* a 1 GOhm shunt on every node: the operating point otherwise fails to converge at -40 C
-* (floating storage nodes of the auto-zero and the detectors' coupling; 1 TOhm was not enough
-* at ss_cold); 1 nS against the filter's 1.2 uS end conductance and the transconductors'
-* output conductance of about 30 nS
-.option rshunt=1e9
+* a 1 TOhm shunt on every node, for the floating storage nodes of the auto-zero and the
+* detectors' coupling (the operating point failed at -40 C without it). 1 GOhm moved the
+* centre at tt by 5 % against the transient's and is not used.
+.option rshunt=1e12
 Vlo lo 0 0
 Vhi hi 0 {c.vdd}
 * iso gin_off gin_q az phen swa pdrst ten

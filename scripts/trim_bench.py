@@ -143,11 +143,10 @@ def core_deck(c, fcode, fh, qcode, nodes):
     """AC and noise of cantrim_core in use at the given codes, op started from `nodes`."""
     nodeset = "\n".join(f".nodeset v({n})={v:.6f}" for n, v in sorted(nodes.items())
                          if n not in ("vdd", "vb"))
-    return core_body(c, fcode, fh, qcode, "Cantrim in use at the trimmed codes: .ac and .noise") + f"""* a 1 GOhm shunt on every node: the operating point otherwise fails to converge at -40 C
-* (floating storage nodes of the auto-zero and the detectors' coupling; 1 TOhm was not enough
-* at ss_cold); 1 nS against the filter's 1.2 uS end conductance and the transconductors'
-* output conductance of about 30 nS
-.option rshunt=1e9
+    return core_body(c, fcode, fh, qcode, "Cantrim in use at the trimmed codes: .ac and .noise") + f"""* a 1 TOhm shunt on every node, for the floating storage nodes of the auto-zero and the
+* detectors' coupling (the operating point failed at -40 C without it). 1 GOhm moved the
+* centre at tt by 5 % against the transient's and is not used.
+.option rshunt=1e12
 * the operating point starts from the settled transient (settle_deck)
 {nodeset}
 .control

@@ -88,8 +88,10 @@ schematic simulation unless a line says otherwise.
 - **The .ac and .noise operating point failed at -40 C** (gmin and source stepping failed; the
   transient fallback left the output dead, -196 dB). Cause: floating storage nodes (the
   comparator's auto-zero capacitors, the detectors' coupling nodes) held only by junctions.
-  Fix: `.option rshunt=1e12` in the op-based decks of the trim and tempco benches (1 pS on every
-  node against the filter's 1.2 uS end conductance).
+  Fix: `.option rshunt=1e12` in the op-based decks of the trim and tempco benches, and the trim
+  bench's .ac and .noise operating point started (.nodeset) from a 40 us transient of the macro
+  in use. A 1 GOhm shunt, tried for ss_cold, moved the .ac centre at tt from 2.014 to 2.122 MHz
+  with the transient unchanged (tran_gain 0.146 dB): not used; which node it loads is not found.
 - **Centre frequency 2.4 % high after the first trim run at tt.** Cause: the transient's
   integration, not the circuit: with gear and a 20 ns maximum step, isolated resonator 1 at code
   30 lagged the tone by 24.5 deg in transient against 1.6 deg in .ac (numerical damping and
@@ -122,3 +124,11 @@ schematic simulation unless a line says otherwise.
   settled transient's within 15 mV on every filter node. The cause of that disagreement between
   .ac and transient is not found; the clamp is taken out again until it is, and ss_cold stays
   listed in signoff/pending (attempt 1 of the ss_cold rows).
+- **The trim transient stops on 'timestep too small' at ss_cold (91 us, in the frequency
+  search) and in one mismatch sample at tt (80.7 us)** under trapezoidal integration. Gear at
+  7 ns runs them but at about twice the CPU time. Open (signoff/pending).
+- **Under mismatch at tt, four of five trim runs end with a dead filter** (tran_gain -36 to
+  -64 dB, f code 40 or 63). Not analysed yet; the common-mode latch that the tail clamp removes
+  at ss_cold is the first suspect. Open (signoff/pending).
+- **Start-up at ff_hot takes 65 us** against 50 (startup bench): vcm and every filter node follow
+  vcm slowly. Not analysed yet. Open (signoff/pending).
