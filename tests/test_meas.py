@@ -161,3 +161,13 @@ def test_settle_time():
     assert settle_time(t, np.full_like(t, 0.3), 1e-3) == 0.0
     with pytest.raises(MeasureError):
         settle_time(t, t, 1e-7)            # still moving at the end
+
+
+def test_read_raw_last():
+    from cantrim_meas import read_raw_last
+    v = read_raw_last(CASES / "raw_ascii.txt")
+    assert v == {"vcm": 0.551, "xdut.a1p": 0.592}
+    with pytest.raises(MeasureError):
+        read_raw_last(CASES / "wrdata_two.txt")       # not a raw file
+    with pytest.raises(MeasureError):
+        read_raw_last(CASES / "raw_short.txt")        # a value missing
