@@ -34,7 +34,42 @@ the Q code twice, with the detectors swapped, and the code is the rounded mean. 
 
 ## Results
 
-RESULTS_TABLE
+All figures below come from one run of CI (`.ci/run`: `signoff run signoff/cantrim.toml`,
+whole) in a fresh clone of this repository at commit d954cab on 2026-12-21, on this machine
+(8 cores), and are **schematic** figures: nothing is drawn or extracted yet. The verdict of that
+run was SIGNOFF OPEN: function_tt, idd and loops_pm met; everything else is in signoff/pending.
+The trim bench runs the whole circuit (cantrim_core on transistors, the controller in d_cosim)
+through its trim and 20 us of use, then .ac and .noise of cantrim_core at the codes it found.
+
+| row (limit) | tt | ff_hot | ss_cold |
+|---|---|---|---|
+| codes found: f code, fh, Q code | 31, 0, 18 | 5, 0, 13 | run stopped (see below) |
+| function_tt / function: 2 MHz tone gain in use, transient (±1.5 dB) | 0.146 dB, met | 0.053 dB | no figure |
+| f0: centre after trim (1.98 ... 2.02 MHz) | 2.0141 MHz | 2.0184 MHz | no figure |
+| bw: -3 dB bandwidth (180 ... 220 kHz) | 202.1 kHz | 202.1 kHz | no figure |
+| gain at centre (±1.5 dB) | 0.093 dB | -0.046 dB | no figure |
+| att_1m2 / att_3m0 (>= 30 dB) | 36.9 / 40.0 dB | 36.8 / 39.8 dB | no figure |
+| noise 1.9 ... 2.1 MHz, .noise (<= 800 uVrms) | 390.9 uVrms | 434.2 uVrms | no figure |
+| idd, use with trim blocks off (<= 80 uA, tt) | 52.8 uA, met | 59.5 uA | - |
+| loops_pm, six loops (>= 45 deg) | 60.6 ... 84.4 deg | 56.3 ... 84.4 deg | 61.0 ... 85.3 deg |
+| filter_stable, four cases (>= 6 dB) | 26.0 ... 80.0 dB | 56.9 ... 75.4 dB | 7.8, 92.8, -4.2 dB, one case no figure |
+| startup (<= 50 us) | 13.7 us | 65.2 us | 19.1 us |
+| bw_mismatch, gain_mismatch (5 samples at tt) | one sample stopped, four end with a dead filter | | |
+| f0_tempco (stretch, <= 3 %) | bench failed (.ac at -40 C) | | |
+
+Not met, and why (signoff/pending has every row): at ss_cold the trim transient stops on
+'timestep too small' at 91 us, and the filter latches its common mode at high f codes there
+(found with the stable bench; a tail clamp in ota_gyr removes the latch but is not in yet, see
+doc/failures.md); under mismatch at tt the trim ends with a dead filter in four of five samples;
+start-up at ff_hot takes 65 us. The model, the logic bench, the flow, the layout and the planted
+faults are not built yet.
+
+Time: the whole CI run took 1,013 s of wall time (16.9 min). One trim run at tt took about 16
+CPU minutes (one thread, ngspice's own time, read while the eight trim runs of that sign-off
+shared the 8 cores); the plan's budget is 12.
+
+Headroom and the choice of vcm (0.55 V) and of the NMOS input pair: doc/interfaces.md and
+doc/headroom.md.
 
 ## Commands
 
