@@ -65,8 +65,9 @@ start-up at ff_hot takes 65 us. The model, the logic bench, the flow, the layout
 faults are not built yet.
 
 Time: the whole CI run took 1,013 s of wall time (16.9 min). One trim run at tt took about 16
-CPU minutes (one thread, ngspice's own time, read while the eight trim runs of that sign-off
-shared the 8 cores); the plan's budget is 12.
+CPU minutes of ngspice time (one thread; read from the process in a whole sign-off run in the
+working tree just before, while its eight trim runs shared the 8 cores); the plan's budget
+is 12.
 
 Headroom and the choice of vcm (0.55 V) and of the NMOS input pair: doc/interfaces.md and
 doc/headroom.md.
