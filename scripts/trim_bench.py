@@ -28,17 +28,13 @@ WINDOWS = {"WARM": 128, "AZ": 8, "FBIT": 24, "RING": 32, "PDRST": 16, "SETTLE": 
 T_TRIM_ON = 3.0e-6     # trim rises (reset released at 2 us)
 T_USE = 20.0e-6        # use window after done, after T_SETTLE_USE
 T_SETTLE_USE = 10.0e-6
-# Integration of the trim transient, first choice first. Isolated resonator 1 at a fixed code
-# (tt) lags the tone by 3.5 deg with trapezoidal integration at 10 ns; gear gave 24.5 deg at
-# 20 ns, 7.8 deg at 10 ns and 4.9 deg at 7 ns (its numerical damping shifts a Q-14 resonator),
-# and took about twice the time at 7 ns. Trapezoidal integration stops on 'timestep too small'
-# in some runs (ss_cold, some mismatch samples): such a run fails (see signoff/pending); gear at
-# 7 ns, which runs them, is kept here for the runs made by hand. reltol 1e-3 (the tone's phasor and the codes need no more) took a third fewer Newton
-# iterations than 1e-4.
-INTEGRATION = {
-    "trap": ("trapezoidal, 10 ns maximum step (see INTEGRATION in scripts/trim_bench.py)", "10n"),
-    "gear": ("gear, 7 ns maximum step (see INTEGRATION in scripts/trim_bench.py)", "7n"),
-}
+# Integration of the trim transient: trapezoidal, 10 ns maximum step. Isolated resonator 1 at
+# a fixed code (tt) lags the tone by 3.5 deg with it; gear gave 24.5 deg at 20 ns, 7.8 deg at
+# 10 ns and 4.9 deg at 7 ns (its numerical damping shifts a Q-14 resonator) and took about twice
+# the time at 7 ns. Trapezoidal integration stops on 'timestep too small' in some runs (ss_cold,
+# one mismatch sample): such a run fails and is listed in signoff/pending. reltol 1e-3 (the
+# tone's phasor and the codes need no more) took a third fewer Newton iterations than 1e-4.
+MAXSTEP = "10n"
 CODES = ["fc5", "fc4", "fc3", "fc2", "fc1", "fc0", "fh", "qc5", "qc4", "qc3", "qc2", "qc1", "qc0"]
 
 
@@ -70,14 +66,14 @@ XCl2 outn 0 cap_cmim w=11.5u l=11.5u
 """
 
 
-def tran_deck(c, t_stop, method):
+def tran_deck(c, t_stop):
     pins = " ".join(["0"] * 13)
     return f"""* Cantrim trim run, {c.name}
 {c.includes()}
 .param vdd={c.vdd}
 .temp {c.temp}
-* the transient's own settings: {INTEGRATION[method][0]}
-.option reltol=1e-3 method={method}
+* the transient's own settings: trapezoidal, reltol 1e-3 (see scripts/trim_bench.py)
+.option reltol=1e-3 method=trap
 Vdd vdd 0 {c.vdd}
 * PTAT bias from the bench's own supply
 Vbench vb 0 {c.vdd}
@@ -95,7 +91,7 @@ Rtrim trims trim 1k
 Xdut vdd 0 ibias inp inn outp outn vcm clk rst_n trim {pins} done sdo cantrim
 .save v(inp) v(inn) v(outp) v(outn) v(done) i(Vdd) {' '.join('v(xdut.' + n + ')' for n in CODES)}
 .control
-tran 5n {t_stop} 0 {INTEGRATION[method][1]}
+tran 5n {t_stop} 0 {MAXSTEP}
 wrdata tran_sig.txt v(inp) v(inn) v(outp) v(outn) i(Vdd) v(done)
 wrdata tran_codes.txt {' '.join('v(xdut.' + n + ')' for n in CODES)}
 .endc
@@ -106,8 +102,7 @@ wrdata tran_codes.txt {' '.join('v(xdut.' + n + ')' for n in CODES)}
 def core_body(c, fcode, fh, qcode, title):
     """cantrim_core in use at the given codes: iso off, gm_in full, trim blocks off."""
     bits = [(fcode >> (5 - k)) & 1 for k in range(6)] + [fh] + [(qcode >> (5 - k)) & 1 for k in range(6)]
-    names = ["fc5", "fc4", "fc3", "fc2", "fc1", "fc0", "fh", "qc5", "qc4", "qc3", "qc2", "qc1", "qc0"]
-    codes = "\n".join(f"V{n} {n} 0 {c.vdd if b else 0}" for n, b in zip(names, bits))
+    codes = "\n".join(f"V{n} {n} 0 {c.vdd if b else 0}" for n, b in zip(CODES, bits))
     return f"""* {title}, {c.name}
 {c.includes(["filter", "cantrim_core"])}
 .param vdd={c.vdd}
@@ -119,16 +114,16 @@ Iptat vb ibias {c.ptat():.6e}
 {codes}
 * use: iso off, gm_in full, trim blocks off (iso gin_off gin_q az phen swa pdrst ten)
 Vmode0 lo 0 0
-Xdut vdd 0 ibias inp inn outp outn vcm {' '.join(names)} lo lo lo lo lo lo lo lo cph cam cantrim_core
+Xdut vdd 0 ibias inp inn outp outn vcm {' '.join(CODES)} lo lo lo lo lo lo lo lo cph cam cantrim_core
 """
 
 
 def settle_deck(c, fcode, fh, qcode):
     """40 us of cantrim_core in use from the transient's own start: every node's last value.
 
-    The DC operating point of the whole macro has more than one solution (a dead q path, a
-    gyrator cascode bias not yet discharged) and at -40 C fails to converge; the .ac and .noise
-    deck starts its operating point from these values (.nodeset), which the transient reached.
+    The DC operating point of the whole macro failed to converge at -40 C, and the transient's
+    own starting point had bias nodes far from their settled values (the q path off, a cascode
+    bias high); the .ac and .noise deck starts its operating point from these values (.nodeset).
     """
     return core_body(c, fcode, fh, qcode, "Cantrim in use: settling for the operating point") + """.control
 set filetype=ascii
@@ -166,7 +161,7 @@ def main():
     compile_ctrl(c.dir)
     t_done = T_TRIM_ON + trim_clocks() * T_CLK
     t_stop = t_done + T_SETTLE_USE + T_USE + 2 * T_CLK
-    run_deck(c.dir, "trim_tran", tran_deck(c, t_stop, "trap"))
+    run_deck(c.dir, "trim_tran", tran_deck(c, t_stop))
     t, (vip, vin, vop, von, idd, vdone) = read_wrdata(c.dir / "tran_sig.txt", 6)
     tc, code_levels = read_wrdata(c.dir / "tran_codes.txt", len(CODES))
     if vdone[-1] < 0.9 * c.vdd:
