@@ -12,34 +12,18 @@ import cmath
 
 from cantrim_meas import bandpass, read_wrdata
 from spice_run import Corner, bench_exit, run_deck
-from trim_bench import tone_sources
+from trim_bench import core_body
 
-NAMES = ["fc5", "fc4", "fc3", "fc2", "fc1", "fc0", "fh", "qc5", "qc4", "qc3", "qc2", "qc1", "qc0"]
 TEMPS = [-40.0, 27.0, 85.0]
 
 
 def deck(c, temp, fcode, fh, qcode, mode, analysis, out):
     """cantrim_core at the codes; mode 'f' = iso on, gm_in 1/4; 'q' or 'use' = iso off, full."""
-    bits = [(fcode >> (5 - k)) & 1 for k in range(6)] + [fh] + [(qcode >> (5 - k)) & 1 for k in range(6)]
-    codes = "\n".join(f"V{n} {n} 0 {c.vdd if b else 0}" for n, b in zip(NAMES, bits))
-    iso, gin_q = ("hi", "hi") if mode == "f" else ("lo", "lo")
-    return f"""* tempco: cantrim_core, {mode}, {temp} C, {c.name}
-{c.includes(["filter", "cantrim_core"])}
-.param vdd={c.vdd}
-.temp {temp}
-Vdd vdd 0 {c.vdd}
-Vbench vb 0 {c.vdd}
-Iptat vb ibias {c.ptat(temp):.6e}
-{tone_sources()}
-{codes}
+    return core_body(c, fcode, fh, qcode, f"tempco: cantrim_core, {mode}, {temp} C", temp, mode == "f") + f"""\
 * a 1 TOhm shunt on every node, for the floating storage nodes of the auto-zero and the
 * detectors' coupling (the operating point failed at -40 C without it). 1 GOhm moved the
 * centre at tt by 5 % against the transient's and is not used.
 .option rshunt=1e12
-Vlo lo 0 0
-Vhi hi 0 {c.vdd}
-* iso gin_off gin_q az phen swa pdrst ten
-Xdut vdd 0 ibias inp inn outp outn vcm {' '.join(NAMES)} {iso} lo {gin_q} lo lo lo lo lo cph cam cantrim_core
 .control
 {analysis}
 {out}

@@ -99,22 +99,27 @@ wrdata tran_codes.txt {' '.join('v(xdut.' + n + ')' for n in CODES)}
 """
 
 
-def core_body(c, fcode, fh, qcode, title):
-    """cantrim_core in use at the given codes: iso off, gm_in full, trim blocks off."""
+def core_body(c, fcode, fh, qcode, title, temp=None, fsearch=False):
+    """cantrim_core at the given codes, at temp (default: the corner's), the PTAT current
+    following it. In use (default): iso off, gm_in full, trim blocks off. fsearch: iso on and
+    gm_in at 1/4, as in the frequency search."""
+    temp = c.temp if temp is None else temp
     bits = [(fcode >> (5 - k)) & 1 for k in range(6)] + [fh] + [(qcode >> (5 - k)) & 1 for k in range(6)]
     codes = "\n".join(f"V{n} {n} 0 {c.vdd if b else 0}" for n, b in zip(CODES, bits))
+    mode = "hi lo hi" if fsearch else "lo lo lo"
+    high = f"Vhi hi 0 {c.vdd}\n" if fsearch else ""
     return f"""* {title}, {c.name}
 {c.includes(["filter", "cantrim_core"])}
 .param vdd={c.vdd}
-.temp {c.temp}
+.temp {temp}
 Vdd vdd 0 {c.vdd}
 Vbench vb 0 {c.vdd}
-Iptat vb ibias {c.ptat():.6e}
+Iptat vb ibias {c.ptat(temp):.6e}
 {tone_sources()}
 {codes}
-* use: iso off, gm_in full, trim blocks off (iso gin_off gin_q az phen swa pdrst ten)
-Vmode0 lo 0 0
-Xdut vdd 0 ibias inp inn outp outn vcm {' '.join(CODES)} lo lo lo lo lo lo lo lo cph cam cantrim_core
+Vlo lo 0 0
+{high}* iso gin_off gin_q, then az phen swa pdrst ten (the trim blocks off)
+Xdut vdd 0 ibias inp inn outp outn vcm {' '.join(CODES)} {mode} lo lo lo lo lo cph cam cantrim_core
 """
 
 
