@@ -3,7 +3,7 @@
 PYTHON ?= python3
 BUILD  := build
 
-.PHONY: setup build rtl test trim signoff sim-% clean
+.PHONY: setup build rtl test trim trim-fine signoff sim-% blocks headroom noise-fsearch f0-budget crossings crossings-blocks mismatch clean
 
 setup:
 	$(PYTHON) -m pip install -q -r requirements.txt
@@ -27,9 +27,55 @@ test: setup
 trim: setup build
 	signoff sim signoff/cantrim.toml trim --corner tt
 
+# the trim at the typical corner with the step held at 2.8 ns or less at the end of each frequency
+# decision (outside CI: it takes the trim run from about 42 to 63 minutes; scripts/trim_bench.py)
+trim-fine: setup build
+	CANTRIM_FINE_STEP=1 signoff sim signoff/cantrim.toml trim --corner tt --samples 0 --out $(BUILD)/trim_fine
+
 # one bench at the typical corner: make sim-loops, sim-stable, sim-startup, sim-tempco
 sim-%: setup build
 	signoff sim signoff/cantrim.toml $* --corner tt
+
+# every leaf block's own bench at the three locked corners (benches/blocks/blocks.toml)
+BLOCK_BENCHES := ota_gyr_ac ota_gyr_cm ota_term_ac obuf_ac idac6_dnl comp_delay comp_offset pdet_step tsw_ron
+blocks: setup build
+	signoff sim benches/blocks/blocks.toml $(BLOCK_BENCHES) --corner tt,ss_cold,ff_hot --out $(BUILD)/blocks
+
+# every device's saturation margin in ota_gyr, ota_term and obuf at ss_cold and ff_hot (schematic
+# device names, one core); doc/headroom.md is written from the run by scripts/headroom_table.py
+headroom:
+	signoff sim benches/blocks/blocks.toml headroom --corner ss_cold,ff_hot --schematic -j 1 --out $(BUILD)/headroom
+	$(PYTHON) scripts/headroom_table.py $(BUILD)/headroom doc/headroom.md
+
+# outside CI: A1's noise in the frequency search and the vote's decision error (an estimate from
+# .noise), and each term of the trimmed centre's error with the f-DAC code margin, at the three
+# corners (f0-budget also at the two ends of the f-DAC range); records in doc/f0_budget.md
+noise-fsearch: setup build
+	-signoff sim benches/blocks/blocks.toml noise_fsearch --corner tt,ss_cold,ff_hot --out $(BUILD)/noise_fsearch
+	$(PYTHON) scripts/record_runs.py $(BUILD)/noise_fsearch "Noise in the frequency search" "make noise-fsearch" > $(BUILD)/noise_fsearch.md
+
+f0-budget: setup build
+	-signoff sim benches/blocks/blocks.toml f0_budget --corner tt,ss_cold,ff_hot,x_fhigh,x_flow --out $(BUILD)/f0_budget
+	$(PYTHON) scripts/record_runs.py $(BUILD)/f0_budget "Terms of the trimmed centre" "make f0-budget" > $(BUILD)/f0_budget.md
+
+# outside CI: each block's bench and the trim at the crossings that the specification's ranges
+# allow (the f-DAC range ends; fast and hot at low supply; passives against transistors);
+# the record doc/crossings.md is written from the run by scripts/record_runs.py
+# (crossings-blocks alone: the block benches without the five trim runs)
+CROSSINGS := x_fhigh,x_flow,x_ff_lowv,x_ss_bcs,x_ff_wcs
+crossings: setup build
+	-signoff sim benches/blocks/blocks.toml $(BLOCK_BENCHES) trim --corner $(CROSSINGS) --samples 0 --out $(BUILD)/crossings
+	$(PYTHON) scripts/record_runs.py $(BUILD)/crossings "Crossings" "make crossings" > doc/crossings.md
+
+crossings-blocks: setup build
+	-signoff sim benches/blocks/blocks.toml $(BLOCK_BENCHES) --corner $(CROSSINGS) --samples 0 --out $(BUILD)/crossings
+	$(PYTHON) scripts/record_runs.py $(BUILD)/crossings "Crossings (block benches; the trim at the crossings not run)" "make crossings-blocks" > doc/crossings.md
+
+# outside CI: the trim under mismatch, five fixed-seed samples at ss_cold, ff_hot and the two
+# ends of the f-DAC range; the record doc/mismatch.md is written from the run
+mismatch: setup build
+	-signoff sim benches/blocks/blocks.toml trim --samples 5 --out $(BUILD)/mismatch
+	$(PYTHON) scripts/record_runs.py $(BUILD)/mismatch "Trim under mismatch" "make mismatch" > doc/mismatch.md
 
 # the whole sign-off (minutes; CI runs it)
 signoff: setup build

@@ -1,58 +1,60 @@
-* loops: phase margin of the common-mode loops of ota_gyr, ota_term (0.15 uA tail and zero tail)
-* and obuf, of obuf's differential feedback loop, and of one filter node shared by one ota_gyr and
-* two ota_term (0.34 and 0.15 uA tails) whose three CMFB loops are broken together.
-* Each loop is broken between the port pair (cmo -> cmi, or out -> fb) with 1 MH (DC closed) and
-* an injection through 1 F; loop gain T = -(return)/(injected); pm_deg = 180 + phase(T) at |T| = 1.
-* Loads as in the filter: 1.2 pF floating cap_cmim plus the gates of the next ota_gyr; obuf: 200 fF
-* cap_cmim per side plus 20 fF estimated pin wiring. Bias currents are PTAT in the deck's temperature.
-* No .lib/.temp: models, temperature and {vdd} come from the sign-off header.
-.include netlist/ota_gyr.spice
-.include netlist/ota_term.spice
-.include netlist/obuf.spice
+* loops: phase margin of every feedback loop of the analog macro.
+* 1-4: the common-mode loop of each filter node (A1, B1, A2, B2), inside the macro: bias, both
+*   DACs at the nominal codes (f code 29 with fh, Q code 32), the filter with its real
+*   common-mode capacitance on every node, comp_ph on A1, in use (iso off, gm_in full). Each
+*   node's only CMFB (in the ota_gyr that drives it) is tied at the filter's ports cmo*/cmi*
+*   through a probe (a 0 V source and a 0 A current source); the other three stay closed while one
+*   is measured. Loop gain by Tian's method: one run with the probe's voltage injection, one with
+*   its current injection, T = -1 / (1 - 1 / (2 (Ix Vy - Vx Iy) + Vx + Iy)), exact for any
+*   loading at the break (checked on a loop with a known answer: 97.66 deg computed, 97.66 deg).
+* 5: obuf's common-mode loop, probed the same way at its cmo/cmi ports; 200 fF cap_cmim per side
+*   and 20 fF estimated pin wiring on the outputs.
+* 6: obuf's differential loop, broken between out and fb with 1 MH (DC closed) and driven through
+*   1 F: the fb inputs are gates, so the break loads nothing the loop would see.
+* pm_deg = 180 + phase(T) at |T| = 1. No .lib/.temp: models, temperature and {vdd} come from
+* the sign-off header.
+.include $ROOT/netlist/filter.spice
 Vdd vdd 0 {vdd}
-Vcm vcm 0 0.55
-Vinj inj 0 dc 0 ac 1
-Vinjp injp 0 dc 0 ac 0.5
-Vinjn injn 0 dc 0 ac 0.5 180
-* 1: ota_gyr CMFB
-Bg1 vdd ig1 I = {2.4u*(273.15+temper)/300.15}
-XG1 vcm vcm g1p g1n ig1 vcm cmo1 cmi1 vdd 0 ota_gyr
-XCG1 g1p g1n cap_cmim w=28.2u l=28.2u
-Lb1 cmo1 cmi1 1e6
-Cb1 cmi1 inj 1
-Bl1 vdd il1 I = {2.4u*(273.15+temper)/300.15}
-XL1 g1p g1n ol1p ol1n il1 vcm cl1 cl1 vdd 0 ota_gyr
-XCL1 ol1p ol1n cap_cmim w=28.2u l=28.2u
-* 2: ota_term CMFB, tail 0.15u
-Bt2 vdd it2 I = {0.15u*(273.15+temper)/300.15}
-Bo2 vdd io2 I = {0.3u*(273.15+temper)/300.15}
-XT2 vcm vcm t2p t2n it2 io2 vcm cmo2 cmi2 vdd 0 ota_term
-XCT2 t2p t2n cap_cmim w=28.2u l=28.2u
-Lb2 cmo2 cmi2 1e6
-Cb2 cmi2 inj 1
-Bl2 vdd il2 I = {2.4u*(273.15+temper)/300.15}
-XL2 t2p t2n ol2p ol2n il2 vcm cl2 cl2 vdd 0 ota_gyr
-XCL2 ol2p ol2n cap_cmim w=28.2u l=28.2u
-* 3: ota_term CMFB, tail 0
-Bt3 vdd it3 I = {0*(273.15+temper)/300.15}
-Bo3 vdd io3 I = {0.3u*(273.15+temper)/300.15}
-XT3 vcm vcm t3p t3n it3 io3 vcm cmo3 cmi3 vdd 0 ota_term
-XCT3 t3p t3n cap_cmim w=28.2u l=28.2u
-Lb3 cmo3 cmi3 1e6
-Cb3 cmi3 inj 1
-Bl3 vdd il3 I = {2.4u*(273.15+temper)/300.15}
-XL3 t3p t3n ol3p ol3n il3 vcm cl3 cl3 vdd 0 ota_gyr
-XCL3 ol3p ol3n cap_cmim w=28.2u l=28.2u
-* 4: obuf CMFB, feedback inputs tied to the outputs
+Vbench vb 0 {vdd}
+* PTAT bias: 1.00 uA at 27 C
+Bptat vb ibias I=1u*(273.15+temper)/300.15
+Vlo lo 0 0
+Vhi hi 0 {vdd}
+* ---- 1-4: the macro's analog core in use (as netlist/cantrim_core.spice: bias, DACs, filter,
+*      comp_ph on A1; the amplitude path hangs only on the pins and is left out)
+Xbias ibias lo lo lo if_ref if_in iq_ref iq_in ig1 ig2 ig3 ig4 it1 it2 iin iq1 iq2
++ ibo1 ibo2 ibo3 ibo4 ibo5 ibuf icp1 icp2 ica1 ica2 ipd1 ipd2 vcm vdd 0 bias
+* f code 29 = 011101 with fh = 1; Q code 32 = 100000
+Xdacf lo hi hi hi lo hi hi if_ref if_in vdd 0 idac6
+Xdacq hi lo lo lo lo lo lo iq_ref iq_in vdd 0 idac6
+Xflt inp inn outp outn a1p a1n lo hi ig1 ig2 ig3 ig4 it1 it2 iin iq1 iq2
++ ibo1 ibo2 ibo3 ibo4 ibo5 ibuf cmoa1 cmia1 cmob1 cmib1 cmoa2 cmia2 cmob2 cmib2 vcm vdd 0 filter
+Xcph a1p a1n cph lo lo icp1 icp2 vdd 0 comp
+Rsp vcm inp 1k
+Rsn vcm inn 1k
+XCl1 outp 0 cap_cmim w=11.5u l=11.5u
+XCl2 outn 0 cap_cmim w=11.5u l=11.5u
+* probes, driver side (cmo) first
+Vp_a1 cmoa1 cmia1 dc 0 ac 0
+Ip_a1 0 cmoa1 dc 0 ac 0
+Vp_b1 cmob1 cmib1 dc 0 ac 0
+Ip_b1 0 cmob1 dc 0 ac 0
+Vp_a2 cmoa2 cmia2 dc 0 ac 0
+Ip_a2 0 cmoa2 dc 0 ac 0
+Vp_b2 cmob2 cmib2 dc 0 ac 0
+Ip_b2 0 cmob2 dc 0 ac 0
+* ---- 5: obuf common-mode loop
 Bb4 vdd ib4 I = {1u*(273.15+temper)/300.15}
-XB4 vcm vcm b4p b4n b4p b4n ib4 vcm cmo4 cmi4 vdd 0 obuf
+XB4 vcm vcm b4p b4n b4p b4n ib4 vcm cmoo4 cmio4 vdd 0 obuf
 XCB4p b4p 0 cap_cmim w=11.5u l=11.5u
 XCB4n b4n 0 cap_cmim w=11.5u l=11.5u
 Cpin4p b4p 0 20f
 Cpin4n b4n 0 20f
-Lb4 cmo4 cmi4 1e6
-Cb4 cmi4 inj 1
-* 5: obuf differential loop, CMFB closed
+Vp_o4 cmoo4 cmio4 dc 0 ac 0
+Ip_o4 0 cmoo4 dc 0 ac 0
+* ---- 6: obuf differential loop, CMFB closed
+Vinjp injp 0 dc 0 ac 0.5
+Vinjn injn 0 dc 0 ac 0.5 180
 Bb5 vdd ib5 I = {1u*(273.15+temper)/300.15}
 XB5 vcm vcm b5p b5n f5p f5n ib5 vcm cm5 cm5 vdd 0 obuf
 XCB5p b5p 0 cap_cmim w=11.5u l=11.5u
@@ -63,82 +65,38 @@ Lb5p b5p f5p 1e6
 Lb5n b5n f5n 1e6
 Cb5p f5p injp 1
 Cb5n f5n injn 1
-* 6: one node pair (n6p, n6n) shared by ota_gyr and two ota_term (0.34 and 0.15 uA tails);
-*    one injection drives all three cmi through their own breaks; T = -sum(cmo)/inj
-Bg6 vdd ig6 I = {2.4u*(273.15+temper)/300.15}
-Bt6a vdd it6a I = {0.34u*(273.15+temper)/300.15}
-Bo6a vdd io6a I = {0.3u*(273.15+temper)/300.15}
-Bt6b vdd it6b I = {0.15u*(273.15+temper)/300.15}
-Bo6b vdd io6b I = {0.3u*(273.15+temper)/300.15}
-XG6 vcm vcm n6p n6n ig6 vcm cmo6g cmi6g vdd 0 ota_gyr
-XT6a vcm vcm n6p n6n it6a io6a vcm cmo6a cmi6a vdd 0 ota_term
-XT6b vcm vcm n6p n6n it6b io6b vcm cmo6b cmi6b vdd 0 ota_term
-XC6 n6p n6n cap_cmim w=28.2u l=28.2u
-Lb6g cmo6g cmi6g 1e6
-Cb6g cmi6g inj 1
-Lb6a cmo6a cmi6a 1e6
-Cb6a cmi6a inj 1
-Lb6b cmo6b cmi6b 1e6
-Cb6b cmi6b inj 1
-Bl6 vdd il6 I = {2.4u*(273.15+temper)/300.15}
-XL6 n6p n6n ol6p ol6n il6 vcm cl6 cl6 vdd 0 ota_gyr
-XCL6 ol6p ol6n cap_cmim w=28.2u l=28.2u
 .control
-op
+* 1-5: Tian's method at each probe
+foreach nd a1 b1 a2 b2 o4
+  alter vp_$nd acmag=1
+  ac dec 20 1e3 1e10
+  set pv = $curplot
+  let ix = i(vp_$nd)
+  let vx = v(cmo$nd)
+  alter vp_$nd acmag=0
+  alter ip_$nd acmag=1
+  ac dec 20 1e3 1e10
+  alter ip_$nd acmag=0
+  let t = -1/(1-1/(2*({$pv}.ix*v(cmo$nd)-{$pv}.vx*i(vp_$nd))+{$pv}.vx+i(vp_$nd)))
+  let tm = mag(t)
+  let tp = 180/pi*cph(t)
+  meas ac fu when tm=1 fall=1
+  meas ac phu find tp at=fu
+  let pm = 180 + phu - 360*floor(tp[0]/360 + 0.5)
+  let fu_mhz = fu/1e6
+  let t0 = tm[0]
+  echo "# loop $nd: DC loop gain $&t0, unity-gain frequency $&fu_mhz MHz"
+  echo "pm_deg = $&pm"
+end
+* 6: obuf differential loop
 ac dec 20 1e3 1e10
-let t_g = -v(cmo1)/v(cmi1)
-let tdb_g = db(t_g)
-let tph_g = 180/pi*cph(t_g)
-meas ac fu_g when tdb_g=0 fall=1
-meas ac ph_g find tph_g at=fu_g
-let ph0_g = tph_g[0]
-let pm_g = 180 + ph_g - 360*floor(ph0_g/360 + 0.5)
-echo "# loop ota_gyr CMFB: unity-gain frequency $&fu_g Hz"
-echo "pm_deg = $&pm_g"
-let t_t = -v(cmo2)/v(cmi2)
-let tdb_t = db(t_t)
-let tph_t = 180/pi*cph(t_t)
-meas ac fu_t when tdb_t=0 fall=1
-meas ac ph_t find tph_t at=fu_t
-let ph0_t = tph_t[0]
-let pm_t = 180 + ph_t - 360*floor(ph0_t/360 + 0.5)
-echo "# loop ota_term CMFB, 0.15 uA tail: unity-gain frequency $&fu_t Hz"
-echo "pm_deg = $&pm_t"
-let t_z = -v(cmo3)/v(cmi3)
-let tdb_z = db(t_z)
-let tph_z = 180/pi*cph(t_z)
-meas ac fu_z when tdb_z=0 fall=1
-meas ac ph_z find tph_z at=fu_z
-let ph0_z = tph_z[0]
-let pm_z = 180 + ph_z - 360*floor(ph0_z/360 + 0.5)
-echo "# loop ota_term CMFB, zero tail: unity-gain frequency $&fu_z Hz"
-echo "pm_deg = $&pm_z"
-let t_b = -v(cmo4)/v(cmi4)
-let tdb_b = db(t_b)
-let tph_b = 180/pi*cph(t_b)
-meas ac fu_b when tdb_b=0 fall=1
-meas ac ph_b find tph_b at=fu_b
-let ph0_b = tph_b[0]
-let pm_b = 180 + ph_b - 360*floor(ph0_b/360 + 0.5)
-echo "# loop obuf CMFB: unity-gain frequency $&fu_b Hz"
-echo "pm_deg = $&pm_b"
 let t_d = -(v(b5p)-v(b5n))/(v(f5p)-v(f5n))
 let tdb_d = db(t_d)
 let tph_d = 180/pi*cph(t_d)
 meas ac fu_d when tdb_d=0 fall=1
 meas ac ph_d find tph_d at=fu_d
-let ph0_d = tph_d[0]
-let pm_d = 180 + ph_d - 360*floor(ph0_d/360 + 0.5)
+let pm_d = 180 + ph_d - 360*floor(tph_d[0]/360 + 0.5)
 echo "# loop obuf differential: unity-gain frequency $&fu_d Hz"
 echo "pm_deg = $&pm_d"
-let t_n = -(v(cmo6g)+v(cmo6a)+v(cmo6b))/v(inj)
-let tdb_n = db(t_n)
-let tph_n = 180/pi*cph(t_n)
-meas ac fu_n when tdb_n=0 fall=1
-meas ac ph_n find tph_n at=fu_n
-let ph0_n = tph_n[0]
-let pm_n = 180 + ph_n - 360*floor(ph0_n/360 + 0.5)
-echo "# loop shared node, ota_gyr + 2 ota_term CMFB: unity-gain frequency $&fu_n Hz"
-echo "pm_deg = $&pm_n"
 .endc
 .end

@@ -1,7 +1,7 @@
 * startup: cantrim_core from a supply ramp of 0 to vdd in 10 us, at the nominal codes in use
 * (f code 29 with fh, Q code 32, trim blocks off). The bench's PTAT current is present from
 * the start. The deck writes the bias and common-mode nodes; scripts/settle_post.py prints
-* settle_us: the last time any of them is more than 1% of vdd from its final value.
+* settle_us: the last time any of them is more than 2 mV from its final value (its value at 80 us).
 .include $ROOT/netlist/filter.spice
 .include $ROOT/netlist/cantrim_core.spice
 Vdd vdd 0 pwl(0 0 10u {vdd})

@@ -125,9 +125,14 @@ Cases found by reading the plan and the specification; nothing was simulated in 
        (rtl/ctrl.sv defaults); the ngspice trim uses the short windows (24, 3), since its
        devices are silent. A refresh of the auto-zero between bits is not built; the
        comparator's stored offset is specified to hold over 200 us instead.
-     - still open: not simulated (ngspice's transient is noiseless); the A1 noise budget from
-       .noise with iso on, and the vote's decision error from it, are listed in
-       signoff/pending (noise_fsearch)
+     - computed in the second cut (scripts/noise_fsearch.py, make target noise-fsearch; an
+       estimate from .noise and a Gaussian model, schematic): 300 of 320 is enough for A1's
+       own noise (77 to 106 independent samples), but comp_ph's auto-zero holds one sample of
+       A1's 2 MHz noise (0.49 to 0.53 mV rms, 0.60 to 0.79 % of centre) through the whole
+       search, which no vote averages: as drawn the trimmed centre spreads 2.4 % (tt) to 13.6 %
+       (ff_hot) rms in silicon. Fix proposed, not built: a slow last store (2 us or more)
+       released by the controller about 10 us after the others; listed in signoff/pending
+       (noise_fsearch)
    * - R2-2
      - Detector coupling nodes reset with B2 shorted: A2's DC moves when iso opens, and the
        held difference reads as amplitude; both Q searches run to code 63.
@@ -146,3 +151,90 @@ Cases found by reading the plan and the specification; nothing was simulated in 
      - row loops_pm (the shared-node loop prints with the others); the same measurement inside
        cantrim_core, at A1, B1, A2 and B2 with every CMFB on the node broken, is not built and is
        listed in signoff/pending (loops_core)
+
+Third round: the second cut
+---------------------------
+
+The first cut was measured at every corner and under mismatch and the plan was revised (one
+common-mode feedback per filter node, a unique operating point, the terms of the centre after
+trim, the f-DAC range, the crossings). Its failing cases are rows FC and RV below. The concrete
+change to the transconductors (one CMFB per node) then went to one fresh reviewer, who had no
+part in it and got the specification, the revised plan and the change; that review was by
+reading and arithmetic, nothing was simulated in it (rows CM).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - FC-1, RV-1
+     - Two DC states of each resonator: the 25 % CMFB shares let the positive common-mode loop
+       A -> B -> A latch (ss_cold: A 1.03 V, B 0.24 V); four of five mismatch samples at tt
+       ended dead. Full-authority CMFBs in every cell on a node would fight over it instead.
+     - fatal
+     - One CMFB per node, in the ota_gyr that drives it, owning the whole top source (range
+       0.3 to 4.5 uA a side against a need of 0.9 to 3.6 uA); gT, gQ and gm_in (ota_term) have
+       fixed top sources and no CMFB (netlist/ota_gyr.spice, netlist/ota_term.spice).
+     - own rows cm_state (benches/cmstate.sp: wrong states at f codes 0 and 63, three
+       corners) and cm_state_mismatch (five samples at tt); benches/blocks/ota_gyr_cm.sp
+       (authority); rows function, bw_mismatch, gain_mismatch
+   * - FC-2, RV-2
+     - The .ac figures moved with the operating point's starting guess; holding the storage
+       nodes in use would change A1's and the pins' loads between the search and use.
+     - serious
+     - Every storage node has a DC path in every mode that loads nothing at 2 MHz: the
+       detectors' coupling nodes through pseudo-resistors to vcm (netlist/cantrim_core.spice),
+       comp_ph's offset-storage nodes likewise (netlist/comp.spice). The trim bench's .ac deck
+       has no shunt and no starting guess.
+     - own rows op_unique (trim.op_dev_mv) and tran_vs_ac (trim.tran_ac_db); the load check of
+       A1 and the pins (see CM rows and doc/f0_budget.md)
+   * - FC-3, RV-3
+     - Centre after trim +0.70 % (tt), +0.92 % (ff_hot): comparator delay, the transient's
+       trapezoidal step, compression; centring the floor first would add a quarter step.
+     - serious
+     - The trim bench holds the step at 2.5 ns or less through the frequency search (a gated
+       80 MHz sine into an RC of the bench's own, scripts/trim_bench.py); the circuit's
+       one-sided terms are taken out before the floor moves (doc/f0_budget.md).
+     - row f0 at every corner; doc/f0_budget.md
+   * - RV-4, RV-5
+     - The f-DAC range ignores Gm's slope against current and the bias chain's mismatch, and
+       its ends lie at crossed corners (ss, cap wcs, 85 C; ff, cap bcs, -40 C).
+     - serious
+     - The crossing corners are in benches/blocks/blocks.toml; the trimmed codes there are
+       recorded in doc/crossings.md.
+     - make crossings
+   * - CM-1
+     - The cmo node now drives all the top-source gates (28 units): its pole sits near
+       10 to 24 MHz, at the proposed loop bandwidth, so the A-node loops keep 27 to 49 deg.
+     - serious
+     - Confirmed by simulation (44 deg on A1 at tt). The CMFB diode carries twice the current
+       (sense tails ib/4, a 4-unit diode) and each output carries a 152 fF MIM to vss; the loop
+       is measured at the node with cmo's full gate load (Tian's method).
+     - row loops_pm (benches/loops.sp: A1, B1, A2, B2 inside the macro, obuf's two loops)
+   * - CM-2
+     - Without the cascoded reference the plain cmo diode sits at 0.45 V VSD against the
+       tops' 0.17 V: the node's common mode about -18 mV at ss_cold.
+     - minor
+     - The cmo diode cascoded to the tops' VDS (MP_CMK, gate vpc).
+     - benches/blocks/ota_gyr_cm.sp (cm_err_nominal_mv at three corners); row cm_state
+   * - CM-3
+     - The plan's "15 to 20 mV of common-mode error at full authority" and 45 deg of phase
+       margin cannot both hold: it needs 70 to 86 uS a side, a loop bandwidth of about 100 MHz.
+     - minor
+     - Read as three requirements: the restoring sign over the whole authority range, a small
+       error in use at every corner, code and sample, and the wrong-state row. The error at
+       the far ends of authority is 45 to 108 mV (pair input at a rail), 1 to 8 mV in use.
+     - benches/blocks/ota_gyr_cm.sp; rows cm_state, cm_state_mismatch
+   * - CM-4
+     - With B2 shorted (frequency search) A2's DC differential is the node's offset current
+       over (gT2 + Gm^2 R_on), 15 to 29 mV sigma; in about 2 % of samples at ff_hot gT2 and
+       A2's sense pairs saturate and A2's common mode has no loop gain through the search.
+       Resonator 1, which the search reads, is not affected; the ring-down recovers A2.
+     - minor
+     - None yet: listed in signoff/pending (a2_iso_state) until a run under mismatch with
+       iso on shows it or clears it.
+     - pending

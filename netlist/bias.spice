@@ -53,12 +53,17 @@ XMSIPD1 ipd1 tenb sw_ipd1 vdd sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68e-12 ad=0.68e
 XMPIPD2B m_IPD2 vbp vdd vdd sg13_lv_pmos w=20u l=5.9u ng=10 as=6.8e-12 ad=6.8e-12 ps=40.68e-6 pd=40.68e-6
 XMPIPD2T sw_ipd2 vbp m_IPD2 vdd sg13_lv_pmos w=80u l=1.47u ng=10 as=27.2e-12 ad=27.2e-12 ps=160.7e-6 pd=160.7e-6
 XMSIPD2 ipd2 tenb sw_ipd2 vdd sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68e-12 ad=0.68e-12 ps=4.68e-6 pd=4.68e-6
-* --- vcm: 0.30 uA PTAT into a long NMOS diode (0.5u/40u, strong inversion): the rise of VT at
-*     cold/slow is met by the PTAT current falling; no resistor; feeds gates only. 600 fF MIM.
-XMPVCMB m_VCM vbp vdd vdd sg13_lv_pmos w=6u l=5.9u ng=3 as=2.04e-12 ad=2.04e-12 ps=12.68e-6 pd=12.68e-6 ; vcm current 0.30 uA, 3 fingers B
-XMPVCMT vcm vbp m_VCM vdd sg13_lv_pmos w=24u l=1.47u ng=3 as=8.16e-12 ad=8.16e-12 ps=48.68e-6 pd=48.68e-6 ; upper device of the pair
-XMNVCM vcm vcm vss vss sg13_lv_nmos w=0.5u l=40u ng=1 as=0.17e-12 ad=0.17e-12 ps=1.68e-6 pd=1.68e-6 ; vcm diode: VGS about 0.556 V at 0.30 uA tt, +/- 25 mV over corners
-XCVCM vcm vss cap_cmim w=20u l=20u ; about 600 fF: vcm source 1/gm about 0.5 MOhm -> 0.3 us
+* --- vcm: 1.50 uA PTAT into a long NMOS diode (5 fingers 0.5u/40u, strong inversion): the rise of
+*     VT at cold/slow is met by the PTAT current falling; no resistor; feeds gates, and through the
+*     1 kOhm sources the input pins and their AC-coupling MIMs. 600 fF MIM.
+*     Second cut: 0.30 uA into one finger left vcm a 0.7 MOhm source; at ff_hot the pins' coupling
+*     MIMs drew 7 nA from it while the off detectors' inputs drifted after power-up, so vcm sat
+*     5 mV low until 64 us (startup row 65 us). Five times the current at the same density keeps
+*     the same VGS and cuts the source resistance five times.
+XMPVCMB m_VCM vbp vdd vdd sg13_lv_pmos w=30u l=5.9u ng=15 as=10.2e-12 ad=10.2e-12 ps=60.68e-6 pd=60.68e-6 ; vcm current 1.50 uA, 15 fingers B
+XMPVCMT vcm vbp m_VCM vdd sg13_lv_pmos w=120u l=1.47u ng=15 as=40.8e-12 ad=40.8e-12 ps=240.7e-6 pd=240.7e-6 ; upper device of the pair
+XMNVCM vcm vcm vss vss sg13_lv_nmos w=2.5u l=40u ng=5 as=0.85e-12 ad=0.85e-12 ps=5.68e-6 pd=5.68e-6 ; vcm diode, 5 fingers 0.5u/40u at 0.30 uA each: VGS about 0.556 V tt, +/- 25 mV over corners
+XCVCM vcm vss cap_cmim w=20u l=20u ; about 600 fF: with about 0.8 pF of diode and sense gates, vcm source 1/gm about 0.15 MOhm -> 0.2 us
 * --- f path: I_F = base + f DAC into an NMOS diode at if_in (8 fingers 2u/8u), 2 fingers copy I_F/4 to the PMOS I_F master
 XMNIFB m_IF if_in vss vss sg13_lv_nmos w=16u l=8u ng=8 as=5.44e-12 ad=5.44e-12 ps=32.68e-6 pd=32.68e-6 ; I_F diode 1.86 ... 3.0 uA, 8 fingers 2u/8u, upper 16u/4u
 XMNIFT if_in if_in m_IF vss sg13_lv_nmos w=128u l=4u ng=8 as=43.52e-12 ad=43.52e-12 ps=256.7e-6 pd=256.7e-6 ; upper device of the pair

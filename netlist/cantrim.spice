@@ -18,6 +18,11 @@ Aout [d_fc5 d_fc4 d_fc3 d_fc2 d_fc1 d_fc0 d_fh d_qc5 d_qc4 d_qc3 d_qc2 d_qc1 d_q
 + d_gin_q d_az d_phen d_swa d_pdrst d_ten d_done d_sdo]
 + [fc5 fc4 fc3 fc2 fc1 fc0 fh qc5 qc4 qc3 qc2 qc1 qc0 iso gin_off gin_q az phen swa pdrst ten done sdo]
 + ctrl_out
+* estimated wire loads: the comparators' outputs run about 120 um to the controller's inputs.
+* Without them the comparator's output edge into the input bridge stopped the trim transient on
+* 'timestep too small' (tt sample 1 at 33.18 us; doc/failures.md)
+Cw_cmp_ph cmp_ph vss 20f
+Cw_cmp_am cmp_am vss 20f
 .model ctrl_in adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=0.2n fall_delay=0.2n
 .model ctrl_sim d_cosim simulation="ivlng" sim_args=["ctrl_vvp"] delay=0.5n
 .model ctrl_out dac_bridge out_low=0 out_high={vdd} t_rise=1n t_fall=1n

@@ -13,15 +13,18 @@ Xdacf fc5 fc4 fc3 fc2 fc1 fc0 fh if_ref if_in vdd vss idac6
 * the Q DAC has no half bit: tied low
 Xdacq qc5 qc4 qc3 qc2 qc1 qc0 vss iq_ref iq_in vdd vss idac6
 * ---- filter
+* each filter node's CMFB tied: amplifier output to the gates it drives (one net a node)
 Xflt inp inn outp outn a1p a1n iso isob ig1 ig2 ig3 ig4 it1 it2 iin iq1 iq2
-+ ibo1 ibo2 ibo3 ibo4 ibo5 ibuf vcm vdd vss filter
++ ibo1 ibo2 ibo3 ibo4 ibo5 ibuf cma1 cma1 cmb1 cmb1 cma2 cma2 cmb2 cmb2 vcm vdd vss filter
 * ---- phase comparator, DC-coupled to A1; input stage always biased (icp1), gain stages on
 * icp2 and enabled by phen: from shortly before its auto-zero to the end of the frequency
 * search
 Xcph a1p a1n cmp_ph phen az icp1 icp2 vdd vss comp
 * ---- amplitude path: AC coupling of the input and output pins, each coupled node reset to
-* vcm by pdrst and then held on its 1 pF capacitor through the Q search (the switches'
-* junction leakage is the only discharge path; both sides see alike)
+* vcm by pdrst (fast, at warm-up) and held at vcm in every mode by a pseudo-resistor (two
+* back-to-back diode-connected PMOS, over 10 GOhm near zero volts: with 1 pF the high-pass
+* corner lies far below 2 MHz, so it loads nothing there and the pins see the same load in the
+* trim and in use)
 XCxi1 inp xip cap_cmim w=25.8u l=25.8u
 XCxi2 inn xin cap_cmim w=25.8u l=25.8u
 XCxo1 outp xop cap_cmim w=25.8u l=25.8u
@@ -30,6 +33,15 @@ Xrxi1 xip vcm pdrst pdrstb vdd vss tsw
 Xrxi2 xin vcm pdrst pdrstb vdd vss tsw
 Xrxo1 xop vcm pdrst pdrstb vdd vss tsw
 Xrxo2 xon vcm pdrst pdrstb vdd vss tsw
+* pseudo-resistors vcm -> xip, xin, xop, xon: L = 4 um, the bulk on each device's own source
+XMhia hia hia vcm vcm sg13_lv_pmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMhib hia hia xip xip sg13_lv_pmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMhna hna hna vcm vcm sg13_lv_pmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMhnb hna hna xin xin sg13_lv_pmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMhoa hoa hoa vcm vcm sg13_lv_pmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMhob hoa hoa xop xop sg13_lv_pmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMhma hma hma vcm vcm sg13_lv_pmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMhmb hma hma xon xon sg13_lv_pmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 * asw: swa = 0 puts the input on detector a and the output on detector b; swa = 1 swaps them
 Xsa1 xip dap swab swa vdd vss tsw
 Xsa2 xin dan swab swa vdd vss tsw

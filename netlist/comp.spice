@@ -6,6 +6,12 @@
 * vref through long-channel switches, so C1..C3 store the output offsets of S1 (with the input's own
 * DC offset), S2, S3 + S3b. Left: S4/S5's offset over the ~100 gain ahead, and C3's switch charge.
 * en = 0: ib2's mirror gate is grounded (S2..S5 and vref draw nothing), z -> vdd, w5 -> 0, out = 1.
+* Every storage node behind C1..C3 has a DC path in every mode: a 0.15u/6u PMOS to vref, gated
+* from vtap (a tap on vref's resistor), bulk at vref. Its conductance is a few pS at ff_hot (high-pass
+* slower than 10 ms behind C1..C3), far less cold. In use (en = 0) vref = vtap = vdd and the nodes sit
+* at vdd. Limitation: in trim, the gate leakage of S2..S4's pairs (0.1-1.5 pA) exceeds what this path
+* can source, so an en = 1 operating point without az has the nodes sagging below vref (after seconds,
+* not within a trim of 0.35 ms); az puts them back at vref.
 .subckt comp inp inn out en az ib1 ib2 vdd vss
 
 * ---- local logic: complements of en and az (static CMOS, no current at rest)
@@ -56,7 +62,10 @@ XMoff ib2 enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u 
 * ---- vref: replica of a gain-stage half (10 uA into 35 kOhm): the held level of S2..S4 inputs,
 * it tracks their output common mode, so every stage sees the same input level
 XMtr vref ib2 vss vss sg13_lv_nmos w=5u l=1u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
-XRr vdd vref vss rhigh w=0.5u l=10.7u
+* the 35 kOhm split by a tap 4/5 of the way up: vtap = vref + 0.8 x (vdd - vref), 0.19-0.32 V above
+* vref over the corners in trim (en = 1); vtap = vref = vdd in use (en = 0)
+XRra vdd vtap vss rhigh w=0.5u l=2.1u
+XRrb vtap vref vss rhigh w=0.5u l=8.5u
 
 * ---- C1 (output offset store of S1): 0.5 pF, so a few fC of switch charge is < 10 uV differential
 XC1p x1p y2p cap_cmim w=18u l=18u
@@ -66,6 +75,11 @@ XMs2pn y2p az vref vss sg13_lv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u 
 XMs2pp y2p azb vref vdd sg13_lv_pmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMs2nn y2n az vref vss sg13_lv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMs2np y2n azb vref vdd sg13_lv_pmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* DC path of C1's storage nodes, present in every mode: PMOS 0.15u/6u from the node to vref,
+* gate at vtap (0.19-0.32 V reverse Vgs in trim): under 10 pS at ff_hot, far less at tt and ss_cold,
+* so the high-pass it forms with C1 is slower than 10 ms; bulk at vref: no reverse junction
+XMry2p y2p vtap vref vref sg13_lv_pmos w=0.15u l=6u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMry2n y2n vtap vref vref sg13_lv_pmos w=0.15u l=6u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 * ---- S2: gain ~4, 35 kOhm loads (0.35 V drop), pole ~0.4 ns; tail 20 uA (a 10u copy of the 1u
 * diode carries x20 in this kit: narrow-width effect and Vds)
@@ -84,6 +98,11 @@ XMs3pn y3p az2 vref vss sg13_lv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u
 XMs3pp y3p az2b vref vdd sg13_lv_pmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMs3nn y3n az2 vref vss sg13_lv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMs3np y3n az2b vref vdd sg13_lv_pmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* DC path of C2's storage nodes, present in every mode: PMOS 0.15u/6u from the node to vref,
+* gate at vtap (0.19-0.32 V reverse Vgs in trim): under 10 pS at ff_hot, far less at tt and ss_cold,
+* so the high-pass it forms with C2 is slower than 10 ms; bulk at vref: no reverse junction
+XMry3p y3p vtap vref vref sg13_lv_pmos w=0.15u l=6u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMry3n y3n vtap vref vref sg13_lv_pmos w=0.15u l=6u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 * ---- S3: copy of S2
 XMt3 t3 ib2 vss vss sg13_lv_nmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
@@ -107,6 +126,11 @@ XMs4pn y4p az3 vref vss sg13_lv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u
 XMs4pp y4p az3b vref vdd sg13_lv_pmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMs4nn y4n az3 vref vss sg13_lv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMs4np y4n az3b vref vdd sg13_lv_pmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* DC path of C3's storage nodes, present in every mode: PMOS 0.15u/6u from the node to vref,
+* gate at vtap (0.19-0.32 V reverse Vgs in trim): under 10 pS at ff_hot, far less at tt and ss_cold,
+* so the high-pass it forms with C3 is slower than 10 ms; bulk at vref: no reverse junction
+XMry4p y4p vtap vref vref sg13_lv_pmos w=0.15u l=6u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMry4n y4n vtap vref vref sg13_lv_pmos w=0.15u l=6u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 * ---- S4: differential to single-ended, tail 20 uA (slews z at ~2 V/ns); inputs crossed so that
 * z rises when inp > inn
@@ -124,8 +148,9 @@ XMzu z en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd
 * half current (10 uA) into an equal NMOS sink, so its trip point tracks S4's output level and
 * w5 swings rail to rail; w5 falls when inp > inn
 XM5 w5 z vdd vdd sg13_lv_pmos w=4u l=0.3u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-* sink: 5u against the 1u ib2 diode = 10 uA (as the vref replica)
-XMt5 w5 ib2 vss vss sg13_lv_nmos w=5u l=1u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+* sink: 5.8u against the 1u ib2 diode (~11.6 uA, a little over S4's half current): places w5's trip
+* at S4's balance; residual after az -4 / -1 / +4 uV at tt / ss_cold / ff_hot (5u: +16 / +2 / +127)
+XMt5 w5 ib2 vss vss sg13_lv_nmos w=5.8u l=1u ng=1 as=1.97p ad=1.97p ps=12.28u pd=12.28u
 * en = 0: holds w5 at 0, so out = 1 and nothing floats
 XMwd w5 enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
@@ -153,4 +178,5 @@ Cw_z z vss 1f
 Cw_w5 w5 vss 1f
 Cw_out out vss 3f
 Cw_vref vref vss 5f
+Cw_vtap vtap vss 2f
 .ends comp

@@ -4,19 +4,23 @@
 * Ladder (Butterworth n = 2, w = 0.1): Qe = 14.14, k = 0.0707; Gm = 17.0 uS, C = 1.35 pF,
 * G = 1.20 uS; gm_in = 2 G, gT = 0.9 G (plus gQ on B, less parasitics); Cc = 2 k C = 191 fF.
 * A1 carries comp_ph's input (outside, on a1p/a1n) and A2 carries obuf's: equal loads.
+* Common mode: each node's only CMFB is in the ota_gyr that drives it (inside the resonators);
+* gm_in, gT1 and gT2 have fixed output sources.
+* Ports cmo*/cmi*: the CMFB of each node (A1, B1, A2, B2), amplifier output and the gates it
+* drives, tied by cantrim_core; the loops bench breaks them one at a time.
 .subckt filter inp inn outp outn a1p a1n iso isob ig1 ig2 ig3 ig4 it1 it2 iin iq1 iq2
-+ ibo1 ibo2 ibo3 ibo4 ibo5 ibuf vcm vdd vss
++ ibo1 ibo2 ibo3 ibo4 ibo5 ibuf cmoa1 cmia1 cmob1 cmib1 cmoa2 cmia2 cmob2 cmib2 vcm vdd vss
 * input transconductor, non-inverting into A1; tail from iin (off, 1/4, full)
-Xgin inp inn a1p a1n iin ibo1 vcm cmi1 cmi1 vdd vss ota_term
+Xgin inp inn a1p a1n iin ibo1 vcm vdd vss ota_term
 * termination of A1: outputs crossed onto its own inputs
-XgT1 a1p a1n a1n a1p it1 ibo2 vcm cmt1 cmt1 vdd vss ota_term
-Xres1 a1p a1n b1p b1n ig1 ig2 iq1 ibo4 vcm vdd vss resonator
+XgT1 a1p a1n a1n a1p it1 ibo2 vcm vdd vss ota_term
+Xres1 a1p a1n b1p b1n ig1 ig2 iq1 ibo4 cmoa1 cmia1 cmob1 cmib1 vcm vdd vss resonator
 * coupling at the B nodes, p to p and n to n: 2 k C = 191 fF each
 XCc1 b1p b2p cap_cmim w=11.2u l=11.2u
 XCc2 b1n b2n cap_cmim w=11.2u l=11.2u
-Xres2 a2p a2n b2p b2n ig3 ig4 iq2 ibo5 vcm vdd vss resonator
+Xres2 a2p a2n b2p b2n ig3 ig4 iq2 ibo5 cmoa2 cmia2 cmob2 cmib2 vcm vdd vss resonator
 * termination of A2
-XgT2 a2p a2n a2n a2p it2 ibo3 vcm cmt2 cmt2 vdd vss ota_term
+XgT2 a2p a2n a2n a2p it2 ibo3 vcm vdd vss ota_term
 * isolation switch across B2 (iso = 1 in warm-up and the frequency search)
 Xiso b2p b2n iso isob vdd vss tsw
 * output buffer, feedback inputs tied to its outputs

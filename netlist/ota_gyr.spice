@@ -1,5 +1,8 @@
 * ota_gyr: gyrator transconductor, Gm = I_tail/(4 n UT), about 17 uS at ib = 2.40 uA
-* NMOS weak-inversion pair, folded cascode, CMFB with bounded authority (cmo -> cmi, tied above).
+* NMOS weak-inversion pair, folded cascode. The common-mode feedback owns the whole top source
+* of each side (cmo -> cmi, tied above): it is the one CMFB of the filter node this cell drives,
+* and can hold that node at vcm with every tail on the node anywhere from zero to its code-63
+* value (the other cells on the node have fixed output sources, see ota_term).
 * Mirrors are built from repeated unit devices (m on kit devices only): this kit's current per um
 * of width changes by 2.7x between W = 1 um and 16 um, so only equal widths ratio correctly.
 .subckt ota_gyr inp inn outp outn ib vcm cmo cmi vdd vss
@@ -23,63 +26,53 @@ XMN_Kn outn vnc bn vss sg13_lv_nmos w=4u l=0.5u ng=1 as=1.36e-12 ad=1.36e-12 ps=
 XMP_Kp outp vpc fp vdd sg13_lv_pmos w=4u l=0.3u ng=1 as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06
 * PMOS cascode, matched
 XMP_Kn outn vpc fn vdd sg13_lv_pmos w=4u l=0.3u ng=1 as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06
-* fixed top source: 14 units of MP_R (0.5/0.5 um at 0.15 uA) = 2.1 uA = I_tail/2 + branch - CMFB share
-XMP_Tp fp vpr vdd vdd sg13_lv_pmos w=0.5u l=0.5u ng=1 as=1.7e-13 ad=1.7e-13 ps=1.68e-06 pd=1.68e-06 m=14
-* fixed top source, matched
-XMP_Tn fn vpr vdd vdd sg13_lv_pmos w=0.5u l=0.5u ng=1 as=1.7e-13 ad=1.7e-13 ps=1.68e-06 pd=1.68e-06 m=14
-* CMFB share: 3 units against 2 in MP_CM, 0.29 uA nominal (25% of the branch), 0.06 ... 0.5 uA at the CMFB rails
-XMP_Cp fp cmi vdd vdd sg13_lv_pmos w=0.5u l=0.5u ng=1 as=1.7e-13 ad=1.7e-13 ps=1.68e-06 pd=1.68e-06 m=3
-* CMFB share, matched
-XMP_Cn fn cmi vdd vdd sg13_lv_pmos w=0.5u l=0.5u ng=1 as=1.7e-13 ad=1.7e-13 ps=1.68e-06 pd=1.68e-06 m=3
-* PMOS reference for the top sources
-* two MN_D units in series: ib/16 = 0.15 uA into the PMOS reference
-XMN_Ra rn ib rm vss sg13_lv_nmos w=2u l=4u ng=1 as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06
-* reference, lower unit
-XMN_Rb rm ib vss vss sg13_lv_nmos w=2u l=4u ng=1 as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06
-* cascode: holds MN_R at the VDS of MN_B (drain current here moves 25% per 0.5 V of VDS)
-XMN_RK vpr vnc rn vss sg13_lv_nmos w=1u l=0.5u ng=1 as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06
-* cascode: holds MP_R at the VDS of MP_T
-XMP_RK vpr vpc rp vdd sg13_lv_pmos w=0.5u l=0.5u ng=1 as=1.7e-13 ad=1.7e-13 ps=1.68e-06 pd=1.68e-06
-* PMOS reference (high-swing cascode diode), the unit of MP_T
-XMP_R rp vpr vdd vdd sg13_lv_pmos w=0.5u l=0.5u ng=1 as=1.7e-13 ad=1.7e-13 ps=1.68e-06 pd=1.68e-06
+* top source, all of it on the CMFB: 14 units of 0.5/0.5 um, 2.4 uA nominal (I_tail/2 + branch),
+* 3.5 x the cmo diode: range about 0.3 ... 4.5 uA against a need of 0.9 ... 3.6 uA
+XMP_Tp fp cmi vdd vdd sg13_lv_pmos w=0.5u l=0.5u ng=1 as=1.7e-13 ad=1.7e-13 ps=1.68e-06 pd=1.68e-06 m=14
+* top source, matched
+XMP_Tn fn cmi vdd vdd sg13_lv_pmos w=0.5u l=0.5u ng=1 as=1.7e-13 ad=1.7e-13 ps=1.68e-06 pd=1.68e-06 m=14
 * cascode gate biases (about 0.05 uA each, not ratio critical)
 * narrow sink for the PMOS cascode bias
 XMN_PB vpc ib vss vss sg13_lv_nmos w=0.5u l=4u ng=1 as=1.7e-13 ad=1.7e-13 ps=1.68e-06 pd=1.68e-06
 * long PMOS diode: VSG above the cascode VSG by the top-source VDS (about 0.22 V)
 XMP_PB vpc vpc vdd vdd sg13_lv_pmos w=0.5u l=42u ng=1 as=1.7e-13 ad=1.7e-13 ps=1.68e-06 pd=1.68e-06
-* copy of MP_PB (gate vpc, not vpr: no zero-current state in the bias loop)
+* copy of MP_PB: feeds the NMOS cascode bias (no zero-current state: vpc is set by MN_PB)
 XMP_NB vnc vpc vdd vdd sg13_lv_pmos w=0.5u l=42u ng=1 as=1.7e-13 ad=1.7e-13 ps=1.68e-06 pd=1.68e-06
 * diode at the density of MN_K: cancels the cascode VGS
 XMN_NA vnc vnc nz vss sg13_lv_nmos w=0.5u l=0.9u ng=1 as=1.7e-13 ad=1.7e-13 ps=1.68e-06 pd=1.68e-06
 * dense diode: sink VDS = its VGS, about 50 mV above VGS(MN_D); tracks MN_D over corners
 XMN_NB nz nz vss vss sg13_lv_nmos w=0.5u l=16u ng=1 as=1.7e-13 ad=1.7e-13 ps=1.68e-06 pd=1.68e-06
 * CMFB: two NMOS pairs sense outp and outn against vcm with gates only (no resistive load)
-* sense tail: two MN_D units in series = ib/16 = 0.15 uA (narrow devices mirror 50% off here)
-XMN_CTpa csp ib ctp vss sg13_lv_nmos w=2u l=4u ng=1 as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06
-* sense tail, lower unit
-XMN_CTpb ctp ib vss vss sg13_lv_nmos w=2u l=4u ng=1 as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06
-* sense tail: two units in series
-XMN_CTna csn ib ctn vss sg13_lv_nmos w=2u l=4u ng=1 as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06
-* sense tail, lower unit
-XMN_CTnb ctn ib vss vss sg13_lv_nmos w=2u l=4u ng=1 as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06
-* sense device on outp; drain to the dummy diode
-XMN_S1 cmx outp csp vss sg13_lv_nmos w=2u l=1u ng=1 as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06
+* sense tail: two MN_D units = ib/4 = 0.60 uA a pair; the cmo diode gets 0 ... 1.2 uA from them.
+* The current is set by the CM loop's second pole: cmo carries the 28 top-source gates, and its
+* diode's gm at 0.68 uA puts that pole near 30 MHz, twice the loop's unity gain
+XMN_CTp csp ib vss vss sg13_lv_nmos w=2u l=4u ng=1 as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06 m=2
+* sense tail, the other pair
+XMN_CTn csn ib vss vss sg13_lv_nmos w=2u l=4u ng=1 as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06 m=2
+* sense device on outp; drain to the dummy diode. 1/4 um: moderate inversion, gm about 2/3 of
+* weak inversion's, so the CM loop's transconductance is about 20 uS a side (see CM caps below)
+XMN_S1 cmx outp csp vss sg13_lv_nmos w=1u l=4u ng=1 as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06
 * sense device on vcm; drain to the CMFB diode
-XMN_S2 cmo vcm csp vss sg13_lv_nmos w=2u l=1u ng=1 as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06
+XMN_S2 cmo vcm csp vss sg13_lv_nmos w=1u l=4u ng=1 as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06
 * sense device on outn; drain to the dummy diode
-XMN_S3 cmx outn csn vss sg13_lv_nmos w=2u l=1u ng=1 as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06
+XMN_S3 cmx outn csn vss sg13_lv_nmos w=1u l=4u ng=1 as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06
 * sense device on vcm
-XMN_S4 cmo vcm csn vss sg13_lv_nmos w=2u l=1u ng=1 as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06
-* fixed 0.04 uA into the CMFB diode: keeps cmo alive at the rail
-XMN_CF cmo ib vss vss sg13_lv_nmos w=0.3u l=8u ng=1 as=1.02e-13 ad=1.02e-13 ps=1.28e-06 pd=1.28e-06
-* CMFB diode (cmo), 2 units, 0.19 uA nominal
-XMP_CM cmo cmo vdd vdd sg13_lv_pmos w=0.5u l=0.5u ng=1 as=1.7e-13 ad=1.7e-13 ps=1.68e-06 pd=1.68e-06 m=2
-* dummy diode: gives MN_S1/S3 the VDS of MN_S2/S4 (DIBL would offset the sensed level by 25 mV)
-XMP_CX cmx cmx vdd vdd sg13_lv_pmos w=0.5u l=0.5u ng=1 as=1.7e-13 ad=1.7e-13 ps=1.68e-06 pd=1.68e-06 m=2
-* common-mode compensation: MIM from each output to vss sets the CM loop's dominant pole, so that
-* two or three CMFB loops adding on one node keep >= 45 deg (adds C/2 to the differential node)
-XCMp outp vss cap_cmim w=3.6u l=3.6u
-XCMn outn vss cap_cmim w=3.6u l=3.6u
+XMN_S4 cmo vcm csn vss sg13_lv_nmos w=1u l=4u ng=1 as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06
+* fixed 0.08 uA into the CMFB diode: keeps cmo alive when both sense pairs steer away from it
+XMN_CF cmo ib vss vss sg13_lv_nmos w=0.3u l=8u ng=1 as=1.02e-13 ad=1.02e-13 ps=1.28e-06 pd=1.28e-06 m=2
+* CMFB diode, 4 units, cascoded to the top sources' VDS (gate vpc, as MP_K): without it the
+* diode sits at VSD 0.45 V against the tops' 0.2 V and the tops run 15 % low at ss_cold
+XMP_CM cmd cmo vdd vdd sg13_lv_pmos w=0.5u l=0.5u ng=1 as=1.7e-13 ad=1.7e-13 ps=1.68e-06 pd=1.68e-06 m=4
+* cascode of the CMFB diode (its drain is cmo: a high-swing cascode diode)
+XMP_CMK cmo vpc cmd vdd sg13_lv_pmos w=2u l=0.3u ng=1 as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06
+* dummy diode: gives MN_S1/S3 the VDS of MN_S2/S4 (DIBL would offset the sensed level)
+XMP_CX cmx cmx vdd vdd sg13_lv_pmos w=0.5u l=0.5u ng=1 as=1.7e-13 ad=1.7e-13 ps=1.68e-06 pd=1.68e-06 m=4
+* common-mode compensation: a MIM from each output to vss (152 fF) is the CM loop's dominant
+* pole: unity gain about 12 MHz on an A node, under the cmo pole (about 30 MHz) and the fold
+* pole; B nodes carry Cc as well and run slower. It adds C/2 = 76 fF to the differential node,
+* which the resonator's floating MIMs allow for
+XCMp outp vss cap_cmim w=10u l=10u
+XCMn outn vss cap_cmim w=10u l=10u
 * estimated wire loads
 Cw_fp fp vss 2f
 Cw_fn fn vss 2f
@@ -87,5 +80,5 @@ Cw_tail tail vss 1f
 Cw_outp outp vss 3f
 Cw_outn outn vss 3f
 Cw_cmo cmo vss 1f
-Cw_vpr vpr vss 1f
+Cw_cmd cmd vss 1f
 .ends ota_gyr

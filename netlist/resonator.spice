@@ -5,21 +5,25 @@
 * negative conductance that the gyrators' excess phase puts on the node.
 * Node capacitances (differential, totals with parasitics): C_A = C_B = 1.342 pF, C_B
 * including Cc/2 of the coupling capacitors outside, so C_B's MIM is the smaller.
-.subckt resonator ap an bp bn ib1 ib2 ibq ibo vcm vdd vss
+* Common mode: gyr2's CMFB is the only one on A, gyr1's the only one on B (gQ has fixed sources).
+* Ports cmoa/cmia and cmob/cmib: the CMFB of A (in gyr2) and of B (in gyr1), amplifier output and
+* the top sources' gates, tied by the level above (a bench breaks them there to measure the loop).
+.subckt resonator ap an bp bn ib1 ib2 ibq ibo cmoa cmia cmob cmib vcm vdd vss
 * gyrator A -> B
-Xgyr1 ap an bp bn ib1 vcm cm1 cm1 vdd vss ota_gyr
+Xgyr1 ap an bp bn ib1 vcm cmob cmib vdd vss ota_gyr
 * gyrator B -> A, crossed outputs: inverting
-Xgyr2 bp bn an ap ib2 vcm cm2 cm2 vdd vss ota_gyr
+Xgyr2 bp bn an ap ib2 vcm cmoa cmia vdd vss ota_gyr
 * Q compensation: inputs on B, outputs crossed onto B: conductance gQ from bp to bn
-XgQ bp bn bn bp ibq ibo vcm cm3 cm3 vdd vss ota_term
+XgQ bp bn bn bp ibq ibo vcm vdd vss ota_term
 * C = Gm/w0 = 1.342 pF total at the nominal code (Gm 16.6 uS at 2.40 uA, tt, scaled to the
 * bias block's nominal I_F of 2.438 uA). Differential loads on A besides the MIM: gyr2 output
-* 17.5 fF, gyr1 input 12.5, gT out and in 6.6, gm_in out 3.2, comp_ph or obuf input 9.2,
-* wiring 6.5: 55 fF. C_A MIM: 1.287 pF (1.5 fF/um2 plus 40 aF/um of edge)
-XCa ap an cap_cmim w=29.24u l=29.24u
-* on B: gyr1 output 17.5 fF, gyr2 input 12.5, gQ out and in 6.6, wiring 6, Cc/2 95: 138 fF.
-* C_B MIM: 1.204 pF
-XCb bp bn cap_cmim w=28.28u l=28.28u
+* 84 fF (its two 152 fF common-mode MIMs in series, 76, and drains), gyr1 input 12.5, gT out
+* and in 6.6, gm_in out 3.2, comp_ph or obuf input 9.2, wiring 6.5: 122 fF.
+* C_A MIM: 1.220 pF (1.5 fF/um2 plus 40 aF/um of edge)
+XCa ap an cap_cmim w=28.47u l=28.47u
+* on B: gyr1 output 84 fF, gyr2 input 12.5, gQ out and in 6.6, wiring 6, Cc/2 95: 205 fF.
+* C_B MIM: 1.137 pF
+XCb bp bn cap_cmim w=27.48u l=27.48u
 * estimated wire loads: each node runs about 150 um across the cell on Metal2/3
 Cw_ap ap vss 8f
 Cw_an an vss 8f

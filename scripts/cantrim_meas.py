@@ -244,3 +244,143 @@ def read_raw_last(path):
     if not out:
         raise MeasureError(f"{path}: no voltage vectors")
     return out
+
+
+def phase_zero(freq, re, im, near):
+    """Frequency nearest to `near` where the phase of the phasor re + j im crosses zero.
+
+    Only crossings with re > 0 count (a crossing through 180 deg is not a centre); the phase is
+    interpolated linearly between the two sweep points around the crossing.
+    """
+    f = np.asarray(freq, dtype=float)
+    x = np.asarray(re, dtype=float)
+    y = np.asarray(im, dtype=float)
+    if not (f.shape == x.shape == y.shape) or f.size < 2:
+        raise MeasureError("phase_zero: frequency and phasor vectors differ or are too short")
+    if not np.all(np.diff(f) > 0) or not np.all(np.isfinite(x)) or not np.all(np.isfinite(y)):
+        raise MeasureError("phase_zero: frequency not increasing, or a non-finite phasor")
+    ph = np.arctan2(y, x)
+    found = []
+    for i in range(f.size - 1):
+        if x[i] > 0 and x[i + 1] > 0 and ph[i] * ph[i + 1] <= 0 and ph[i] != ph[i + 1]:
+            found.append(f[i] + (f[i + 1] - f[i]) * ph[i] / (ph[i] - ph[i + 1]))
+    if not found:
+        raise MeasureError("phase_zero: the phase does not cross zero inside the sweep")
+    return min(found, key=lambda fz: abs(fz - near))
+
+
+def autocovariance(freq, density, taus):
+    """Autocovariance R(tau) = integral of S(f) cos(2 pi f tau) df of a one-sided noise density
+    (V/sqrt(Hz)) given on an increasing frequency grid, at each lag of taus (s).
+
+    The power S = density^2 is taken piecewise linear between the points and each piece is
+    integrated exactly, so a coarse grid under a fast-turning cosine stays right. R(0) is the
+    variance over the sweep.
+    """
+    f = np.asarray(freq, dtype=float)
+    d = np.asarray(density, dtype=float)
+    if f.shape != d.shape or f.size < 2:
+        raise MeasureError("autocovariance: frequency and density vectors differ or are too short")
+    if not np.all(np.diff(f) > 0):
+        raise MeasureError("autocovariance: frequency is not increasing")
+    if np.any(d < 0) or not np.all(np.isfinite(d)):
+        raise MeasureError("autocovariance: density holds a negative or non-finite value")
+    p = d * d
+    f0, f1 = f[:-1], f[1:]
+    slope = (p[1:] - p[:-1]) / (f1 - f0)
+    out = []
+    for tau in np.atleast_1d(np.asarray(taus, dtype=float)):
+        w = 2.0 * math.pi * tau
+        if w == 0.0:
+            out.append(float(np.sum((p[1:] + p[:-1]) * (f1 - f0)) / 2.0))
+            continue
+        # integral of (p0 + s (f - f0)) cos(w f) over [f0, f1], by parts
+        val = (p[1:] * np.sin(w * f1) - p[:-1] * np.sin(w * f0)) / w \
+            + slope * (np.cos(w * f1) - np.cos(w * f0)) / (w * w)
+        out.append(float(np.sum(val)))
+    return np.array(out)
+
+
+def gauss_samples(cov, trials, seed):
+    """trials rows of a zero-mean Gaussian vector with covariance cov (fixed seed)."""
+    c = np.asarray(cov, dtype=float)
+    if c.ndim != 2 or c.shape[0] != c.shape[1] or not np.all(np.isfinite(c)):
+        raise MeasureError("gauss_samples: covariance is not a finite square matrix")
+    jitter = 1e-12 * float(np.max(np.diag(c)))
+    try:
+        chol = np.linalg.cholesky(c + jitter * np.eye(c.shape[0]))
+    except np.linalg.LinAlgError as exc:
+        raise MeasureError("gauss_samples: covariance is not positive definite") from exc
+    z = np.random.default_rng(seed).standard_normal((c.shape[0], trials))
+    return (chol @ z).T
+
+
+def majority_error(noise, signal, n_vote):
+    """Fraction of trials whose majority vote is wrong, as the trim controller decides.
+
+    Each row of noise is one decision's samples; each sample reads 'keep' (A1 below zero) when
+    signal + noise < 0, and the decision keeps when more than n_vote // 2 of the last n_vote
+    samples read keep (a tie drops the bit, as rtl/ctrl.sv does). The right answer is keep for
+    signal < 0 and drop for signal > 0; signal = 0 has no right answer.
+    """
+    n = np.asarray(noise, dtype=float)
+    if n.ndim != 2 or n.shape[1] < n_vote or n_vote < 1:
+        raise MeasureError("majority_error: noise must be trials x samples, at least n_vote")
+    if not math.isfinite(signal) or signal == 0.0:
+        raise MeasureError("majority_error: the signal must be finite and non-zero")
+    keep_votes = np.sum(signal + n[:, -n_vote:] < 0.0, axis=1)
+    keep = keep_votes > n_vote // 2
+    return float(np.mean(keep != (signal < 0.0)))
+
+
+def _phase_sweep(freq, re, im, what):
+    """Checked sweep of a phasor: (f, unwrapped phase in degrees)."""
+    f = np.asarray(freq, dtype=float)
+    x = np.asarray(re, dtype=float)
+    y = np.asarray(im, dtype=float)
+    if not (f.shape == x.shape == y.shape) or f.size < 2:
+        raise MeasureError(f"{what}: frequency and phasor vectors differ or are too short")
+    if not np.all(np.diff(f) > 0) or not np.all(np.isfinite(x)) or not np.all(np.isfinite(y)):
+        raise MeasureError(f"{what}: frequency not increasing, or a non-finite phasor")
+    if np.any(np.hypot(x, y) == 0):
+        raise MeasureError(f"{what}: a zero phasor has no phase")
+    return f, np.degrees(np.unwrap(np.arctan2(y, x)))
+
+
+def phase_at(freq, re, im, at):
+    """Phase (deg, in (-180, 180]) of the phasor re + j im at frequency `at`, interpolated
+    linearly in frequency on the unwrapped phase; `at` must lie inside the sweep."""
+    f, ph = _phase_sweep(freq, re, im, "phase_at")
+    if at < f[0] or at > f[-1]:
+        raise MeasureError(f"phase_at: {at} Hz lies outside the sweep {f[0]} ... {f[-1]} Hz")
+    p = float(np.interp(at, f, ph))
+    return p - 360.0 * math.ceil((p - 180.0) / 360.0)
+
+
+def phase_slope(freq, re, im, f_lo, f_hi):
+    """Phase slope of a resonator's node against the tone, in degrees per percent of detuning.
+
+    Detuning is the resonator's centre above the tone, in percent; raising the tone from f_lo to
+    f_hi detunes by -100 (f_hi - f_lo) / sqrt(f_lo f_hi). The slope is the phase change over that
+    detuning: positive for a parallel resonator, whose node leads below its centre (16.2 deg per
+    percent at Q = 14.14). Both frequencies must lie inside the sweep, f_lo below f_hi.
+    """
+    f, ph = _phase_sweep(freq, re, im, "phase_slope")
+    if not (f[0] <= f_lo < f_hi <= f[-1]):
+        raise MeasureError(f"phase_slope: {f_lo} ... {f_hi} Hz not an interval inside the sweep")
+    dph = float(np.interp(f_lo, f, ph) - np.interp(f_hi, f, ph))
+    return dph / (100.0 * (f_hi - f_lo) / math.sqrt(f_lo * f_hi))
+
+
+def count_crossings(t, v, level):
+    """Number of times v(t) crosses level, either way (a sample on the level is no crossing
+    by itself: only a change of side counts)."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.shape != v.shape or t.size < 2:
+        raise MeasureError("count_crossings: time and value vectors differ or are too short")
+    if not np.all(np.isfinite(v)) or not math.isfinite(level):
+        raise MeasureError("count_crossings: a value or the level is not a number")
+    side = np.sign(v - level)
+    side = side[side != 0]
+    return int(np.count_nonzero(side[1:] != side[:-1]))

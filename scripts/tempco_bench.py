@@ -12,7 +12,7 @@ import cmath
 
 from cantrim_meas import bandpass, read_wrdata
 from spice_run import Corner, bench_exit, run_deck
-from trim_bench import core_body
+from trim_bench import OPTRAN, core_body
 
 TEMPS = [-40.0, 27.0, 85.0]
 
@@ -20,11 +20,8 @@ TEMPS = [-40.0, 27.0, 85.0]
 def deck(c, temp, fcode, fh, qcode, mode, analysis, out):
     """cantrim_core at the codes; mode 'f' = iso on, gm_in 1/4; 'q' or 'use' = iso off, full."""
     return core_body(c, fcode, fh, qcode, f"tempco: cantrim_core, {mode}, {temp} C", temp, mode == "f") + f"""\
-* a 1 TOhm shunt on every node, for the floating storage nodes of the auto-zero and the
-* detectors' coupling (the operating point failed at -40 C without it). 1 GOhm moved the
-* centre at tt by 5 % against the transient's and is not used.
-.option rshunt=1e12
 .control
+{OPTRAN}
 {analysis}
 {out}
 .endc

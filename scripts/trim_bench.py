@@ -14,33 +14,93 @@ The controller runs with the short windows (FBIT = 24, FVOTE = 3): ngspice's tra
 noiseless. Exits non-zero when a simulation or a measurement fails.
 """
 
+import os
 import subprocess
 
-from cantrim_meas import (MeasureError, bandpass, db, integrated_noise, logic_word, mean_over, phasor, read_raw_last,
-                          read_wrdata)
+from cantrim_meas import (MeasureError, bandpass, db, gain_at, integrated_noise, logic_word, mean_over, phasor,
+                          read_raw_last, read_wrdata)
 from spice_run import ROOT, Corner, SimError, bench_exit, run_deck
 
 F_TONE = 2.0e6
 T_CLK = 1.0 / F_TONE
-# controller windows for ngspice (see rtl/ctrl.sv)
-WINDOWS = {"WARM": 128, "AZ": 8, "FBIT": 24, "RING": 32, "PDRST": 16, "SETTLE": 16, "QBIT": 32,
+# controller windows for ngspice (see rtl/ctrl.sv). WARM: silicon waits 128 clk after power-up
+# (the startup row covers that); the ngspice run starts from its DC operating point, settled,
+# so 48 clk leave A1's ring-down (a few us) and the detector reset (the first 24) their time.
+WINDOWS = {"WARM": 48, "AZ": 8, "FBIT": 24, "RING": 32, "PDRST": 16, "SETTLE": 16, "QBIT": 32,
            "FVOTE": 3, "QVOTE": 3}
 T_TRIM_ON = 3.0e-6     # trim rises (reset released at 2 us)
 T_USE = 20.0e-6        # use window after done, after T_SETTLE_USE
-T_SETTLE_USE = 10.0e-6
+T_SETTLE_USE = 4.0e-6    # done changes only ten: the filter is settled from the Q search
 # Integration of the trim transient: trapezoidal, 10 ns maximum step. Isolated resonator 1 at
 # a fixed code (tt) lags the tone by 3.5 deg with it; gear gave 24.5 deg at 20 ns, 7.8 deg at
 # 10 ns and 4.9 deg at 7 ns (its numerical damping shifts a Q-14 resonator) and took about twice
-# the time at 7 ns. Trapezoidal integration stops on 'timestep too small' in some runs (ss_cold,
-# one mismatch sample): such a run fails and is listed in signoff/pending. reltol 1e-3 (the
-# tone's phasor and the codes need no more) took a third fewer Newton iterations than 1e-4.
+# the time at 7 ns. Plain trapezoidal integration stopped on 'timestep too small' in some runs
+# (ss_cold, one mismatch sample, in the frequency search); xmu = 0.499 damps the rule's ringing
+# after sharp edges and damps a 2 MHz tank by 3 % over 40 periods at a 10 ns step (shared tool
+# notes), a Q above 4000 against the resonators' 11 to 14. A run that still stops fails and is
+# listed in signoff/pending. reltol 1e-3 (the tone's phasor and the codes need no more) took a
+# third fewer Newton iterations than 1e-4.
 MAXSTEP = "10n"
+# A run that still stops on 'timestep too small' is run once more from the start with a 7 ns
+# maximum step (more accurate, about a third slower); it prints a note. The stop is
+# reproducible at a given corner and sample (tt sample 1 at 33.18 us, with and without xmu),
+# and moves with the step.
+RETRY_MAXSTEP = "7n"
+# Through the end of each frequency decision the step is held at or under 3 ns. The trapezoidal
+# rule lowers a 2 MHz resonator by (w h)^2 / 12: 0.13 % at 10 ns, 0.012 % at 3 ns; the search
+# would trim that simulator error into the codes. ngspice has one maximum step a run, so bench
+# elements hold the step down: two 50 MHz sines in quadrature, gated by a PWL envelope, each into
+# an RC of its own; their truncation error keeps the steps at 2.8 ns or less (measured alone: 400
+# steps a us, the longest 2.76 ns), and the 10 ns maximum returns once the envelope is off. Held
+# through the whole search the run took four times as long (1.4 us of circuit time a minute), so
+# the envelope is on for the last FINE_CLK periods of each decision window (and 2 after, for the
+# synchroniser): isolated resonator 1 relaxes to its fine-step phase with tau = 2 Q / w0 = 2.2 us
+# (Q about 11 at Q code 32), so after 3 us the 10 ns error left at the vote is
+# 0.13 % x exp(-3 / 2.2) = 0.033 % of f0 (12 periods: 0.009 %, measured 0.0013 % by the f0_budget
+# bench). Even so the windows took a trim run, at eight runs in parallel, from about 42 to 63
+# minutes, and the whole sign-off past what CI allows; so they are on only where
+# CANTRIM_FINE_STEP=1 is set (make trim-fine, outside CI). Without them the trimmed centre
+# carries the rule's +0.13 % (listed in signoff/pending).
+FINE_STEP = os.environ.get("CANTRIM_FINE_STEP") == "1"
+STEP_SINE_HZ = 50e6
+# The operating point: at -40 C the pseudo-resistors that hold the storage nodes (comp_ph's
+# offset stores, the detectors' coupling) and their midpoints carry next to nothing, and
+# ngspice's Newton, gmin and source stepping fail there; its last resort, a transient from the
+# failed point, runs 10 us by default and stops unsettled (A1 0.31 V against vcm 0.52 V at
+# ss_cold). 80 us at 50 ns settles it to the macro's one DC state (A1 0.5307 V, vcm 0.5368 V,
+# the same as with a 1 TOhm shunt on every node); the op_unique row checks it against the
+# settled transient in use.
+OPTRAN = "optran 1 1 1 50n 80u 0"
+FINE_CLK = 6
 CODES = ["fc5", "fc4", "fc3", "fc2", "fc1", "fc0", "fh", "qc5", "qc4", "qc3", "qc2", "qc1", "qc0"]
 
 
 def trim_clocks(w=WINDOWS):
     """Clock periods from trim's rise to done (one to leave idle, then the phases)."""
     return 1 + w["WARM"] + 7 * w["FBIT"] + w["RING"] + w["SETTLE"] + 12 * w["QBIT"]
+
+
+def fine_windows(w=WINDOWS):
+    """(start, end) in s of the fine-step windows: the last FINE_CLK periods of each of the
+    seven frequency decisions and two after it. The search starts one clk after trim rises (to
+    leave idle) and WARM periods later."""
+    t_fs = T_TRIM_ON + (1 + w["WARM"]) * T_CLK
+    return [(t_fs + ((k + 1) * w["FBIT"] - FINE_CLK) * T_CLK, t_fs + ((k + 1) * w["FBIT"] + 2) * T_CLK)
+            for k in range(7)]
+
+
+def step_holder():
+    """Bench elements that hold the transient's step at or under about 2.8 ns in the fine-step
+    windows (see STEP_SINE_HZ); they touch no node of the circuit. Empty unless FINE_STEP."""
+    if not FINE_STEP:
+        return "* (the fine-step windows are off: CANTRIM_FINE_STEP is not 1)"
+    pts = ["0 0"]
+    for t1, t2 in fine_windows():
+        pts += [f"{t1:.6e} 0", f"{t1 + 10e-9:.6e} 1", f"{t2:.6e} 1", f"{t2 + 10e-9:.6e} 0"]
+    return (f"Venv env 0 pwl({' '.join(pts)})\n"
+            f"Bstps stps 0 V=v(env)*sin(2*pi*{STEP_SINE_HZ:.3e}*time)\n"
+            f"Bstpc stpc 0 V=v(env)*cos(2*pi*{STEP_SINE_HZ:.3e}*time)\n"
+            "Rstps stps stcs 1k\nCstps stcs 0 1p\nRstpc stpc stcc 1k\nCstpc stcc 0 1p")
 
 
 def compile_ctrl(folder):
@@ -66,14 +126,14 @@ XCl2 outn 0 cap_cmim w=11.5u l=11.5u
 """
 
 
-def tran_deck(c, t_stop):
+def tran_deck(c, t_stop, maxstep=MAXSTEP):
     pins = " ".join(["0"] * 13)
     return f"""* Cantrim trim run, {c.name}
 {c.includes()}
 .param vdd={c.vdd}
 .temp {c.temp}
 * the transient's own settings: trapezoidal, reltol 1e-3 (see scripts/trim_bench.py)
-.option reltol=1e-3 method=trap
+.option reltol=1e-3 method=trap xmu=0.499
 Vdd vdd 0 {c.vdd}
 * PTAT bias from the bench's own supply
 Vbench vb 0 {c.vdd}
@@ -89,9 +149,12 @@ Rrst rsts rst_n 1k
 Vtrim trims 0 pwl(0 0 {T_TRIM_ON} 0 {T_TRIM_ON + 10e-9} {c.vdd})
 Rtrim trims trim 1k
 Xdut vdd 0 ibias inp inn outp outn vcm clk rst_n trim {pins} done sdo cantrim
+* steps of 2.8 ns or less at the end of each frequency decision (see scripts/trim_bench.py)
+{step_holder()}
 .save v(inp) v(inn) v(outp) v(outn) v(done) i(Vdd) {' '.join('v(xdut.' + n + ')' for n in CODES)}
 .control
-tran 5n {t_stop} 0 {MAXSTEP}
+{OPTRAN}
+tran 5n {t_stop} 0 {maxstep}
 wrdata tran_sig.txt v(inp) v(inn) v(outp) v(outn) i(Vdd) v(done)
 wrdata tran_codes.txt {' '.join('v(xdut.' + n + ')' for n in CODES)}
 .endc
@@ -101,12 +164,16 @@ wrdata tran_codes.txt {' '.join('v(xdut.' + n + ')' for n in CODES)}
 
 def core_body(c, fcode, fh, qcode, title, temp=None, fsearch=False):
     """cantrim_core at the given codes, at temp (default: the corner's), the PTAT current
-    following it. In use (default): iso off, gm_in full, trim blocks off. fsearch: iso on and
-    gm_in at 1/4, as in the frequency search."""
+    following it. In use (default): iso off, gm_in full, trim blocks off. fsearch: the frequency
+    search's state, iso on, gm_in at 1/4, the trim biases on (ten: they move the centre by up to
+    0.17 %, f0_budget bench). comp_ph's gain stages stay off (phen = 0): A1's load is the same
+    with them on, within 0.007 fF and 0.13 nS at the three corners (benches/blocks/comp_yin.sp),
+    and with them on but no auto-zero their storage nodes sag in an operating point."""
     temp = c.temp if temp is None else temp
     bits = [(fcode >> (5 - k)) & 1 for k in range(6)] + [fh] + [(qcode >> (5 - k)) & 1 for k in range(6)]
     codes = "\n".join(f"V{n} {n} 0 {c.vdd if b else 0}" for n, b in zip(CODES, bits))
-    mode = "hi lo hi" if fsearch else "lo lo lo"
+    # iso gin_off gin_q az phen swa pdrst ten
+    mode = "hi lo hi lo lo lo lo hi" if fsearch else "lo lo lo lo lo lo lo lo"
     high = f"Vhi hi 0 {c.vdd}\n" if fsearch else ""
     return f"""* {title}, {c.name}
 {c.includes(["filter", "cantrim_core"])}
@@ -118,19 +185,15 @@ Iptat vb ibias {c.ptat(temp):.6e}
 {tone_sources()}
 {codes}
 Vlo lo 0 0
-{high}* iso gin_off gin_q, then az phen swa pdrst ten (the trim blocks off)
-Xdut vdd 0 ibias inp inn outp outn vcm {' '.join(CODES)} {mode} lo lo lo lo lo cph cam cantrim_core
+{high}* iso gin_off gin_q az phen swa pdrst ten
+Xdut vdd 0 ibias inp inn outp outn vcm {' '.join(CODES)} {mode} cph cam cantrim_core
 """
 
 
 def settle_deck(c, fcode, fh, qcode):
-    """40 us of cantrim_core in use from the transient's own start: every node's last value.
-
-    The DC operating point of the whole macro failed to converge at -40 C, and the transient's
-    own starting point had bias nodes far from their settled values (the q path off, a cascode
-    bias high); the .ac and .noise deck starts its operating point from these values (.nodeset).
-    """
-    return core_body(c, fcode, fh, qcode, "Cantrim in use: settling for the operating point") + """.control
+    """40 us of cantrim_core in use from the transient's own start: every node's last value,
+    against which the .ac deck's operating point is compared (FILTER_NODES)."""
+    return core_body(c, fcode, fh, qcode, "Cantrim in use: settling, for the operating-point check") + """.control
 set filetype=ascii
 tran 0.2u 40u 39u
 write settle.raw
@@ -139,17 +202,14 @@ write settle.raw
 """
 
 
-def core_deck(c, fcode, fh, qcode, nodes):
-    """AC and noise of cantrim_core in use at the given codes, op started from `nodes`."""
-    nodeset = "\n".join(f".nodeset v({n})={v:.6f}" for n, v in sorted(nodes.items())
-                         if n not in ("vdd", "vb"))
-    return core_body(c, fcode, fh, qcode, "Cantrim in use at the trimmed codes: .ac and .noise") + f"""* a 1 TOhm shunt on every node, for the floating storage nodes of the auto-zero and the
-* detectors' coupling (the operating point failed at -40 C without it). 1 GOhm moved the
-* centre at tt by 5 % against the transient's and is not used.
-.option rshunt=1e12
-* the operating point starts from the settled transient (settle_deck)
-{nodeset}
-.control
+def core_deck(c, fcode, fh, qcode):
+    """Operating point, .ac and .noise of cantrim_core in use at the given codes. No shunt and no
+    starting guess: the operating point must be the macro's one DC state."""
+    return core_body(c, fcode, fh, qcode, "Cantrim in use at the trimmed codes: .ac and .noise") + """.control
+set filetype=ascii
+""" + OPTRAN + """
+op
+write op.raw
 ac lin 2201 1.0meg 3.2meg
 let hm = mag(v(outp,outn)/v(inp,inn))
 wrdata ac_mag.txt hm
@@ -161,12 +221,32 @@ wrdata noise_out.txt onoise_spectrum
 """
 
 
+# the filter's nodes (names as in the raw files) for the operating-point check
+FILTER_NODES = ["xdut.a1p", "xdut.a1n", "xdut.xflt.b1p", "xdut.xflt.b1n", "xdut.xflt.a2p",
+                "xdut.xflt.a2n", "xdut.xflt.b2p", "xdut.xflt.b2n", "outp", "outn"]
+
+
+def node_distance(a, b, nodes):
+    """Largest |a[n] - b[n]| over nodes (V); a node missing from either raises MeasureError."""
+    missing = [n for n in nodes if n not in a or n not in b]
+    if missing:
+        raise MeasureError(f"node(s) {', '.join(missing)} not in both operating points")
+    return max(abs(a[n] - b[n]) for n in nodes)
+
+
 def main():
     c = Corner()
     compile_ctrl(c.dir)
     t_done = T_TRIM_ON + trim_clocks() * T_CLK
     t_stop = t_done + T_SETTLE_USE + T_USE + 2 * T_CLK
-    run_deck(c.dir, "trim_tran", tran_deck(c, t_stop))
+    try:
+        run_deck(c.dir, "trim_tran", tran_deck(c, t_stop), timeout_s=6600)
+    except SimError as exc:
+        if "imestep too small" not in str(exc):
+            raise
+        print(f"# the trim transient stopped on 'timestep too small' at a {MAXSTEP} maximum step; "
+              f"run again at {RETRY_MAXSTEP}")
+        run_deck(c.dir, "trim_tran_retry", tran_deck(c, t_stop, RETRY_MAXSTEP), timeout_s=6600)
     t, (vip, vin, vop, von, idd, vdone) = read_wrdata(c.dir / "tran_sig.txt", 6)
     tc, code_levels = read_wrdata(c.dir / "tran_codes.txt", len(CODES))
     if vdone[-1] < 0.9 * c.vdd:
@@ -176,6 +256,11 @@ def main():
     vin_ph = phasor(t, vip - vin, F_TONE, t0, t_end)
     vout_ph = phasor(t, vop - von, F_TONE, t0, t_end)
     tran_gain = db(abs(vout_ph) / abs(vin_ph))
+    # supply current in the two searches (no row: where the trim's current goes, doc/interfaces.md)
+    w = fine_windows()
+    idd_f = -mean_over(t, idd, w[0][0], w[-1][1])
+    t_q = T_TRIM_ON + (1 + WINDOWS["WARM"] + 7 * WINDOWS["FBIT"] + WINDOWS["RING"] + WINDOWS["SETTLE"]) * T_CLK
+    idd_q = -mean_over(t, idd, t_q, t_done)
     idd = -mean_over(t, idd, t0, t_end)
     last = [lv[-1] for lv in code_levels]
     fcode = logic_word(last[0:6], c.vdd)
@@ -183,10 +268,12 @@ def main():
     qcode = logic_word(last[7:13], c.vdd)
 
     run_deck(c.dir, "trim_settle", settle_deck(c, fcode, fh, qcode))
-    nodes = read_raw_last(c.dir / "settle.raw")
-    run_deck(c.dir, "trim_ac", core_deck(c, fcode, fh, qcode, nodes))
+    settled = read_raw_last(c.dir / "settle.raw")
+    run_deck(c.dir, "trim_ac", core_deck(c, fcode, fh, qcode))
+    op_dev = node_distance(read_raw_last(c.dir / "op.raw"), settled, FILTER_NODES)
     f, (hm,) = read_wrdata(c.dir / "ac_mag.txt", 1)
     bp = bandpass(f, hm)
+    ac_tone = gain_at(f, [db(m) for m in hm], F_TONE)
     fn, (dens,) = read_wrdata(c.dir / "noise_out.txt", 1)
     noise = integrated_noise(fn, dens, 1.9e6, 2.1e6)
 
@@ -195,12 +282,16 @@ def main():
     print(f"qcode = {qcode}")
     print(f"tran_gain_db = {tran_gain:.3f}")
     print(f"idd_ua = {idd * 1e6:.3f}")
+    print(f"idd_fsearch_ua = {idd_f * 1e6:.2f}")
+    print(f"idd_qsearch_ua = {idd_q * 1e6:.2f}")
     print(f"f0_mhz = {bp['f0_hz'] / 1e6:.5f}")
     print(f"bw_khz = {bp['bw_hz'] / 1e3:.2f}")
     print(f"gain_db = {bp['gain_db']:.3f}")
     print(f"att_1m2_db = {bp['att_db'][0]:.2f}")
     print(f"att_3m0_db = {bp['att_db'][1]:.2f}")
     print(f"noise_uvrms = {noise * 1e6:.1f}")
+    print(f"op_dev_mv = {op_dev * 1e3:.2f}")
+    print(f"tran_ac_db = {tran_gain - ac_tone:.3f}")
     return 0
 
 

@@ -171,3 +171,173 @@ def test_read_raw_last():
         read_raw_last(CASES / "wrdata_two.txt")       # not a raw file
     with pytest.raises(MeasureError):
         read_raw_last(CASES / "raw_short.txt")        # a value missing
+
+
+# ---- the frequency search's noise (scripts/noise_fsearch.py)
+
+def test_phase_zero_of_a_resonator():
+    from cantrim_meas import phase_zero
+    f = np.linspace(1.0e6, 3.2e6, 4401)
+    h = 1.0 / (1.0 + 1j * 14.0 * (f / 2.013e6 - 2.013e6 / f))
+    assert phase_zero(f, h.real, h.imag, 2.0e6) == pytest.approx(2.013e6, rel=2e-5)
+    # the inverted node crosses through 180 deg only: no centre
+    with pytest.raises(MeasureError):
+        phase_zero(f, -h.real, -h.imag, 2.0e6)
+
+
+def test_phase_zero_rejects_bad_input():
+    from cantrim_meas import phase_zero
+    f = np.linspace(1.0e6, 3.0e6, 11)
+    with pytest.raises(MeasureError):
+        phase_zero(f, np.ones(10), np.ones(11), 2e6)           # lengths differ
+    with pytest.raises(MeasureError):
+        phase_zero(f[::-1], np.ones(11), np.linspace(-1, 1, 11), 2e6)
+    with pytest.raises(MeasureError):
+        phase_zero(f, np.ones(11), np.ones(11), 2e6)           # never crosses
+
+
+def test_autocovariance_white_band():
+    from cantrim_meas import autocovariance
+    b = 1.0e6
+    f = np.linspace(0.0, b, 3)                                 # coarse grid: exact for flat power
+    d = np.full_like(f, 2e-8)                                  # 20 nV/sqrt(Hz)
+    tau = np.array([0.0, 0.1e-6, 0.37e-6, 5e-6])
+    want = (2e-8) ** 2 * np.where(tau == 0, b, np.sin(2 * math.pi * b * tau) / (2 * math.pi * np.maximum(tau, 1e-30)))
+    assert autocovariance(f, d, tau) == pytest.approx(want, rel=1e-9, abs=1e-24)
+
+
+def test_autocovariance_narrowband_lorentzian():
+    from cantrim_meas import autocovariance
+    f0, gam, var = 2.0e6, 7.0e4, (400e-6) ** 2                # 140 kHz wide, 400 uV rms
+    f = np.linspace(f0 - 300 * gam, f0 + 300 * gam, 60001)
+    f = f[f > 0]
+    s = var / math.pi * gam / ((f - f0) ** 2 + gam ** 2)
+    tau = np.array([0.0, 0.5e-6, 1.0e-6, 3.0e-6])
+    r = autocovariance(f, np.sqrt(s), tau)
+    # the variance of the band swept (its lower tail is cut at 0 Hz), exactly
+    inband = var / math.pi * (math.atan((f[-1] - f0) / gam) - math.atan((f[0] - f0) / gam))
+    assert r[0] == pytest.approx(inband, rel=1e-4)
+    want = np.exp(-2 * math.pi * gam * tau) * np.cos(2 * math.pi * f0 * tau)
+    assert r / r[0] == pytest.approx(want, abs=0.01)
+
+
+def test_autocovariance_rejects_bad_input():
+    from cantrim_meas import autocovariance
+    f = np.linspace(1.0, 10.0, 10)
+    with pytest.raises(MeasureError):
+        autocovariance(f, -np.ones(10), [0.0])
+    with pytest.raises(MeasureError):
+        autocovariance(f[::-1], np.ones(10), [0.0])
+    with pytest.raises(MeasureError):
+        autocovariance(f, np.ones(9), [0.0])
+    with pytest.raises(MeasureError):
+        autocovariance(f, np.full(10, np.nan), [0.0])
+
+
+def test_gauss_samples_covariance_and_seed():
+    from cantrim_meas import gauss_samples
+    cov = 4.0 * np.array([[1.0, 0.8], [0.8, 1.0]])
+    x = gauss_samples(cov, 200000, 7)
+    assert np.cov(x.T) == pytest.approx(cov, rel=0.02)
+    assert np.array_equal(x[:5], gauss_samples(cov, 200000, 7)[:5])
+    with pytest.raises(MeasureError):
+        gauss_samples(np.array([[1.0, 2.0], [2.0, 1.0]]), 10, 1)   # not positive definite
+    with pytest.raises(MeasureError):
+        gauss_samples(np.ones((2, 3)), 10, 1)
+
+
+def test_majority_error_known_answers():
+    from cantrim_meas import majority_error
+    z = np.random.default_rng(3).standard_normal((400000, 4))
+    p = 0.5 * math.erfc(0.5 / math.sqrt(2))                    # P(0.5 + n < 0), unit noise
+    # odd vote (last 3 of 4): wrong when 2 or 3 read keep, either sign
+    want3 = 3 * p * p * (1 - p) + p ** 3
+    assert majority_error(z, 0.5, 3) == pytest.approx(want3, abs=0.003)
+    assert majority_error(z, -0.5, 3) == pytest.approx(want3, abs=0.003)
+    # even vote: a tie drops the bit, so a lagging node (signal < 0) needs both samples
+    assert majority_error(z, 0.5, 2) == pytest.approx(p * p, abs=0.003)
+    assert majority_error(z, -0.5, 2) == pytest.approx(1 - (1 - p) ** 2, abs=0.003)
+    quiet = np.zeros((10, 5))
+    assert majority_error(quiet, 1e-6, 5) == 0.0
+    assert majority_error(quiet - 1.0, 0.5, 5) == 1.0
+
+
+def test_majority_error_rejects_bad_input():
+    from cantrim_meas import majority_error
+    with pytest.raises(MeasureError):
+        majority_error(np.zeros((3, 2)), 0.5, 3)               # fewer samples than votes
+    with pytest.raises(MeasureError):
+        majority_error(np.zeros(5), 0.5, 3)                    # not trials x samples
+    with pytest.raises(MeasureError):
+        majority_error(np.zeros((3, 5)), 0.0, 3)               # no right answer
+
+
+# ---- the centre frequency's budget (scripts/f0_budget.py)
+
+def parallel_resonator(f, f0, q):
+    return 1.0 / (1.0 + 1j * q * (f / f0 - f0 / f))
+
+
+def test_phase_at_known_answer_and_sign():
+    from cantrim_meas import phase_at
+    f = np.linspace(1.8e6, 2.2e6, 401)
+    low = parallel_resonator(f, 1.98e6, 14.14)      # centre below the tone: the node lags
+    high = parallel_resonator(f, 2.02e6, 14.14)
+    want = math.degrees(math.atan(14.14 * (2.0 / 1.98 - 1.98 / 2.0)))
+    assert phase_at(f, low.real, low.imag, 2.0e6) == pytest.approx(-want, abs=0.02)
+    assert phase_at(f, high.real, high.imag, 2.0e6) > 0
+    # wrapped into (-180, 180] from an unwrapped phase past -180
+    g = np.exp(-1j * np.linspace(0, 1.5 * math.pi, 401)) * 1e-3
+    assert phase_at(f, g.real, g.imag, 2.2e6) == pytest.approx(90.0, abs=1e-6)
+
+
+def test_phase_at_rejects_bad_input():
+    from cantrim_meas import phase_at
+    f = np.linspace(1.8e6, 2.2e6, 11)
+    with pytest.raises(MeasureError):
+        phase_at(f, np.ones(11), np.zeros(11), 2.3e6)          # outside the sweep
+    with pytest.raises(MeasureError):
+        phase_at(f, np.ones(10), np.zeros(11), 2.0e6)          # lengths differ
+    with pytest.raises(MeasureError):
+        phase_at(f, np.zeros(11), np.zeros(11), 2.0e6)         # no phase
+    with pytest.raises(MeasureError):
+        phase_at(f, np.full(11, np.nan), np.zeros(11), 2.0e6)
+
+
+def test_phase_slope_of_the_isolated_resonator():
+    from cantrim_meas import phase_slope
+    f = np.linspace(1.8e6, 2.2e6, 401)
+    h = parallel_resonator(f, 2.0e6, 14.14)
+    # 2 Q rad per unit detuning at the centre: 16.2 deg per percent at Q = 14.14 (design review,
+    # second round); the chord over +/-0.5 %: 2 atan(14.14 x 0.01) / 1 % = 16.10
+    assert phase_slope(f, h.real, h.imag, 1.99e6, 2.01e6) == pytest.approx(16.10, abs=0.02)
+    assert phase_slope(f, h.real, h.imag, 1.999e6, 2.001e6) == pytest.approx(16.20, abs=0.02)
+    h7 = parallel_resonator(f, 2.0e6, 7.07)                    # half the Q, half the slope
+    assert phase_slope(f, h7.real, h7.imag, 1.999e6, 2.001e6) == pytest.approx(8.10, abs=0.02)
+    # a series resonance (the node inverted in frequency) has the other sign
+    assert phase_slope(f, h.real, -h.imag, 1.99e6, 2.01e6) == pytest.approx(-16.10, abs=0.02)
+
+
+def test_phase_slope_rejects_bad_input():
+    from cantrim_meas import phase_slope
+    f = np.linspace(1.8e6, 2.2e6, 401)
+    h = parallel_resonator(f, 2.0e6, 14.14)
+    with pytest.raises(MeasureError):
+        phase_slope(f, h.real, h.imag, 2.01e6, 1.99e6)         # swapped ends
+    with pytest.raises(MeasureError):
+        phase_slope(f, h.real, h.imag, 1.7e6, 2.01e6)          # outside the sweep
+    with pytest.raises(MeasureError):
+        phase_slope(f[::-1], h.real, h.imag, 1.99e6, 2.01e6)   # not increasing
+
+
+def test_count_crossings():
+    from cantrim_meas import count_crossings
+    t = np.linspace(0, 10e-6, 100001)
+    v = 0.6 + 0.6 * np.sign(np.sin(2 * math.pi * 2e6 * t + 0.1))   # 20 periods of a square wave
+    assert count_crossings(t, v, 0.6) == 40
+    assert count_crossings(t, np.full_like(t, 1.2), 0.6) == 0
+    assert count_crossings(t, np.array([0.0] * 50000 + [1.2] * 50001), 0.6) == 1
+    with pytest.raises(MeasureError):
+        count_crossings(t, v[:-1], 0.6)
+    with pytest.raises(MeasureError):
+        count_crossings(t, np.full_like(t, np.nan), 0.6)

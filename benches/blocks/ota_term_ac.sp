@@ -1,7 +1,9 @@
 * ota_term_ac: Gm and its phase at 2 MHz at three tails (gT 0.15 uA, gm_in full 0.338 uA and
 * quarter 0.0845 uA), DC gain, input capacitance per side, output common mode and supply current.
-* Short-circuit Gm: outputs held at zero differential voltage, common mode free (CMFB live).
-* Loads as in the filter: 1.2 pF floating cap_cmim plus the gates of one ota_gyr.
+* Short-circuit Gm: outputs held at vcm by the bench (ota_term has no CMFB of its own: in the
+* filter its node's common mode is held by the ota_gyr that drives the node).
+* X4, loaded as in the filter: 1.2 pF floating cap_cmim, the gates of one ota_gyr, and the
+* output of the ota_gyr that holds the node's common mode (X6, inputs at vcm).
 .include netlist/ota_term.spice
 .include netlist/ota_gyr.spice
 .param vcmv=0.55 ibo=0.30u t1=0.15u t2=0.338u t3=0.0845u ig=2.4u
@@ -19,24 +21,26 @@ Bo2 vdd io2 I = {ibo}*(273.15+temper)/300.15
 Bo3 vdd io3 I = {ibo}*(273.15+temper)/300.15
 Bo4 vdd io4 I = {ibo}*(273.15+temper)/300.15
 Bg vdd ig I = {ig}*(273.15+temper)/300.15
-X1 ip in o1p o1n ib1 io1 vcm c1 c1 vdd 0 ota_term
+X1 ip in o1p o1n ib1 io1 vcm vdd 0 ota_term
 Vm1p o1p x1 0
 Vm1n o1n x1 0
-Cx1 x1 0 40f
-X2 ip in o2p o2n ib2 io2 vcm c2 c2 vdd 0 ota_term
+Vx1 x1 0 {vcmv}
+X2 ip in o2p o2n ib2 io2 vcm vdd 0 ota_term
 Vm2p o2p x2 0
 Vm2n o2n x2 0
-Cx2 x2 0 40f
-X3 ip in o3p o3n ib3 io3 vcm c3 c3 vdd 0 ota_term
+Vx2 x2 0 {vcmv}
+X3 ip in o3p o3n ib3 io3 vcm vdd 0 ota_term
 Vm3p o3p x3 0
 Vm3n o3n x3 0
-Cx3 x3 0 40f
+Vx3 x3 0 {vcmv}
 * X4: loaded as in the filter, inputs driven separately for the input capacitance
 Vip4 ip4 0 dc {vcmv} ac 0.5
 Vin4 in4 0 dc {vcmv} ac 0.5 180
 * the cell alone on vddc: its supply current at a 0.15 uA tail
 Vddc vddc 0 {vdd}
-X4 ip4 in4 o4p o4n ib4 io4 vcm c4 c4 vddc 0 ota_term
+X4 ip4 in4 o4p o4n ib4 io4 vcm vddc 0 ota_term
+X6 vcm vcm o4p o4n ig6 vcm c6 c6 vdd 0 ota_gyr
+Bg6 vdd ig6 I = {ig}*(273.15+temper)/300.15
 XC4 o4p o4n cap_cmim w=28.2u l=28.2u
 X5 o4p o4n o5p o5n ig vcm c5 c5 vdd 0 ota_gyr
 XC5 o5p o5n cap_cmim w=28.2u l=28.2u

@@ -8,8 +8,11 @@ on-chip successive-approximation trim against a tester tone; in use the codes ar
 The filter is a doubly terminated coupled-resonator ladder (Butterworth, n = 2): two gyrator
 resonators coupled by a capacitor at their B nodes, with termination and Q-compensation
 transconductors. Every transconductor is a weak-inversion NMOS pair with a folded-cascode
-output and its own common-mode feedback of bounded authority. A PTAT bias current makes
-Gm/C track temperature. Two 6-bit segmented current DACs set the gyrator and termination
+output. Each filter node has exactly one common-mode feedback, in the gyrator transconductor
+that drives it, owning that cell's whole top source (so it can hold the node at vcm with every
+tail on the node anywhere from zero to its largest value); the termination, Q-compensation and
+input transconductors on the node have fixed output sources. The macro has one DC state. A PTAT
+bias current makes Gm/C track temperature. Two 6-bit segmented current DACs set the gyrator and termination
 tails (frequency code, with a half-LSB seventh bit) and the Q-compensation tails (Q code).
 
 ## Block diagram
@@ -77,11 +80,24 @@ doc/headroom.md.
 Two commands do all the set-up:
 
     make trim     # the whole circuit trims itself at the typical corner; prints codes and figures
-    make test     # the project's tests (measurement code)
+    make test     # the project's tests (measurement code and record generators)
 
 `make trim` runs `signoff sim signoff/cantrim.toml trim --corner tt`, which also runs the five
 mismatch samples of the bandwidth row. Other benches: `make sim-loops`, `sim-stable`,
-`sim-startup`, `sim-tempco`. `make signoff` runs the whole sign-off, as CI does (`.ci/run`).
+`sim-cmstate`, `sim-startup`, `sim-tempco`. `make signoff` runs the whole sign-off, as CI does
+(`.ci/run`).
+
+Outside CI (each writes its record from its own run):
+
+| target | what | record |
+|---|---|---|
+| `make blocks` | every leaf block's own bench at the three corners (benches/blocks/blocks.toml) | build/blocks |
+| `make headroom` | each device's saturation margin in ota_gyr, ota_term, obuf at ss_cold and ff_hot | doc/headroom.md |
+| `make f0-budget` | each term of the trimmed centre's error and the f-DAC code margin, five corners | build/f0_budget.md (doc/f0_budget.md quotes it) |
+| `make noise-fsearch` | A1's noise in the frequency search and the vote's decision error (from .noise) | build/noise_fsearch.md (doc/f0_budget.md) |
+| `make trim-fine` | the trim at tt with the step held at 2.8 ns or less at the end of each frequency decision | build/trim_fine |
+| `make crossings`, `make crossings-blocks` | block benches and the trim at the five crossings of the plan | doc/crossings.md |
+| `make mismatch` | the trim under mismatch at ss_cold, ff_hot and the two f-DAC range ends | doc/mismatch.md |
 
 ## Sign-off
 
@@ -98,8 +114,8 @@ what is not met or not built yet, which CI prints.
 |---|---|
 | netlist/ | one hand-written subcircuit a file: the leaf blocks (ota_gyr, ota_term, obuf, resonator, idac6, bias, comp, pdet, tsw) and the levels above (filter, cantrim_core, cantrim) |
 | rtl/ | the trim controller (ctrl.sv) and its d_cosim wrapper |
-| benches/ | plain ngspice decks: loops, stable, startup; benches/blocks/ holds each block's own benches |
-| scripts/ | the command benches (trim, tempco), their measurements and the start-up post-processing |
-| tests/ | tests of the measurement code; tests/cases/ holds the inputs the project wrote |
+| benches/ | plain ngspice decks: loops, stable, cmstate, startup; benches/blocks/ holds each block's own benches and blocks.toml, their configuration with the crossing corners (outside the sign-off) |
+| scripts/ | the command benches (trim, tempco, f0_budget, noise_fsearch), their measurements, the start-up post-processing and the record generators (record_runs, headroom_table) |
+| tests/ | tests of the measurement code and generators; tests/cases/ holds the inputs the project wrote |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | interfaces.md (ports, levels, currents), headroom.md, design_review.rst, failures.md |
+| doc/ | interfaces.md (ports, levels, currents), headroom.md, f0_budget.md, design_review.rst, failures.md |

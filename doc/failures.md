@@ -83,6 +83,32 @@ schematic simulation unless a line says otherwise.
   150 k: 0.60. **Detector settling 13 us at ss_cold** (rhigh 1.45 x nominal there). Fix: filter
   resistors 400 k to 280 k: 11 us, at twice the ripple at ff_hot (0.155 dB).
 
+### Second cut (comparator)
+
+- **Storage nodes held only by leakage.** The inputs of S2..S4 behind C1..C3 had no DC path
+  after az (junction leakage of the az switches only); comp_am (az tied low) never had one.
+  Fix: a 0.15u/6u PMOS from each node to vref, gate at vtap (a tap 4/5 up vref's resistor,
+  0.19-0.32 V reverse VGS in trim), bulk at vref. .op at en = 0 converges at tt, ss_cold and
+  ff_hot with nothing else holding those nodes.
+- **A pseudo-resistor (two diode-connected PMOS back to back) on the same nodes drooped
+  412 uV in 200 us at ff_hot** (comp_offset; 19 uV at tt, 0.8 uV at ss_cold), against 34 uV
+  with the reverse-biased PMOS above. Cause: not found; its conductance at 85 C is orders
+  above the reverse-biased device's. Not used.
+- **A fixed-bias subthreshold path cannot both hold the node and keep the high-pass slow.**
+  Gate leakage of the S2..S4 pairs with y at vref: 0.1-0.16 pA (ss_cold), 0.4-0.45 pA (tt),
+  1.3-1.5 pA (ff_hot); a path slow enough at ff_hot sources only fA at tt and ss_cold, so an
+  en = 1 operating point without az has the y nodes 0.15-0.3 V below vref. Cause: tunnelling
+  gate current is nearly flat in temperature, subthreshold conduction exponential. Not fixed:
+  az resets the nodes and the drift is (I_g / C) t, about 1.5 mV common mode over a trim.
+- **Residual offset 127-139 uV at ff_hot.** Cause: S5's sink (a 5u copy, 10 uA) put w5's trip
+  away from S4's balance at ff_hot, with a gain of only about 100 ahead. Fix: sink 5.8u:
+  -4 / -1.5 / +21 uV at tt / ss_cold / ff_hot (comp_offset; 4.6u gave +191, 5.4u +65 uV).
+- **Droop at ff_hot 28-34 uV in 200 us**, before and after the DC path. Open (under 0.1 mV).
+- **Delay 5.7 to 7.0 ns against the 3 ns target** (comp_delay, three corners). A resistive S4
+  with a PMOS/NMOS-mirror converter reached 3.0 ns at tt, but one edge was 1.3 ns slower, its
+  systematic offset left no trip within +/-0.5 mV at ss_cold and ff_hot, and it drew 300 uA in
+  az. Not adopted; the delay is a one-sided term of the trimmed centre (doc/f0_budget.md).
+
 ## Whole circuit
 
 - **The .ac and .noise operating point failed at -40 C** (gmin and source stepping failed; the
@@ -124,11 +150,79 @@ schematic simulation unless a line says otherwise.
   settled transient's within 15 mV on every filter node. The cause of that disagreement between
   .ac and transient is not found; the clamp is taken out again until it is, and ss_cold stays
   listed in signoff/pending (attempt 1 of the ss_cold rows).
-- **The trim transient stops on 'timestep too small' at ss_cold (91 us, in the frequency
-  search) and in one mismatch sample at tt (80.7 us)** under trapezoidal integration. Gear at
-  7 ns runs them but at about twice the CPU time. Open (signoff/pending).
-- **Under mismatch at tt, four of five trim runs end with a dead filter** (tran_gain -36 to
-  -64 dB, f code 40 or 63). Not analysed yet; the common-mode latch that the tail clamp removes
-  at ss_cold is the first suspect. Open (signoff/pending).
-- **Start-up at ff_hot takes 65 us** against 50 (startup bench): vcm and every filter node follow
-  vcm slowly. Not analysed yet. Open (signoff/pending).
+- **Second DC state of each resonator, fixed at its cause (second cut).** The first cut gave
+  each filter node two to three CMFBs of 25 % authority each (ota_gyr and every ota_term on the
+  node); the positive common-mode loop A -> B -> A (each cell's tail current rises with its input
+  common mode) latched wherever that authority ran out. Fix: one CMFB per node, in the ota_gyr
+  that drives it, owning the whole top source (0.3 ... 4.5 uA a side against a need of 0.9 ...
+  3.6 uA); ota_term (gT, gQ, gm_in) has fixed top sources of ib/2 + ibo/2 and no CMFB. Shown by
+  benches/cmstate.sp (cantrim_core started with A high / B low and the reverse, f codes 0 and 63)
+  and benches/blocks/ota_gyr_cm.sp (authority over the pair's whole input range).
+- **The first full-authority CMFB kept 44 deg on the A nodes** (loops.sp, tt). Cause: cmo now
+  drives all 28 top-source gates, against a 0.3 uA diode: its pole sat near 14 MHz, at the loop's
+  unity gain (13.5 MHz). Fix: the sense tails doubled to ib/4 (the diode at 0.68 uA, 4 units) and
+  the common-mode MIM on each output from 97 to 152 fF: 55.3 deg at tt with the first change,
+  58.5 deg at ff_hot with both (A1; B nodes, which also carry Cc, 78 to 85 deg). The fresh
+  reviewer of the change had predicted it (doc/design_review.rst, CM-1).
+- **Common-mode error of 14 mV at ss_cold with a plain CMFB diode** (ota_gyr_cm.sp). Cause: the
+  diode at VSD 0.45 V against the top sources' 0.2 V; the kit's short devices move 15 % with it.
+  Fix: the diode cascoded to the top sources' VDS (gate vpc): -5.8 mV at ss_cold, -0.9 mV at tt,
+  +7.5 mV at ff_hot.
+- **The loop bench read a common-mode loop optimistically.** Breaking cmo -> cmi with a large L
+  and driving cmi through a large C leaves cmo without its load (the 28 top-source gates), which
+  sets the loop's second pole: the block bench gave 60 deg where the macro has 44. Fix: every
+  loop that can be probed at a port is measured by Tian's method (a 0 V source and a 0 A current
+  source at the break, two .ac runs), exact for any loading; the method was checked on a loop
+  with a known answer (97.66 deg computed and simulated).
+- **The operating point failed at -40 C without a shunt** (second cut; trim's .ac deck, stable,
+  cmstate, the frequency-search .ac decks). ngspice's Newton, gmin stepping and source stepping
+  fail; its last resort, a transient from the failed point, runs 10 us by default and stopped
+  unsettled, with every filter node 0.2 to 0.26 V below vcm (A1 0.31 V, vcm 0.52 V), which a
+  bench then took for the operating point (the .ic of the wrong-state deck was dropped with it).
+  Cause, found by adding 1 TOhm diagnostic resistors to groups of nodes (copies made for the test, not
+  kept): the storage nodes (comp's offset stores, the detectors' coupling nodes) and the
+  midpoints of the pseudo-resistors that hold them carry next to nothing at -40 C; holding those
+  alone lets Newton converge. The circuit has one DC state there: a transient op of 80 us
+  (`optran 1 1 1 50n 80u 0`) lands on the same point as a shunt on every node (A1 0.5307 V, vcm
+  0.5368 V). Fix in the benches (the solver's last resort run long enough); the wrong-state deck
+  starts with uic. Open at the cause: a DC path on those nodes that stays conductive when cold
+  (a replica-biased MOS resistor on a PTAT nA current).
+- **The trim transient stops on 'timestep too small'** (first cut: ss_cold at 91 us, one
+  sample at 80.7 us; second cut: ss_cold at 44.8 us, tt sample 1 at 33.18 us and, again at a
+  7 ns step, 35.68 us; sample 3 at 41.6 us). Cause: comp_ph's output edge into the controller's
+  input bridge (adc_bridge, one threshold at vdd/2). A run of sample 1 saving every node showed
+  the steps at 10 ns until S5 turned on (z falling through 1.1 V, w5 rising), then the step
+  collapsing to 1e-20 s; xmu = 0.499, a transient iteration limit of 50 (itl4) and 5 fF on the
+  comparator's inner nodes z and w5 each stopped at the same point. Fix: the estimated wire
+  load of the comparators' output nets to the controller (20 fF each, netlist/cantrim.spice),
+  which had none: sample 1 then runs through 34.5 us (a 1 ns delay in the bridge also did).
+  The trim bench also runs a stopped transient once more at a 7 ns step.
+- **The fine step through the frequency search made the trim run too long for CI.** Holding
+  the step at 2.5 ns or less (a gated 80 MHz sine in an RC of the bench's own) ran at 1.4 us of
+  circuit time a minute, four times slower; two quadrature 50 MHz sines (2.8 ns or less, 400
+  steps a us) and holding them only over the last 12, then 6, clk of each decision took a trim
+  run at eight in parallel from about 42 to 63 minutes and the sign-off towards the 120
+  minutes CI allows. Not solved: the windows are on only with CANTRIM_FINE_STEP=1 (make
+  trim-fine); the CI trim carries the trapezoidal rule's +0.13 % (signoff/pending).
+- **Under mismatch at tt, four of five trim runs ended with a dead filter** (first cut:
+  tran_gain -36 to -64 dB, f code 40 or 63). Analysed on the first cut's netlists with the
+  trim's own seeds (cantrim_core in use at f codes 29, 40, 63, Q code 32, started from the
+  operating point, from a 40 us transient and from forced states): all five samples have the
+  latched common-mode state of the positive A -> B -> A loop; samples 2 to 5 latch A high / B
+  low (sample 2 in resonator 2: A2 1.16 V, B2 0.05 V; sample 3 in both; samples 4 and 5 in
+  resonator 1: A1 1.15 V, B1 0.09 to 0.12 V), sample 1 the other way (A 0.10 to 0.16 V, B 1.14
+  V). In each latched resonator the gyrator fed from the low node keeps 0.06 to 0.8 uA of its
+  2.3 to 3.6 uA tail and both CMFBs sit at the ends of their range; the tone gain there is -45
+  to -78 dB. Fix: one CMFB per node with full authority (above).
+- **Start-up at ff_hot took 65.2 us against 50** (startup bench; slowest node outp, vcm 63.9 us).
+  Cause: vcm was a 0.7 MOhm source (0.30 uA into one 0.5u/40u diode) and the input pins hang
+  on it through the 1 kOhm sources. Each pin carried the core's 1 pF coupling MIM in series
+  with the detector's own 1 pF input MIM, and the node between them floated; with ten = 0 the
+  detectors' bias node vb sits at 0.05 V and their hold pseudo-resistors pulled ga/gb from
+  0.49 to 0.06 V within 70 us at 85 C, dragging the middle node from 0.54 to 0.37 V, so the
+  pins' MIMs drew 7 nA from vcm (0 V ammeters: 6.98 nA at 15 us) and held it 5.1 mV low.
+  Fix: the vcm branch at five times the current and the same density (netlist/bias.spice,
+  1.50 uA into five 0.5u/40u fingers: vcm 0.556449 -> 0.556437 V at tt, 0.14 MOhm): 11.24 us
+  at ff_hot (13.88 tt, 16.60 ss_cold), +1.2 uA of supply. The middle nodes are now also held
+  at vcm by pseudo-resistors (netlist/cantrim_core.spice); the off detectors' dead hold
+  reference is still there (pdet), so a small displacement current remains after power-up.

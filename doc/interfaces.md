@@ -53,9 +53,9 @@ output is scaled down in bias to I_Q (about 0.15 x). gin_off = 1 turns gm_in's t
 | cell | ports |
 |---|---|
 | ota_gyr | inp inn outp outn ib vcm cmo cmi vdd vss |
-| ota_term | inp inn outp outn ib ibo vcm cmo cmi vdd vss |
+| ota_term | inp inn outp outn ib ibo vcm vdd vss |
 | obuf | inp inn outp outn fbp fbn ib vcm cmo cmi vdd vss |
-| resonator | ap an bp bn ib1 ib2 ibq ibo vcm vdd vss |
+| resonator | ap an bp bn ib1 ib2 ibq ibo cmoa cmia cmob cmib vcm vdd vss |
 | idac6 | b5 b4 b3 b2 b1 b0 half iref iout vdd vss |
 | bias | ibias ten gin_off gin_q if_ref if_in iq_ref iq_in ig1 ig2 ig3 ig4 it1 it2 iin iq1 iq2 ibo1 ibo2 ibo3 ibo4 ibo5 ibuf icp1 icp2 ica1 ica2 ipd1 ipd2 vcm vdd vss |
 | comp | inp inn out en az ib1 ib2 vdd vss |
@@ -67,9 +67,13 @@ output is scaled down in bias to I_Q (about 0.15 x). gin_off = 1 turns gm_in's t
 Three changes to the first plan's ports, each so that a loop or a bias can be reached:
 - `pdet` has one port more (ib): its bias comes from `bias` like every other block, so that it
   needs no self-biased start-up of its own.
-- Each transconductor and `obuf` bring out their common-mode feedback as `cmo` (the CMFB
-  amplifier's output) and `cmi` (the gates it drives). The level above ties them with one net
-  per instance; the loops bench breaks the loop there with a large L and C.
+- `ota_gyr` and `obuf` bring out their common-mode feedback as `cmo` (the CMFB amplifier's
+  output) and `cmi` (the gates it drives). Each filter node has one CMFB, in the ota_gyr that
+  drives it; `ota_term` (gT, gQ, gm_in) has fixed output sources and no CMFB (second cut). The
+  resonator brings out the CMFB of its A node (gyr2: `cmoa`, `cmia`) and of its B node (gyr1:
+  `cmob`, `cmib`), the filter those of A1, B1, A2, B2 (`cmoa1 cmia1 cmob1 cmib1 cmoa2 cmia2
+  cmob2 cmib2`), and cantrim_core ties each pair with one net; the loops bench probes them there
+  (Tian's method).
 - `obuf` brings out its feedback inputs `fbp fbn`, tied to `outp outn` by the level above, so
   that its differential loop can be broken the same way.
 - The controller has one output more, `phen`: it enables comp_ph's gain stages from 8 clk
