@@ -39,7 +39,7 @@ import tempco_bench
 from cantrim_meas import MeasureError, bandpass, count_crossings, phase_at, phase_slope, phase_zero, phasor, \
     read_wrdata
 from spice_run import Corner, bench_exit, run_deck
-from trim_bench import CODES, F_TONE, core_body
+from trim_bench import OPTRAN, CODES, F_TONE, core_body
 
 QSEARCH = 32                       # the Q code held through the frequency search
 # cantrim_core's mode pins, in its order: iso gin_off gin_q az phen swa pdrst ten. The search
@@ -116,6 +116,7 @@ def a1_sweep(c, name, code7, qcode, state):
     out.unlink(missing_ok=True)
     text = body(c, code7, qcode, state, f"f0_budget: A1 sweep, {state}") + f"""\
 .control
+{OPTRAN}
 {SWEEP}
 let ha = v(xdut.a1p,xdut.a1n)/v(inp,inn)
 let hs = v(xdut.a1p,xdut.a1n)/v(tp,tn)
@@ -138,6 +139,7 @@ def ladder_f0(c, name, code7, qcode):
     out.unlink(missing_ok=True)
     text = body(c, code7, qcode, "use", "f0_budget: the ladder in use") + f"""\
 .control
+{OPTRAN}
 ac lin 2201 1.0meg 3.2meg
 let hm = mag(v(outp,outn)/v(inp,inn))
 wrdata {out.name} hm
@@ -162,6 +164,7 @@ Vaz azs 0 pwl(0 {c.vdd} {t_rel:.6e} {c.vdd} {t_rel + 2e-9:.6e} 0)
 .option method=trap
 .save v(inp) v(inn) v(xdut.a1p) v(xdut.a1n) v(cph)
 .control
+{OPTRAN}
 tran {MAXSTEP:.3e} {T_STOP:.3e} {T_STOP - T_WIN - 1e-6:.3e} {MAXSTEP:.3e}
 wrdata {out.name} v(inp) v(inn) v(xdut.a1p) v(xdut.a1n) v(cph)
 .endc

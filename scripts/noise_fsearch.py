@@ -38,7 +38,7 @@ import numpy as np  # noqa: E402
 from cantrim_meas import (MeasureError, autocovariance, bandpass, gauss_samples,
                           majority_error, phase_zero, read_wrdata)
 from spice_run import Corner, bench_exit, run_deck
-from trim_bench import core_body
+from trim_bench import OPTRAN, core_body
 
 F_TONE = 2.0e6
 T_CLK = 1.0 / F_TONE
@@ -63,7 +63,7 @@ def fsearch_deck(c, fcode, fh, title, control):
     """cantrim_core in the frequency-search state at (fcode, fh), Q code 32; no shunt and no
     starting guess (the operating point is the macro's one DC state)."""
     text = core_body(c, fcode, fh, QCODE, title, fsearch=True)
-    return f"{text}.control\n{control}\n.endc\n.end\n"
+    return f"{text}.control\n{OPTRAN}\n{control}\n.endc\n.end\n"
 
 
 A1_AC = """let ha = v(xdut.a1p,xdut.a1n)/v(inp,inn)
