@@ -188,25 +188,29 @@ reading and arithmetic, nothing was simulated in it (rows CM).
      - serious
      - Every storage node has a DC path in every mode that loads nothing at 2 MHz: the
        detectors' coupling nodes through pseudo-resistors to vcm (netlist/cantrim_core.spice),
-       comp_ph's offset-storage nodes likewise (netlist/comp.spice). The trim bench's .ac deck
-       has no shunt and no starting guess.
+       comp_ph's offset-storage nodes through reverse-biased PMOS to vref (netlist/comp.spice).
+       The trim bench's .ac deck has no shunt and no starting guess (see S2-2 for -40 C). A1's
+       load with comp_ph's gain stages on and off: 0.001 to 0.007 fF, 0.03 to 0.13 nS
+       (benches/blocks/comp_yin.sp).
      - own rows op_unique (trim.op_dev_mv) and tran_vs_ac (trim.tran_ac_db); the load check of
        A1 and the pins (see CM rows and doc/f0_budget.md)
    * - FC-3, RV-3
      - Centre after trim +0.70 % (tt), +0.92 % (ff_hot): comparator delay, the transient's
        trapezoidal step, compression; centring the floor first would add a quarter step.
      - serious
-     - The trim bench holds the step at 2.5 ns or less through the frequency search (a gated
-       80 MHz sine into an RC of the bench's own, scripts/trim_bench.py); the circuit's
-       one-sided terms are taken out before the floor moves (doc/f0_budget.md).
-     - row f0 at every corner; doc/f0_budget.md
+     - Each term measured (scripts/f0_budget.py, doc/f0_budget.md); the trim bench can hold
+       the step at 2.8 ns or less at the end of each frequency decision (gated 50 MHz sines
+       into RCs of the bench's own), but only outside CI (make trim-fine): in CI it made the
+       sign-off too long, so the CI trim carries the rule's +0.13 %. The floor is not moved
+       yet: the comparator's delay, the largest one-sided term, is to be removed first.
+     - row f0 at every corner; doc/f0_budget.md; signoff/pending (f0_centring, f0_trap_step)
    * - RV-4, RV-5
      - The f-DAC range ignores Gm's slope against current and the bias chain's mismatch, and
        its ends lie at crossed corners (ss, cap wcs, 85 C; ff, cap bcs, -40 C).
      - serious
-     - The crossing corners are in benches/blocks/blocks.toml; the trimmed codes there are
-       recorded in doc/crossings.md.
-     - make crossings
+     - The crossing corners are in benches/blocks/blocks.toml; the code margin with 3 sigma of
+       bias-chain mismatch is measured by scripts/f0_budget.py (it fails at ff_hot, S2-4).
+     - make f0-budget; make crossings and make mismatch (written, not run: signoff/pending)
    * - CM-1
      - The cmo node now drives all the top-source gates (28 units): its pole sits near
        10 to 24 MHz, at the proposed loop bandwidth, so the A-node loops keep 27 to 49 deg.
@@ -238,3 +242,51 @@ reading and arithmetic, nothing was simulated in it (rows CM).
      - None yet: listed in signoff/pending (a2_iso_state) until a run under mismatch with
        iso on shows it or clears it.
      - pending
+
+Cases found while building the second cut
+-----------------------------------------
+
+Found by the project's own runs and analyses of the second cut (no separate reviewer); each is
+kept in the table so that its covering run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - S2-1
+     - comp_ph's auto-zero holds one sample of A1's 2 MHz noise (0.49 to 0.53 mV rms) through
+       the whole frequency search; no vote averages it: the trimmed centre would spread 2.4 %
+       (tt) to 13.6 % (ff_hot) rms in silicon (ngspice's transient is noiseless and cannot show
+       it).
+     - fatal (silicon)
+     - Not built: a slow last store (2 us or more) released by the controller about 10 us after
+       the others (a change of comp's ports and of the trim sequence; needs its reviewer).
+     - scripts/noise_fsearch.py (make noise-fsearch), doc/f0_budget.md; signoff/pending
+       (noise_fsearch)
+   * - S2-2
+     - The storage nodes' DC paths and the pseudo-resistors' midpoints conduct next to nothing
+       at -40 C: ngspice's Newton fails and its 10 us fall-back leaves the filter 0.2 V below
+       vcm, which a bench would take for the operating point.
+     - serious (benches)
+     - The benches take the operating point from an 80 us transient op (OPTRAN); the macro
+       has one DC state there (the same point as with a shunt on every node). A path that
+       conducts when cold is not built.
+     - row op_unique (trim.op_dev_mv at every corner); signoff/pending (op_cold_paths)
+   * - S2-3
+     - comp_ph's output edge into the controller's input bridge stopped the trim transient on
+       'timestep too small' (tt sample 1 at 33.18 us, reproducibly).
+     - serious (benches)
+     - The comparators' output nets carry their estimated wire load (20 fF); a stopped
+       transient is run once more at a 7 ns step.
+     - rows function, bw_mismatch (every corner and sample runs to its end)
+   * - S2-4
+     - The f-DAC code at ff_hot is 3 (0 with 3 sigma of bias-chain mismatch); the range's low
+       end lies at ff_hot, not at the plan's crossing.
+     - serious
+     - Not built: the base of I_F lowered by 3 LSB, or a seventh code bit.
+     - scripts/f0_budget.py (make f0-budget); signoff/pending (f_dac_range)

@@ -94,6 +94,23 @@ def gain_at(f, g, freq):
     return float(np.interp(math.log(freq), np.log(f), g))
 
 
+def _sweep(what, freq, values, min_points, positive):
+    """freq and values as float arrays after the checks that every sweep reader makes: equal
+    lengths of at least min_points, increasing frequency, finite values that are positive
+    (positive=True) or not negative. Raises MeasureError naming `what`."""
+    f = np.asarray(freq, dtype=float)
+    v = np.asarray(values, dtype=float)
+    if f.shape != v.shape or f.size < min_points:
+        raise MeasureError(f"{what}: frequency and value vectors differ or are too short")
+    if not np.all(np.diff(f) > 0):
+        raise MeasureError(f"{what}: frequency is not increasing")
+    bad = (v <= 0) if positive else (v < 0)
+    if np.any(bad) or not np.all(np.isfinite(v)):
+        kind = "non-positive" if positive else "negative"
+        raise MeasureError(f"{what}: a {kind} or non-finite value")
+    return f, v
+
+
 def bandpass(freq, mag, f_att=(1.2e6, 3.0e6)):
     """Centre, bandwidth, centre gain and attenuations of a bandpass magnitude response.
 
@@ -101,14 +118,7 @@ def bandpass(freq, mag, f_att=(1.2e6, 3.0e6)):
     mean and the centre gain is the gain there. Attenuations are centre gain minus the gain
     at each frequency of f_att. Returns a dict of f0_hz, bw_hz, gain_db, att_db (list).
     """
-    f = np.asarray(freq, dtype=float)
-    m = np.asarray(mag, dtype=float)
-    if f.shape != m.shape or f.size < 5:
-        raise MeasureError("bandpass: frequency and magnitude vectors differ or are too short")
-    if not np.all(np.diff(f) > 0):
-        raise MeasureError("bandpass: frequency is not increasing")
-    if np.any(m <= 0) or not np.all(np.isfinite(m)):
-        raise MeasureError("bandpass: magnitude holds a non-positive or non-finite value")
+    f, m = _sweep("bandpass", freq, mag, 5, positive=True)
     g = 20.0 * np.log10(m)
     ipk = int(np.argmax(g))
     if ipk == 0 or ipk == f.size - 1:
@@ -277,14 +287,7 @@ def autocovariance(freq, density, taus):
     integrated exactly, so a coarse grid under a fast-turning cosine stays right. R(0) is the
     variance over the sweep.
     """
-    f = np.asarray(freq, dtype=float)
-    d = np.asarray(density, dtype=float)
-    if f.shape != d.shape or f.size < 2:
-        raise MeasureError("autocovariance: frequency and density vectors differ or are too short")
-    if not np.all(np.diff(f) > 0):
-        raise MeasureError("autocovariance: frequency is not increasing")
-    if np.any(d < 0) or not np.all(np.isfinite(d)):
-        raise MeasureError("autocovariance: density holds a negative or non-finite value")
+    f, d = _sweep("autocovariance", freq, density, 2, positive=False)
     p = d * d
     f0, f1 = f[:-1], f[1:]
     slope = (p[1:] - p[:-1]) / (f1 - f0)

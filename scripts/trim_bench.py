@@ -132,7 +132,7 @@ def tran_deck(c, t_stop, maxstep=MAXSTEP):
 {c.includes()}
 .param vdd={c.vdd}
 .temp {c.temp}
-* the transient's own settings: trapezoidal, reltol 1e-3 (see scripts/trim_bench.py)
+* the transient's own settings: trapezoidal with xmu 0.499, reltol 1e-3 (see scripts/trim_bench.py)
 .option reltol=1e-3 method=trap xmu=0.499
 Vdd vdd 0 {c.vdd}
 * PTAT bias from the bench's own supply
