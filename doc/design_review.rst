@@ -281,9 +281,11 @@ kept in the table so that its covering run is named.
      - comp_ph's output edge into the controller's input bridge stopped the trim transient on
        'timestep too small' (tt sample 1 at 33.18 us, reproducibly).
      - serious (benches)
-     - The comparators' output nets carry their estimated wire load (20 fF); a stopped
-       transient is run once more at a 7 ns step.
-     - rows function, bw_mismatch (every corner and sample runs to its end)
+     - The comparators' output nets carry their estimated wire load (20 fF), which moved the
+       stop of sample 1 past 33.18 us; not fixed: four of eight runs of the sign-off still stop
+       later, at other edges (ss_cold, samples 1, 3, 5).
+     - rows function, f0 and the other trim rows at ss_cold, bw_mismatch; signoff/pending
+       (timestep_stop)
    * - S2-4
      - The f-DAC code at ff_hot is 3 (0 with 3 sigma of bias-chain mismatch); the range's low
        end lies at ff_hot, not at the plan's crossing.

@@ -30,7 +30,7 @@ WINDOWS = {"WARM": 48, "AZ": 8, "FBIT": 24, "RING": 32, "PDRST": 16, "SETTLE": 1
            "FVOTE": 3, "QVOTE": 3}
 T_TRIM_ON = 3.0e-6     # trim rises (reset released at 2 us)
 T_USE = 20.0e-6        # use window after done, after T_SETTLE_USE
-T_SETTLE_USE = 4.0e-6    # done changes only ten: the filter is settled from the Q search
+T_SETTLE_USE = 10.0e-6   # done sets the Q code to the mean of the two searches: the filter settles
 # Integration of the trim transient: trapezoidal, 10 ns maximum step. Isolated resonator 1 at
 # a fixed code (tt) lags the tone by 3.5 deg with it; gear gave 24.5 deg at 20 ns, 7.8 deg at
 # 10 ns and 4.9 deg at 7 ns (its numerical damping shifts a Q-14 resonator) and took about twice
@@ -41,11 +41,10 @@ T_SETTLE_USE = 4.0e-6    # done changes only ten: the filter is settled from the
 # listed in signoff/pending. reltol 1e-3 (the tone's phasor and the codes need no more) took a
 # third fewer Newton iterations than 1e-4.
 MAXSTEP = "10n"
-# A run that still stops on 'timestep too small' is run once more from the start with a 7 ns
-# maximum step (more accurate, about a third slower); it prints a note. The stop is
-# reproducible at a given corner and sample (tt sample 1 at 33.18 us, with and without xmu),
-# and moves with the step.
-RETRY_MAXSTEP = "7n"
+# A run that still stops on 'timestep too small' fails (signoff/pending): the stop is
+# reproducible at a given corner and sample (tt sample 1 at 33.18 us, with and without xmu) and
+# moves with the step; a second run at 7 ns stopped again in all three cases tried (ss_cold,
+# samples 1 and 3) and cost the sign-off most of an hour, so there is no retry.
 # Through the end of each frequency decision the step is held at or under 3 ns. The trapezoidal
 # rule lowers a 2 MHz resonator by (w h)^2 / 12: 0.13 % at 10 ns, 0.012 % at 3 ns; the search
 # would trim that simulator error into the codes. ngspice has one maximum step a run, so bench
@@ -126,7 +125,7 @@ XCl2 outn 0 cap_cmim w=11.5u l=11.5u
 """
 
 
-def tran_deck(c, t_stop, maxstep=MAXSTEP):
+def tran_deck(c, t_stop):
     pins = " ".join(["0"] * 13)
     return f"""* Cantrim trim run, {c.name}
 {c.includes()}
@@ -154,7 +153,7 @@ Xdut vdd 0 ibias inp inn outp outn vcm clk rst_n trim {pins} done sdo cantrim
 .save v(inp) v(inn) v(outp) v(outn) v(done) i(Vdd) {' '.join('v(xdut.' + n + ')' for n in CODES)}
 .control
 {OPTRAN}
-tran 5n {t_stop} 0 {maxstep}
+tran 5n {t_stop} 0 {MAXSTEP}
 wrdata tran_sig.txt v(inp) v(inn) v(outp) v(outn) i(Vdd) v(done)
 wrdata tran_codes.txt {' '.join('v(xdut.' + n + ')' for n in CODES)}
 .endc
@@ -239,14 +238,7 @@ def main():
     compile_ctrl(c.dir)
     t_done = T_TRIM_ON + trim_clocks() * T_CLK
     t_stop = t_done + T_SETTLE_USE + T_USE + 2 * T_CLK
-    try:
-        run_deck(c.dir, "trim_tran", tran_deck(c, t_stop), timeout_s=6600)
-    except SimError as exc:
-        if "imestep too small" not in str(exc):
-            raise
-        print(f"# the trim transient stopped on 'timestep too small' at a {MAXSTEP} maximum step; "
-              f"run again at {RETRY_MAXSTEP}")
-        run_deck(c.dir, "trim_tran_retry", tran_deck(c, t_stop, RETRY_MAXSTEP), timeout_s=6600)
+    run_deck(c.dir, "trim_tran", tran_deck(c, t_stop), timeout_s=6600)
     t, (vip, vin, vop, von, idd, vdone) = read_wrdata(c.dir / "tran_sig.txt", 6)
     tc, code_levels = read_wrdata(c.dir / "tran_codes.txt", len(CODES))
     if vdone[-1] < 0.9 * c.vdd:

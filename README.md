@@ -37,43 +37,60 @@ the Q code twice, with the detectors swapped, and the code is the rounded mean. 
 
 ## Results
 
-All figures below come from one run of CI (`.ci/run`: `signoff run signoff/cantrim.toml`,
-whole) in a fresh clone of this repository at commit d954cab on 2026-12-21, on this machine
-(8 cores), and are **schematic** figures: nothing is drawn or extracted yet. The verdict of that
-run was SIGNOFF OPEN: function_tt, idd and loops_pm met; everything else is in signoff/pending.
-The trim bench runs the whole circuit (cantrim_core on transistors, the controller in d_cosim)
-through its trim and 20 us of use, then .ac and .noise of cantrim_core at the codes it found.
+The figures below are **schematic** (nothing is drawn or extracted yet) and come from one run of
+every bench of the sign-off (`signoff sim signoff/cantrim.toml trim cmstate stable loops startup
+tempco`, the same benches and corners as `signoff run`) on commit 1a98d40, 2026-12-22, on this
+machine (8 cores, eight trim runs in parallel); tran_gain at tt and ff_hot is marked where it
+comes from a rerun of the trim bench after its use window was moved from 4 to 10 us after done
+(see tran_vs_ac). The trim bench runs the whole circuit (cantrim_core on transistors, the
+controller in d_cosim) through its trim and 20 us of use, then .ac and .noise of cantrim_core at
+the codes it found. Rows marked "pending" are in signoff/pending with their reasons.
 
 | row (limit) | tt | ff_hot | ss_cold |
 |---|---|---|---|
-| codes found: f code, fh, Q code | 31, 0, 18 | 5, 0, 13 | run stopped (see below) |
-| function_tt / function: 2 MHz tone gain in use, transient (±1.5 dB) | 0.146 dB, met | 0.053 dB | no figure |
-| f0: centre after trim (1.98 ... 2.02 MHz) | 2.0141 MHz | 2.0184 MHz | no figure |
-| bw: -3 dB bandwidth (180 ... 220 kHz) | 202.1 kHz | 202.1 kHz | no figure |
-| gain at centre (±1.5 dB) | 0.093 dB | -0.046 dB | no figure |
-| att_1m2 / att_3m0 (>= 30 dB) | 36.9 / 40.0 dB | 36.8 / 39.8 dB | no figure |
-| noise 1.9 ... 2.1 MHz, .noise (<= 800 uVrms) | 390.9 uVrms | 434.2 uVrms | no figure |
-| idd, use with trim blocks off (<= 80 uA, tt) | 52.8 uA, met | 59.5 uA | - |
-| loops_pm, six loops (>= 45 deg) | 60.6 ... 84.4 deg | 56.3 ... 84.4 deg | 61.0 ... 85.3 deg |
-| filter_stable, four cases (>= 6 dB) | 26.0 ... 80.0 dB | 56.9 ... 75.4 dB | 7.8, 92.8, -4.2 dB, one case no figure |
-| startup (<= 50 us) | 13.7 us | 65.2 us | 19.1 us |
-| bw_mismatch, gain_mismatch (5 samples at tt) | one sample stopped, four end with a dead filter | | |
-| f0_tempco (stretch, <= 3 %) | bench failed (.ac at -40 C) | | |
+| codes found: f code, fh, Q code | 31, 0, 17 | 5, 0, 13 | the trim transient stops at 28.8 us |
+| function_tt / function: tone gain in use, transient (+/-1.5 dB) | -0.92 dB, met | -1.04 dB | no figure: pending |
+| f0: centre after trim (1.98 ... 2.02 MHz) | 2.0163 MHz | 2.0199 MHz | no figure: pending |
+| bw: -3 dB bandwidth (180 ... 220 kHz) | 201.9 kHz | 201.8 kHz | no figure: pending |
+| gain at centre (+/-1.5 dB) | +0.095 dB | -0.211 dB | no figure: pending |
+| att_1m2 / att_3m0 (>= 30 dB) | 36.98 / 40.00 dB | 36.74 / 39.61 dB | no figure: pending |
+| noise 1.9 ... 2.1 MHz, .noise (<= 800 uVrms) | 389.2 uVrms | 426.8 uVrms | no figure: pending |
+| idd, use with trim blocks off (<= 80 uA, tt) | 56.8 uA, met | 63.9 uA | - |
+| op_unique: .ac operating point against the settled transient (<= 5 mV, own row) | 4.26 mV | 4.19 mV | no figure: pending |
+| tran_vs_ac: tone gain, transient less .ac (+/-0.2 dB, own row) | -1.02 dB: pending | -0.81 dB | no figure |
+| loops_pm: A1, B1, A2, B2 inside the macro, obuf's two loops (>= 45 deg) | 61.2 ... 81.6 deg, met | 58.2 ... 78.4 deg | 61.0 ... 83.2 deg |
+| filter_stable, four cases (>= 6 dB) | 25.7 ... 88.2 dB, met | 59.7 ... 81.6 dB | 28.1 ... 99.8 dB |
+| filter_alive: kicked envelope at 10 us (>= 0.5 uV, own row) | 7.2 ... 891 uV, met | 1.21 ... 858 uV | 38.5 ... 1235 uV |
+| cm_state: from each wrong common-mode state (<= 30 mV, own row) | 0.71, 2.13 mV, met | 9.74, 7.31 mV | 4.98, 7.17 mV |
+| startup (<= 50 us) | 13.88 us, met | 11.24 us | 16.60 us |
+| f0_tempco (stretch, <= 3 %) | 9.1 % | - | - |
 
-Not met, and why (signoff/pending has every row): at ss_cold the trim transient stops on
-'timestep too small' at 91 us, and the filter latches its common mode at high f codes there
-(found with the stable bench; a tail clamp in ota_gyr removes the latch but is not in yet, see
-doc/failures.md); under mismatch at tt the trim ends with a dead filter in four of five samples;
-start-up at ff_hot takes 65 us. The model, the logic bench, the flow, the layout and the planted
-faults are not built yet.
+Under mismatch at tt (five fixed-seed samples): cm_state_mismatch met in all five (5.6 to
+14.3 mV); samples 2 and 4 trim (f codes 28 and 28 with fh, bandwidth 205.9 and 211.7 kHz) but
+their Q searches run to opposite ends (Q code 32, gain -2.38 and -2.85 dB: gain_mismatch
+pending), and their centres land at 2.0245 and 2.0359 MHz; samples 1, 3 and 5 stop on
+'timestep too small' (bw_mismatch pending).
 
-Time: the whole CI run took 1,013 s of wall time (16.9 min). One trim run at tt took about 16
-CPU minutes of ngspice time (one thread; read from the process in a whole sign-off run in the
-working tree just before, while its eight trim runs shared the 8 cores); the plan's budget
-is 12.
+What changed from the first cut, and what it showed: each filter node has one CMFB with full
+authority, so the latched common-mode state is gone (cm_state at three corners and five
+samples; the first cut's dead samples were all that state, doc/failures.md); start-up at ff_hot
+is 11 us (was 65); comp_ph's residual offset is 21 uV or less (was 137) and its storage nodes
+have DC paths; the loops are measured inside the macro by Tian's method. Not met, and why
+(signoff/pending has every row): four of eight trim runs stop on 'timestep too small', so
+ss_cold and three samples have no figure; the Q search rails under mismatch (comp_am has no
+offset storage); the centre lands +0.8 % (tt) and +1.0 % (ff_hot) high, its terms measured in
+doc/f0_budget.md with the comparator's delay the largest; comp_ph's auto-zero holds a sample
+of A1's noise (doc/f0_budget.md: fatal in silicon, not built yet); the f-DAC range is short at
+its low end at ff_hot. The layout, the model, the logic bench, the flow and the planted faults
+are not built yet.
+
+Time: each trim run took about 45 minutes of wall time (eight in parallel on the 8 cores, tt
+and ff_hot from start to end); the whole run of the benches about 50 minutes. CI (`.ci/run`,
+the same benches through `signoff run`) takes about an hour, over the 30 minutes aimed at
+(signoff/pending, ci_time).
 
 Headroom and the choice of vcm (0.55 V) and of the NMOS input pair: doc/interfaces.md and
-doc/headroom.md.
+doc/headroom.md (`make headroom`).
 
 ## Commands
 

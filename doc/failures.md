@@ -196,7 +196,11 @@ schematic simulation unless a line says otherwise.
   comparator's inner nodes z and w5 each stopped at the same point. Fix: the estimated wire
   load of the comparators' output nets to the controller (20 fF each, netlist/cantrim.spice),
   which had none: sample 1 then runs through 34.5 us (a 1 ns delay in the bridge also did).
-  The trim bench also runs a stopped transient once more at a 7 ns step.
+  **Not fixed**: in the sign-off run with the wire loads four of eight trim runs still stopped,
+  later and at other edges (ss_cold at 28.8 us, samples 1, 3 and 5 at 75.7, 68.7 and 283.2 us),
+  one of them with "trouble with node ibias"; a second run at a 7 ns step stopped again in all
+  three cases tried (60.8, 65.7, 64.2 us) and was dropped, as it took the sign-off most of an
+  hour longer. Open (signoff/pending).
 - **The fine step through the frequency search made the trim run too long for CI.** Holding
   the step at 2.5 ns or less (a gated 80 MHz sine in an RC of the bench's own) ran at 1.4 us of
   circuit time a minute, four times slower; two quadrature 50 MHz sines (2.8 ns or less, 400

@@ -91,3 +91,20 @@ Three changes to the first plan's ports, each so that a loop or a bias can be re
 - Estimated wire loads on schematic nets: `Cw_NET NET vss 2f` lines, commented as estimates.
 - No m= on a subcircuit of the project's own: repeat the instance. No ideal source, switch,
   delay or amplifier inside a block.
+
+## Supply current while trimming
+
+From the trim bench (`trim.idd_fsearch_ua`, `trim.idd_qsearch_ua`, `trim.idd_ua`; schematic, the
+sign-off's run on commit 1a98d40) and the comparator's bench (`comp_delay.idd_en1_ua`):
+
+| phase | tt | ff_hot | where it goes |
+|---|---|---|---|
+| use, trim blocks off | 56.8 uA | 63.9 uA | filter, obuf, bias and DACs, comp_ph's input stage (2 uA) |
+| frequency search | 256 uA | 319 uA | use + comp_ph's gain stages on phen (91.5 uA at tt, 104 at ff_hot) + comp_am's gain stages on ten (the same cell, about 90 uA) + the two detectors and the trim-only bias outputs (about 15 uA) |
+| Q search | 164 uA | 211 uA | use + comp_am (about 90 uA) + the two detectors and trim-only biases |
+
+No limit applies while trimming. What has no reason: comp_am and the detectors run through the
+frequency search, where they decide nothing (ten enables them for the whole trim), about 105 uA;
+and comp_am, which compares two slowly moving detector outputs, runs at comp_ph's speed. Not cut
+in this cut: gating them apart from ten needs another controller output (a change of the trim
+sequence, with its reviewer), and a slower comp_am a cell of its own.
