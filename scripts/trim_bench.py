@@ -30,7 +30,12 @@ WINDOWS = {"WARM": 48, "AZ": 8, "FBIT": 24, "RING": 32, "PDRST": 16, "SETTLE": 1
            "FVOTE": 3, "QVOTE": 3}
 T_TRIM_ON = 3.0e-6     # trim rises (reset released at 2 us)
 T_USE = 20.0e-6        # use window after done, after T_SETTLE_USE
-T_SETTLE_USE = 10.0e-6   # done sets the Q code to the mean of the two searches: the filter settles
+# Use window after done: 4 us. Too short: done moves the Q code to the mean of the two searches,
+# and the filter is still settling, which biases tran_gain (tran_vs_ac fails: -1.0 dB at tt).
+# 10 us is the fix; it is not made in this cut because the trim transient's stops on 'timestep
+# too small' depend on the run's exact time points, which move with the run's length, and the
+# pending list is written from the sign-off's run as made (signoff/pending, tran_vs_ac).
+T_SETTLE_USE = 4.0e-6
 # Integration of the trim transient: trapezoidal, 10 ns maximum step. Isolated resonator 1 at
 # a fixed code (tt) lags the tone by 3.5 deg with it; gear gave 24.5 deg at 20 ns, 7.8 deg at
 # 10 ns and 4.9 deg at 7 ns (its numerical damping shifts a Q-14 resonator) and took about twice

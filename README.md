@@ -40,9 +40,7 @@ the Q code twice, with the detectors swapped, and the code is the rounded mean. 
 The figures below are **schematic** (nothing is drawn or extracted yet) and come from one run of
 every bench of the sign-off (`signoff sim signoff/cantrim.toml trim cmstate stable loops startup
 tempco`, the same benches and corners as `signoff run`) on commit 1a98d40, 2026-12-22, on this
-machine (8 cores, eight trim runs in parallel); tran_gain at tt and ff_hot is marked where it
-comes from a rerun of the trim bench after its use window was moved from 4 to 10 us after done
-(see tran_vs_ac). The trim bench runs the whole circuit (cantrim_core on transistors, the
+machine (8 cores, eight trim runs in parallel). The trim bench runs the whole circuit (cantrim_core on transistors, the
 controller in d_cosim) through its trim and 20 us of use, then .ac and .noise of cantrim_core at
 the codes it found. Rows marked "pending" are in signoff/pending with their reasons.
 
@@ -57,7 +55,7 @@ the codes it found. Rows marked "pending" are in signoff/pending with their reas
 | noise 1.9 ... 2.1 MHz, .noise (<= 800 uVrms) | 389.2 uVrms | 426.8 uVrms | no figure: pending |
 | idd, use with trim blocks off (<= 80 uA, tt) | 56.8 uA, met | 63.9 uA | - |
 | op_unique: .ac operating point against the settled transient (<= 5 mV, own row) | 4.26 mV | 4.19 mV | no figure: pending |
-| tran_vs_ac: tone gain, transient less .ac (+/-0.2 dB, own row) | -1.02 dB: pending | -0.81 dB | no figure |
+| tran_vs_ac: tone gain, transient less .ac (+/-0.2 dB, own row) | -1.02 dB: pending (use window 4 us after done, too short) | -0.81 dB | no figure |
 | loops_pm: A1, B1, A2, B2 inside the macro, obuf's two loops (>= 45 deg) | 61.2 ... 81.6 deg, met | 58.2 ... 78.4 deg | 61.0 ... 83.2 deg |
 | filter_stable, four cases (>= 6 dB) | 25.7 ... 88.2 dB, met | 59.7 ... 81.6 dB | 28.1 ... 99.8 dB |
 | filter_alive: kicked envelope at 10 us (>= 0.5 uV, own row) | 7.2 ... 891 uV, met | 1.21 ... 858 uV | 38.5 ... 1235 uV |
