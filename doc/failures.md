@@ -201,6 +201,12 @@ schematic simulation unless a line says otherwise.
   one of them with "trouble with node ibias"; a second run at a 7 ns step stopped again in all
   three cases tried (60.8, 65.7, 64.2 us) and was dropped, as it took the sign-off most of an
   hour longer. Open (signoff/pending).
+- **tran_gain 0.8 to 1.0 dB under .ac's gain after the use window was moved closer to done**
+  (trim bench, T_SETTLE_USE 10 -> 4 us, to save run time: tt -1.02 dB, ff_hot -0.81 dB against
+  the project's +/-0.2 dB). Cause: done moves the Q code from the second search's result to the
+  mean of the two, and the filter is still settling 4 us later. Fix: 10 us; not made in this cut
+  (the run's length moves the trim transient's time points, and with them its stops on
+  'timestep too small', which the pending list was written from).
 - **The fine step through the frequency search made the trim run too long for CI.** Holding
   the step at 2.5 ns or less (a gated 80 MHz sine in an RC of the bench's own) ran at 1.4 us of
   circuit time a minute, four times slower; two quadrature 50 MHz sines (2.8 ns or less, 400
