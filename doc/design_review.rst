@@ -292,3 +292,12 @@ kept in the table so that its covering run is named.
      - serious
      - Not built: the base of I_F lowered by 3 LSB, or a seventh code bit.
      - scripts/f0_budget.py (make f0-budget); signoff/pending (f_dac_range)
+   * - S2-5
+     - Under mismatch (samples 2 and 4 at tt) both Q searches run to opposite ends of the code,
+       so the rounded mean is 32 and the gain is -2.4 and -2.9 dB: comp_am has no offset
+       storage (az tied low), and its offset with the detectors' mismatch outweighs the
+       amplitude difference the search reads; the swap cancels an offset only while each
+       search stays inside the code range.
+     - serious
+     - Not built: an auto-zero of comp_am (or a larger decision signal from the detectors).
+     - row gain_mismatch; signoff/pending (q_search_mismatch)
