@@ -236,3 +236,22 @@ schematic simulation unless a line says otherwise.
   at ff_hot (13.88 tt, 16.60 ss_cold), +1.2 uA of supply. The middle nodes are now also held
   at vcm by pseudo-resistors (netlist/cantrim_core.spice); the off detectors' dead hold
   reference is still there (pdet), so a small displacement current remains after power-up.
+
+## Benches of the second cut
+
+- **A1's noise read 4.35 mV rms where it is 0.50 mV** (noise_fsearch, tt, 10 Hz to 1 GHz).
+  Cause: integrated_noise() interpolates the power on 2001 points linear in frequency, so on an
+  8-decade sweep its first trapezoid spans 10 Hz to 500 kHz at the 1/f level. Fix: the rms over
+  a wide sweep comes from autocovariance() (piecewise-linear power on the sweep's own points);
+  integrated_noise() stays for the narrow bands it was written for.
+- **The frequency search of the budget bench would have run at 27 C at every corner**
+  (tempco_bench's decks are written at 27 C, right for tempco). Fix: the f0_budget bench puts
+  the corner's temperature and PTAT current into the search's decks.
+- **The compression term came out with the wrong sign at tt** (the search-state transient 2.1 deg
+  ahead of .ac, -0.17 %), also with comp_ph's gain stages off. Probable cause: that run's .ac
+  operating points came from ngspice's 10 us fall-back transient op (before OPTRAN). Open: to be
+  rerun (make f0-budget).
+- **The trim biases' term changed sign between corners** (+0.17 % tt, -0.16 % ff_hot, ten on
+  against off), which no load on A1 explains; the same fall-back operating points are the first
+  suspect. Open: to be rerun.
+
