@@ -71,9 +71,9 @@ foreach fcode 0 63
       alter vfh dc = vh
     end
     tran 10n 40u 0 20n uic
-    meas tran sa1 find v(ca1) at=0
-    meas tran sb1 find v(cb1) at=0
-    echo "# f code $fcode, start $st: CM - vcm at 0 us: A1 $&sa1 B1 $&sb1 V"
+    meas tran sa1 find v(ca1) at=20n
+    meas tran sb1 find v(cb1) at=20n
+    echo "# f code $fcode, start $st: CM - vcm at 20 ns: A1 $&sa1 B1 $&sb1 V"
     meas tran ea1 avg v(ca1) from=38u to=40u
     meas tran eb1 avg v(cb1) from=38u to=40u
     meas tran ea2 avg v(ca2) from=38u to=40u

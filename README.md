@@ -83,9 +83,12 @@ its low end at ff_hot. The layout, the model, the logic bench, the flow and the 
 are not built yet.
 
 Time: each trim run took about 45 minutes of wall time (eight in parallel on the 8 cores, tt
-and ff_hot from start to end); the whole run of the benches about 50 minutes. CI (`.ci/run`,
-the same benches through `signoff run`) takes about an hour, over the 30 minutes aimed at
-(signoff/pending, ci_time).
+and ff_hot from start to end). `.ci/run` in a fresh clone of commit 208cd9c (empty HOME,
+../shared beside it) took 2,744 s (45.7 min) of wall time, over the 30 minutes aimed at
+(signoff/pending, ci_time); its verdict was SIGNOFF FAIL on the wrong-state rows only, whose
+deck measured its start at t = 0, outside a uic transient's interval; that measure now reads
+20 ns in (checked with `signoff sim ... cmstate --corner tt`), every other failed item was in
+signoff/pending.
 
 Headroom and the choice of vcm (0.55 V) and of the NMOS input pair: doc/interfaces.md and
 doc/headroom.md (`make headroom`).

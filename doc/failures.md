@@ -254,4 +254,8 @@ schematic simulation unless a line says otherwise.
 - **The trim biases' term changed sign between corners** (+0.17 % tt, -0.16 % ff_hot, ten on
   against off), which no load on A1 explains; the same fall-back operating points are the first
   suspect. Open: to be rerun.
+- **The wrong-state rows gave no value in the CI run** (cm_state, cm_state_mismatch): the deck
+  read each node's starting common mode with `meas ... at=0`, which is outside a uic
+  transient's interval ("out of interval"), and the sign-off voids a run whose measure fails.
+  Fix: read it 20 ns in.
 
