@@ -30,26 +30,28 @@ WINDOWS = {"WARM": 48, "AZ": 8, "FBIT": 24, "RING": 32, "PDRST": 16, "SETTLE": 1
            "FVOTE": 3, "QVOTE": 3}
 T_TRIM_ON = 3.0e-6     # trim rises (reset released at 2 us)
 T_USE = 20.0e-6        # use window after done, after T_SETTLE_USE
-# Use window after done: 4 us. Too short: done moves the Q code to the mean of the two searches,
-# and the filter is still settling, which biases tran_gain (tran_vs_ac fails: -1.0 dB at tt).
-# 10 us is the fix; it is not made in this cut because the trim transient's stops on 'timestep
-# too small' depend on the run's exact time points, which move with the run's length, and the
-# pending list is written from the sign-off's run as made (signoff/pending, tran_vs_ac).
-T_SETTLE_USE = 4.0e-6
+# Use window after done: it starts 10 us after done. done moves the Q code to the mean of the
+# two searches, and the filter then settles with tau = 2 Q / w0 (about 1.1 us at Q 7, 2.2 us in
+# the isolated resonator); with 4 us the transient's tone gain sat 1.0 dB under .ac at tt
+# (tran_vs_ac, doc/failures.md).
+T_SETTLE_USE = 10.0e-6
 # Integration of the trim transient: trapezoidal, 10 ns maximum step. Isolated resonator 1 at
 # a fixed code (tt) lags the tone by 3.5 deg with it; gear gave 24.5 deg at 20 ns, 7.8 deg at
 # 10 ns and 4.9 deg at 7 ns (its numerical damping shifts a Q-14 resonator) and took about twice
-# the time at 7 ns. Plain trapezoidal integration stopped on 'timestep too small' in some runs
-# (ss_cold, one mismatch sample, in the frequency search); xmu = 0.499 damps the rule's ringing
-# after sharp edges and damps a 2 MHz tank by 3 % over 40 periods at a 10 ns step (shared tool
-# notes), a Q above 4000 against the resonators' 11 to 14. A run that still stops fails and is
-# listed in signoff/pending. reltol 1e-3 (the tone's phasor and the codes need no more) took a
-# third fewer Newton iterations than 1e-4.
+# the time at 7 ns. xmu = 0.499 damps the rule's ringing after sharp edges and damps a 2 MHz tank
+# by 3 % over 40 periods at a 10 ns step (shared tool notes), a Q above 4000 against the
+# resonators' 11 to 14.
+# reltol is the sign-off header's 1e-4, not 1e-3. With 1e-3 the step control (trtol is 1 with
+# XSPICE devices in the deck) let 3 to 10 ns steps cross the comparators' output edges (z leaves
+# the rail at about 2 V/ns); Newton then failed inside the edge, and because the kit's transistors
+# (PSP through OSDI) are evaluated at the last Newton iterate, every retry at a shorter step
+# started from the failed one and the run stopped on 'timestep too small' (ss_cold at 28.8 us,
+# three mismatch samples). comp alone at ss_cold (a 2 MHz tone, 0.3 to 8 mV) stopped in 5 of 6
+# runs at reltol 1e-3 and in none at 1e-4 (doc/failures.md); the whole ss_cold run at 1e-4 took
+# 89,700 time points against about 72,000.
 MAXSTEP = "10n"
-# A run that still stops on 'timestep too small' fails (signoff/pending): the stop is
-# reproducible at a given corner and sample (tt sample 1 at 33.18 us, with and without xmu) and
-# moves with the step; a second run at 7 ns stopped again in all three cases tried (ss_cold,
-# samples 1 and 3) and cost the sign-off most of an hour, so there is no retry.
+# A run that still stops on 'timestep too small' fails and is listed in signoff/pending; there is
+# no retry.
 # Through the end of each frequency decision the step is held at or under 3 ns. The trapezoidal
 # rule lowers a 2 MHz resonator by (w h)^2 / 12: 0.13 % at 10 ns, 0.012 % at 3 ns; the search
 # would trim that simulator error into the codes. ngspice has one maximum step a run, so bench
@@ -136,8 +138,8 @@ def tran_deck(c, t_stop):
 {c.includes()}
 .param vdd={c.vdd}
 .temp {c.temp}
-* the transient's own settings: trapezoidal with xmu 0.499, reltol 1e-3 (see scripts/trim_bench.py)
-.option reltol=1e-3 method=trap xmu=0.499
+* the transient's own settings: trapezoidal with xmu 0.499; reltol is the header's (see scripts/trim_bench.py)
+.option method=trap xmu=0.499
 Vdd vdd 0 {c.vdd}
 * PTAT bias from the bench's own supply
 Vbench vb 0 {c.vdd}
