@@ -33,7 +33,7 @@ Vqc1 qc1 0 0
 Vqc0 qc0 0 0
 Vlo lo 0 0
 Xdut vdd 0 ibias inp inn outp outn vcm fc5 fc4 fc3 fc2 fc1 fc0 fh qc5 qc4 qc3 qc2 qc1 qc0
-+ lo lo lo lo lo lo lo lo cph cam cantrim_core
++ lo lo lo lo lo lo lo lo lo cph cam cantrim_core
 * the wrong state: A nodes at vah, B nodes at vbl (swapped by alterparam for the reverse case)
 .ic v(xdut.a1p)={vah} v(xdut.a1n)={vah} v(xdut.xflt.a2p)={vah} v(xdut.xflt.a2n)={vah}
 .ic v(xdut.xflt.b1p)={vbl} v(xdut.xflt.b1n)={vbl} v(xdut.xflt.b2p)={vbl} v(xdut.xflt.b2n)={vbl}

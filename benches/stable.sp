@@ -35,7 +35,7 @@ Vqc1 qc1 0 0
 Vqc0 qc0 0 0
 Vlo lo 0 0
 Xdut vdd 0 ibias inp inn outp outn vcm fc5 fc4 fc3 fc2 fc1 fc0 fh qc5 qc4 qc3 qc2 qc1 qc0
-+ lo lo lo lo lo lo lo lo cph cam cantrim_core
++ lo lo lo lo lo lo lo lo lo cph cam cantrim_core
 * differential output, for the measures (a bench element)
 Bvd vd 0 V=v(outp)-v(outn)
 .save v(vd)

@@ -13,7 +13,7 @@ XCl1 outp 0 cap_cmim w=11.5u l=11.5u
 XCl2 outn 0 cap_cmim w=11.5u l=11.5u
 * f code 29 = 011101 with fh = 1; Q code 32 = 100000
 Xdut vdd 0 ibias inp inn outp outn vcm 0 vdd vdd vdd 0 vdd vdd vdd 0 0 0 0 0
-+ 0 0 0 0 0 0 0 0 cph cam cantrim_core
++ 0 0 0 0 0 0 0 0 0 cph cam cantrim_core
 .save v(vcm) v(outp) v(outn) v(xdut.a1p) v(xdut.a1n) v(xdut.xflt.b1p) v(xdut.xflt.b1n)
 + v(xdut.xflt.a2p) v(xdut.xflt.a2n) v(xdut.xflt.b2p) v(xdut.xflt.b2n) v(xdut.if_in) v(xdut.iq_in)
 + v(xdut.ig1) v(xdut.it1) v(xdut.iin) v(xdut.ibo1) v(xdut.ibuf) v(xdut.icp1)

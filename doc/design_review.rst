@@ -278,14 +278,18 @@ kept in the table so that its covering run is named.
        conducts when cold is not built.
      - row op_unique (trim.op_dev_mv at every corner); signoff/pending (op_cold_paths)
    * - S2-3
-     - comp_ph's output edge into the controller's input bridge stopped the trim transient on
-       'timestep too small' (tt sample 1 at 33.18 us, reproducibly).
+     - The trim transient stopped on 'timestep too small' at the comparators' output edges (tt
+       sample 1 at 33.18 us; with the output nets' wire loads, ss_cold at 28.8 us and samples 1,
+       3 and 5 later): at reltol 1e-3 a 3 to 10 ns step crossed the edge of comp's S4 output,
+       Newton failed there, and every shorter retry started from the failed iterate (the kit's
+       transistors run through OSDI with no predictor).
      - serious (benches)
-     - The comparators' output nets carry their estimated wire load (20 fF), which moved the
-       stop of sample 1 past 33.18 us; not fixed: four of eight runs of the sign-off still stop
-       later, at other edges (ss_cold, samples 1, 3, 5).
-     - rows function, f0 and the other trim rows at ss_cold, bw_mismatch; signoff/pending
-       (timestep_stop)
+     - The trim transient keeps the sign-off header's reltol 1e-4 (scripts/trim_bench.py): comp
+       alone under the trim run's settings runs through at all six tone amplitudes where 1e-3
+       stopped in five; the comparators' output nets keep their wire load (20 fF). Not fixed in
+       full: with the netlist of comp_am's auto-zero some samples still stop (signoff/pending,
+       timestep_stop).
+     - benches/blocks/comp_step.sp (make blocks); the trim rows at every corner and sample
    * - S2-4
      - The f-DAC code at ff_hot is 3 (0 with 3 sigma of bias-chain mismatch); the range's low
        end lies at ff_hot, not at the plan's crossing.
@@ -299,5 +303,102 @@ kept in the table so that its covering run is named.
        amplitude difference the search reads; the swap cancels an offset only while each
        search stays inside the code range.
      - serious
-     - Not built: an auto-zero of comp_am (or a larger decision signal from the detectors).
-     - row gain_mismatch; signoff/pending (q_search_mismatch)
+     - comp_am auto-zeroed at the end of the ring-down with both detectors on the input tone
+       (rows QA below; rtl/ctrl.sv, netlist/cantrim_core.spice).
+     - row gain_mismatch and bw_mismatch (the trim under mismatch)
+
+Review of a change: comp_am's auto-zero
+---------------------------------------
+
+The change to the trim sequence that answers S2-5 went to a fresh reviewer twice, each time a
+helper with no part in it, given the specification, the plan and the change. The first
+proposal (comp_am's az in the ring-down, while the detectors' reset holds their inputs, the
+detectors in their search positions) was reviewed by reading, arithmetic and three transients
+of the peak detector alone (rows QA-1 to QA-3); it was not built. The second (both detectors on
+the input tone during az, one more controller output swb) was reviewed with transients of the
+two detectors, their coupling and switches and comp alone, at the three corners, schematic
+(rows QA-4 to QA-10). Neither review simulated the whole circuit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - QA-1
+     - First proposal: the detectors' reset released 2 periods before az falls stores the
+       tone's rise on detector a (21, 15, 28 LSB at tt, ss_cold, ff_hot, all one sign).
+     - fatal
+     - Not built; the second proposal keeps the reset released before az and stores at equal
+       amplitude.
+     - this review
+   * - QA-2
+     - A detector's no-tone level is not its level with the tone: the rectifier is even, so a
+       first-preamp offset shows at full size only without the tone (1.2 mV of offset: 8.5 mV
+       without, 1.1 mV with the 8 mV tone); an offset stored without the tone is wrong by 6 to
+       14 LSB sigma.
+     - serious
+     - comp_am stores with both detectors on the input tone: swa selects detector a's input,
+       a new output swb detector b's (netlist/cantrim_core.spice, rtl/ctrl.sv).
+     - row gain_mismatch
+   * - QA-3
+     - The plan puts the needed Q code mid-range, but the nominal codes are 17 (tt), 13 (ff_hot)
+       and 0 at the high f-DAC crossing: no room below the code there.
+     - serious
+     - Not built: re-centre the Q range (listed in signoff/pending, q_range).
+     - make crossings (the trim at x_fhigh)
+   * - QA-4
+     - Without storage the two detectors differ by 19 mV rms at the tone (about 15 LSB) and
+       their slopes by 10 % rms under tt mismatch (12 seeds); comp_am holds up to 80 mV with
+       a residual of 4 / 1 / 21 uV and 7 / 1 / 69 uV of droop over 400 us (0.07 LSB at most).
+     - note
+     - The change removes the cause.
+     - row gain_mismatch
+   * - QA-5
+     - 6 us of settling after the reset is 4.1 / 2.5 / 6.5 of the detectors' slow time constant
+       (1.46 / 2.37 / 0.9 us: the two RC sections load each other), 0.07 / 0.45 / 0 LSB a pass.
+     - minor
+     - az over 20 periods (10 us), AZQ = 20.
+     - rtl/ctrl.sv; the trim rows
+   * - QA-6
+     - Releasing the reset 12 periods before the end of the ring-down gives resonator 2 10 us
+       instead of 16 us to ring down; 1.2 % of its 15 to 29 mV sigma step (CM-4) would be
+       stored on the output coupling node (0.2 to 0.35 mV).
+     - minor
+     - The reset still ends 16 periods into the ring-down as before; the ring-down is 52
+       periods (RING), az in its last 20: 10 us more of trim.
+     - rtl/ctrl.sv, scripts/trim_bench.py (WINDOWS)
+   * - QA-7
+     - The reset's release and detector b's move on one clock edge: b carried the input pins'
+       release residue (0.36 / 0.74 / 0.24 mV) through az.
+     - minor
+     - swb rises one period before the reset is released, so both detectors settle together.
+     - rtl/ctrl.sv
+   * - QA-8
+     - Detector b's move back to the output one period after az, and the existing move at the
+       pass change, each step its coupling node by the input pins' release residue (0.2 to
+       0.7 mV): 0.19 / 0.04 / 0.34 LSB per mV of b's preamp offset in the mean (0.17 / 0.09 /
+       0.32 without the change). Both detectors on the input load the pins 8 % more during az
+       (0.5 LSB a pass with 10 % slope mismatch, opposite in the swapped pass).
+     - note
+     - None: cancelled in the mean of the two passes, within the slope mismatch.
+     - row gain_mismatch
+   * - QA-9
+     - The decisions sample the detectors at clock edges: their 2 MHz ripple (in proportion to
+       each preamp's offset) and 4 MHz ripple bias the Q decision by -0.24 / -0.18 / -0.61 LSB,
+       and 0.44 / 0.05 / 1.05 LSB per mV of preamp offset (with or without the change); the
+       plan's 0.1 dB covers only the 4 MHz ripple.
+     - minor
+     - Not built: to go into the gain budget (signoff/pending, q_ripple).
+     - row gain_mismatch
+   * - QA-10
+     - az and pdrst are combinational decodes of the state and counter: a runt at the ring-down
+       to settle edge would close and release comp_am's stores again (d_cosim cannot show it).
+       The logic bench must check the order of az and pdrst and az = 0 in use and in done.
+     - minor
+     - Not built: az, pdrst, swa and swb from flip-flops; the logic bench is not built yet
+       (signoff/pending, logic_bench).
+     - signoff/pending

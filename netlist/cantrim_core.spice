@@ -5,7 +5,7 @@
 * with the kit's inverters.
 .subckt cantrim_core vdd vss ibias inp inn outp outn vcm
 + fc5 fc4 fc3 fc2 fc1 fc0 fh qc5 qc4 qc3 qc2 qc1 qc0
-+ iso gin_off gin_q az phen swa pdrst ten cmp_ph cmp_am
++ iso gin_off gin_q az phen swa swb pdrst ten cmp_ph cmp_am
 * ---- bias and trim DACs
 Xbias ibias ten gin_off gin_q if_ref if_in iq_ref iq_in ig1 ig2 ig3 ig4 it1 it2 iin iq1 iq2
 + ibo1 ibo2 ibo3 ibo4 ibo5 ibuf icp1 icp2 ica1 ica2 ipd1 ipd2 vcm vdd vss bias
@@ -42,22 +42,27 @@ XMhoa hoa hoa vcm vcm sg13_lv_pmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u p
 XMhob hoa hoa xop xop sg13_lv_pmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMhma hma hma vcm vcm sg13_lv_pmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMhmb hma hma xon xon sg13_lv_pmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-* asw: swa = 0 puts the input on detector a and the output on detector b; swa = 1 swaps them
+* asw: swa selects detector a's input (0: input pins, 1: output pins), swb detector b's
+* (0: output pins, 1: input pins). In the searches swb = swa (swa = 1 swaps them); during comp_am's
+* auto-zero at the end of the ring-down both read the input pins (swa = 0, swb = 1), so comp_am
+* stores its own offset with the two detectors' difference at equal, working amplitude
 Xsa1 xip dap swab swa vdd vss tsw
 Xsa2 xin dan swab swa vdd vss tsw
-Xsa3 xop dbp swab swa vdd vss tsw
-Xsa4 xon dbn swab swa vdd vss tsw
+Xsa3 xop dbp swbb swb vdd vss tsw
+Xsa4 xon dbn swbb swb vdd vss tsw
 Xsb1 xop dap swa swab vdd vss tsw
 Xsb2 xon dan swa swab vdd vss tsw
-Xsb3 xip dbp swa swab vdd vss tsw
-Xsb4 xin dbn swa swab vdd vss tsw
+Xsb3 xip dbp swb swbb vdd vss tsw
+Xsb4 xin dbn swb swbb vdd vss tsw
 Xpda dap dan pda ten pdrst ipd1 vdd vss pdet
 Xpdb dbp dbn pdb ten pdrst ipd2 vdd vss pdet
-* comp_am: out = 1 when detector b (the output, swa = 0) reads more than detector a
-Xcam pdb pda cmp_am ten vss ica1 ica2 vdd vss comp
+* comp_am: out = 1 when detector b (the output, swa = 0) reads more than detector a; auto-zeroed
+* (az) at the end of the ring-down with both detectors on the input tone (rtl/ctrl.sv)
+Xcam pdb pda cmp_am ten az ica1 ica2 vdd vss comp
 * ---- complements for the switches (kit inverters)
 Xinv1 isob iso vdd vss sg13g2_inv_1
 Xinv2 swab swa vdd vss sg13g2_inv_1
+Xinv4 swbb swb vdd vss sg13g2_inv_1
 Xinv3 pdrstb pdrst vdd vss sg13g2_inv_1
 * ---- estimated wire loads: the amplitude path runs about 200 um from the pins to the detectors
 Cw_xip xip vss 6f
@@ -69,4 +74,9 @@ Cw_dan dan vss 4f
 Cw_dbp dbp vss 4f
 Cw_dbn dbn vss 4f
 Cw_vcm vcm vss 20f
+* the detector selects run about 50 um to their four switches each
+Cw_swa swa vss 3f
+Cw_swab swab vss 3f
+Cw_swb swb vss 3f
+Cw_swbb swbb vss 3f
 .ends cantrim_core

@@ -13,10 +13,14 @@
 //   f-search  7 decisions of FBIT each, fc[5] ... fc[0] then fh (the half-LSB bit); iso on,
 //             gm_in at 1/4. A trial bit is kept when comp_ph says A1 lags the tone (f0 low).
 //   ring-down RING: iso off, gm_in off, so resonator 2 rings down with its DC loop closed; the
-//             detectors' bias nodes are reset in its last PDRST, released on a clk rising edge
-//             (a zero crossing of the tone).
-//   settle    SETTLE: gm_in full, Q code at its first trial.
-//   q-search  6 decisions of QBIT each, twice: swa = 0, then swa = 1 (detectors swapped). A trial
+//             detectors' bias nodes are reset for PDRST periods ending AZQ before its end,
+//             released on a clk rising edge (a zero crossing of the tone). Detector b moves to
+//             the input pins (swb = 1) one period before that release, so both settle together;
+//             in the last AZQ periods both read the input tone and comp_am auto-zeroes (az): it
+//             stores its offset with the detectors' difference at the tone's amplitude.
+//   settle    SETTLE: gm_in full, Q code at its first trial; swb returns to 0 one period after
+//             az falls, so comp_am's input holds still through its staged release.
+//   q-search  6 decisions of QBIT each, twice: swa = swb = 0, then 1 (detectors swapped). A trial
 //             bit is kept when cmp_am XOR swa says output > input (too little damping).
 //             qc = (c0 + c1 + 1) >> 1.
 //   done      codes held, done = 1, trim blocks off; sdo shifts fc[5..0], fh, qc[5..0] out, one
@@ -36,8 +40,9 @@ module ctrl #(
     parameter int AZ     = 8,
     parameter int PHLEAD = 8,
     parameter int FBIT   = 320,
-    parameter int RING   = 32,
+    parameter int RING   = 52,
     parameter int PDRST  = 16,
+    parameter int AZQ    = 20,
     parameter int SETTLE = 16,
     parameter int QBIT   = 32,
     parameter int FVOTE  = 300,
@@ -60,6 +65,7 @@ module ctrl #(
     output logic       az,
     output logic       phen,
     output logic       swa,
+    output logic       swb,
     output logic       pdrst,
     output logic       ten,
     output logic       done,
@@ -227,6 +233,7 @@ module ctrl #(
         az      = 1'b0;
         phen    = 1'b0;
         swa     = 1'b0;
+        swb     = 1'b0;
         pdrst   = 1'b0;
         ten     = 1'b0;
         done    = 1'b0;
@@ -252,12 +259,15 @@ module ctrl #(
                 end
                 S_RING: begin
                     gin_off = 1'b1;
-                    pdrst   = (cnt >= CW'(RING - PDRST));
+                    pdrst   = (cnt >= CW'(RING - AZQ - PDRST)) && (cnt < CW'(RING - AZQ));
+                    az      = (cnt >= CW'(RING - AZQ));
+                    swb     = (cnt >= CW'(RING - AZQ - 1));
                 end
-                S_SETTL: ;
+                S_SETTL: swb = (cnt == '0);
                 S_QSRCH: begin
                     qc  = qsar;
                     swa = pass;
+                    swb = pass;
                 end
                 S_DONE: begin
                     qc   = qsar;

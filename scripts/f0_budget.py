@@ -42,16 +42,16 @@ from spice_run import Corner, bench_exit, run_deck
 from trim_bench import OPTRAN, CODES, F_TONE, core_body
 
 QSEARCH = 32                       # the Q code held through the frequency search
-# cantrim_core's mode pins, in its order: iso gin_off gin_q az phen swa pdrst ten. The search
+# cantrim_core's mode pins, in its order: iso gin_off gin_q az phen swa swb pdrst ten. The search
 # state is the trim's (iso on, gm_in 1/4, trim biases on), with comp_ph's gain stages off: their
 # load on A1 is the same on and off (benches/blocks/comp_yin.sp; here at tt 0.006 % of f0), and
 # on without an auto-zero the operating point at ss_cold fails. The transient runs them on, with
 # an auto-zero, as the trim does.
 MODES = {
-    "search": "hi lo hi lo lo lo lo hi",    # the frequency search
-    "iso_full": "hi lo lo lo lo lo lo hi",  # as the search, gm_in full
-    "iso_use": "hi lo lo lo lo lo lo lo",   # resonator 1 isolated, trim blocks off
-    "tran": "hi lo hi azs hi lo lo hi",     # the search, comp_ph on, az from a source of the bench
+    "search": "hi lo hi lo lo lo lo lo hi",    # the frequency search
+    "iso_full": "hi lo lo lo lo lo lo lo hi",  # as the search, gm_in full
+    "iso_use": "hi lo lo lo lo lo lo lo lo",   # resonator 1 isolated, trim blocks off
+    "tran": "hi lo hi azs hi lo lo lo hi",     # the search, comp_ph on, az from a source of the bench
 }
 SWEEP = "ac lin 401 1.8meg 2.2meg"         # 1 kHz points (0.05 %), 1.99 and 2.01 MHz on the grid
 F_SLOPE = (1.99e6, 2.01e6)                 # the two .ac points of the phase slope
@@ -76,7 +76,7 @@ class ScaledCorner(Corner):
 
 def set_mode(text, state):
     """A cantrim_core deck of trim_bench.core_body with its mode pins set to MODES[state]."""
-    pat = re.compile(r"^(Xdut .*" + " ".join(CODES) + r")((?: (?:hi|lo)){8})( cph cam cantrim_core)$", re.M)
+    pat = re.compile(r"^(Xdut .*" + " ".join(CODES) + r")((?: (?:hi|lo)){9})( cph cam cantrim_core)$", re.M)
     if len(pat.findall(text)) != 1:
         raise MeasureError("f0_budget: cantrim_core's instance line is not as trim_bench writes it")
     text = pat.sub(lambda m: f"{m.group(1)} {MODES[state]}{m.group(3)}", text)

@@ -26,8 +26,8 @@ T_CLK = 1.0 / F_TONE
 # controller windows for ngspice (see rtl/ctrl.sv). WARM: silicon waits 128 clk after power-up
 # (the startup row covers that); the ngspice run starts from its DC operating point, settled,
 # so 48 clk leave A1's ring-down (a few us) and the detector reset (the first 24) their time.
-WINDOWS = {"WARM": 48, "AZ": 8, "FBIT": 24, "RING": 32, "PDRST": 16, "SETTLE": 16, "QBIT": 32,
-           "FVOTE": 3, "QVOTE": 3}
+WINDOWS = {"WARM": 48, "AZ": 8, "FBIT": 24, "RING": 52, "PDRST": 16, "AZQ": 20, "SETTLE": 16,
+           "QBIT": 32, "FVOTE": 3, "QVOTE": 3}
 T_TRIM_ON = 3.0e-6     # trim rises (reset released at 2 us)
 T_USE = 20.0e-6        # use window after done, after T_SETTLE_USE
 # Use window after done: it starts 10 us after done. done moves the Q code to the mean of the
@@ -50,8 +50,11 @@ T_SETTLE_USE = 10.0e-6
 # runs at reltol 1e-3 and in none at 1e-4 (doc/failures.md); the whole ss_cold run at 1e-4 took
 # 89,700 time points against about 72,000.
 MAXSTEP = "10n"
-# A run that still stops on 'timestep too small' fails and is listed in signoff/pending; there is
-# no retry.
+# Not every stop is gone at 1e-4: in the first runs of the second cut's Q auto-zero, stops came
+# back in tt samples 3 and 5 (34.7 and 232.8 us: comp_am's S4 output crossing its trip point
+# slowly, in the frequency search and in the Q search) and in two of five samples at ss_cold; a
+# second run at a 9 ns maximum step stopped again in all three cases tried, so there is no retry.
+# A run that stops fails and is listed in signoff/pending (timestep_stop).
 # Through the end of each frequency decision the step is held at or under 3 ns. The trapezoidal
 # rule lowers a 2 MHz resonator by (w h)^2 / 12: 0.13 % at 10 ns, 0.012 % at 3 ns; the search
 # would trim that simulator error into the codes. ngspice has one maximum step a run, so bench
@@ -132,7 +135,7 @@ XCl2 outn 0 cap_cmim w=11.5u l=11.5u
 """
 
 
-def tran_deck(c, t_stop):
+def tran_deck(c, t_stop, maxstep=MAXSTEP):
     pins = " ".join(["0"] * 13)
     return f"""* Cantrim trim run, {c.name}
 {c.includes()}
@@ -160,7 +163,7 @@ Xdut vdd 0 ibias inp inn outp outn vcm clk rst_n trim {pins} done sdo cantrim
 .save v(inp) v(inn) v(outp) v(outn) v(done) i(Vdd) {' '.join('v(xdut.' + n + ')' for n in CODES)}
 .control
 {OPTRAN}
-tran 5n {t_stop} 0 {MAXSTEP}
+tran 5n {t_stop} 0 {maxstep}
 wrdata tran_sig.txt v(inp) v(inn) v(outp) v(outn) i(Vdd) v(done)
 wrdata tran_codes.txt {' '.join('v(xdut.' + n + ')' for n in CODES)}
 .endc
@@ -178,8 +181,8 @@ def core_body(c, fcode, fh, qcode, title, temp=None, fsearch=False):
     temp = c.temp if temp is None else temp
     bits = [(fcode >> (5 - k)) & 1 for k in range(6)] + [fh] + [(qcode >> (5 - k)) & 1 for k in range(6)]
     codes = "\n".join(f"V{n} {n} 0 {c.vdd if b else 0}" for n, b in zip(CODES, bits))
-    # iso gin_off gin_q az phen swa pdrst ten
-    mode = "hi lo hi lo lo lo lo hi" if fsearch else "lo lo lo lo lo lo lo lo"
+    # iso gin_off gin_q az phen swa swb pdrst ten
+    mode = "hi lo hi lo lo lo lo lo hi" if fsearch else "lo lo lo lo lo lo lo lo lo"
     high = f"Vhi hi 0 {c.vdd}\n" if fsearch else ""
     return f"""* {title}, {c.name}
 {c.includes(["filter", "cantrim_core"])}
@@ -191,7 +194,7 @@ Iptat vb ibias {c.ptat(temp):.6e}
 {tone_sources()}
 {codes}
 Vlo lo 0 0
-{high}* iso gin_off gin_q az phen swa pdrst ten
+{high}* iso gin_off gin_q az phen swa swb pdrst ten
 Xdut vdd 0 ibias inp inn outp outn vcm {' '.join(CODES)} {mode} cph cam cantrim_core
 """
 

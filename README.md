@@ -26,7 +26,7 @@ tails (frequency code, with a half-LSB seventh bit) and the Q-compensation tails
  ibias (PTAT) ─► bias ─► idac_f(fc, fh) ─► I_F ─► tails of gyr, gT, gm_in (gin: off, 1/4, full)
                        ─► idac_q(qc)     ─► I_Q ─► tails of gQ
                        ─► vcm, fixed biases (comparators, detectors gated by ten)
- clk, rst_n, trim, fc_pin, fh_pin, qc_pin ─► ctrl (SystemVerilog) ─► fc, fh, qc, iso, gin, az, phen, swa, pdrst, ten, done, sdo
+ clk, rst_n, trim, fc_pin, fh_pin, qc_pin ─► ctrl (SystemVerilog) ─► fc, fh, qc, iso, gin, az, phen, swa, swb, pdrst, ten, done, sdo
 ```
 
 The trim: with resonator 1 isolated (B2 shorted) and gm_in at a quarter, a phase comparator on

@@ -196,17 +196,40 @@ schematic simulation unless a line says otherwise.
   comparator's inner nodes z and w5 each stopped at the same point. Fix: the estimated wire
   load of the comparators' output nets to the controller (20 fF each, netlist/cantrim.spice),
   which had none: sample 1 then runs through 34.5 us (a 1 ns delay in the bridge also did).
-  **Not fixed**: in the sign-off run with the wire loads four of eight trim runs still stopped,
-  later and at other edges (ss_cold at 28.8 us, samples 1, 3 and 5 at 75.7, 68.7 and 283.2 us),
-  one of them with "trouble with node ibias"; a second run at a 7 ns step stopped again in all
-  three cases tried (60.8, 65.7, 64.2 us) and was dropped, as it took the sign-off most of an
-  hour longer. Open (signoff/pending).
+  **Not fixed by that**: in the sign-off run with the wire loads four of eight trim runs still
+  stopped, later and at other edges (ss_cold at 28.8 us, samples 1, 3 and 5 at 75.7, 68.7 and
+  283.2 us), one of them with "trouble with node ibias"; a second run at a 7 ns step stopped
+  again in all three cases tried. Traced (ss_cold, every node saved): the last accepted steps
+  were 10 ns while comp_ph's S4 output z left the supply rail (1.08 -> 0.86 -> 0.66 V in the
+  last two points); Newton then failed at the next step and at every shorter one down to
+  1e-19 s. comp alone (benches/blocks' comp with a 0.3 to 8 mV, 2 MHz tone at ss_cold, the trim
+  run's integration settings) stops the same way in 5 of 6 runs; it does so with comp_am's az
+  held, with vref forced, with the poly resistors made ideal and with gear; it does not with a
+  1 ns maximum step, nor with the kit's gate-current model off (swigate = 0 on both device
+  types: a diagnosis only, the product keeps the kit's models). Mechanism: the step control at
+  reltol 1e-3 (trtol is 1 with XSPICE devices) lets one step cross the edge, Newton fails in it,
+  and ngspice evaluates the OSDI transistors at the last Newton iterate with no predictor, so
+  every retry at a shorter step starts from the failed one. Fix (scripts/trim_bench.py): the
+  trim transient keeps the sign-off header's reltol 1e-4 (it had 1e-3 of its own): comp alone
+  then runs through in 6 of 6 (with trtol 1 as in the trim run; benches/blocks/comp_step.sp), and
+  all eight trim runs of the sign-off ran to done (89,700 time points at ss_cold against about
+  72,000 at 1e-3). **Not fixed in full**: with comp_am's auto-zero (below) the netlist changed, the
+  mismatch samples were drawn anew, and stops came back in tt samples 3 and 5 (34.7 and 232.8 us:
+  comp_am's S4 output crossing its trip point slowly, z 0.54 -> 0.62 V in 10 ns steps) and in two
+  of the first four samples at ss_cold; a second run at a 9 ns maximum step stopped again in all
+  three cases tried. Open (signoff/pending, timestep_stop): the step that crosses a comparator's
+  trip point has to be held short without holding the whole frequency search at 1 ns (a
+  holder sensing comp's z, tried on comp alone, did not prevent the stops).
+- **'time reversal in Icarus Shim VPI'** (two of five tt samples after comp_am's auto-zero, at
+  75.5 and 87.5 us, 0.4 ns after a clk rising edge): ngspice rejected a time step after the
+  controller had been advanced past it, and the Verilog side cannot go back. The trim bench takes
+  any 'Error' line of ngspice as a failed run, so those samples have no figure. Not analysed
+  further (signoff/pending, timestep_stop).
 - **tran_gain 0.8 to 1.0 dB under .ac's gain after the use window was moved closer to done**
   (trim bench, T_SETTLE_USE 10 -> 4 us, to save run time: tt -1.02 dB, ff_hot -0.81 dB against
   the project's +/-0.2 dB). Cause: done moves the Q code from the second search's result to the
-  mean of the two, and the filter is still settling 4 us later. Fix: 10 us; not made in this cut
-  (the run's length moves the trim transient's time points, and with them its stops on
-  'timestep too small', which the pending list was written from).
+  mean of the two, and the filter is still settling 4 us later. Fix: 10 us again
+  (scripts/trim_bench.py), made once the trim transient's stops were fixed at their cause.
 - **The fine step through the frequency search made the trim run too long for CI.** Holding
   the step at 2.5 ns or less (a gated 80 MHz sine in an RC of the bench's own) ran at 1.4 us of
   circuit time a minute, four times slower; two quadrature 50 MHz sines (2.8 ns or less, 400
@@ -236,6 +259,18 @@ schematic simulation unless a line says otherwise.
   at ff_hot (13.88 tt, 16.60 ss_cold), +1.2 uA of supply. The middle nodes are now also held
   at vcm by pseudo-resistors (netlist/cantrim_core.spice); the off detectors' dead hold
   reference is still there (pdet), so a small displacement current remains after power-up.
+
+- **Under mismatch the Q searches ran to the code's ends** (second cut, tt samples 2 and 4:
+  both passes railed, Q code 32 = the mean of 0 and 63, gain -2.4 and -2.9 dB; ss_cold nominal
+  also sat at 32, gain -0.94 dB). Cause: comp_am had no offset storage (az tied low): its own
+  offset (about 6 mV sigma) and the two detectors' difference at the tone (19 mV rms, about 15
+  LSB, by the second reviewer's transients) outweigh what one Q LSB moves the detectors (0.9 to
+  1.5 mV); the swap cancels an offset only while both searches stay inside the code range.
+  Fix (design review QA rows): comp_am auto-zeroes at the end of a longer ring-down with both
+  detectors on the input tone (a new control swb for detector b's input), so the stored offset
+  is exact where output and input amplitudes are equal. First runs (scripts/trim_bench.py at
+  tt, ss_cold, ff_hot and tt samples): ss_cold Q code 23, gain +0.06 dB; ff_hot -0.03 dB;
+  tt sample 2 +0.003 dB.
 
 ## Benches of the second cut
 

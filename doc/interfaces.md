@@ -61,7 +61,7 @@ output is scaled down in bias to I_Q (about 0.15 x). gin_off = 1 turns gm_in's t
 | comp | inp inn out en az ib1 ib2 vdd vss |
 | pdet | inp inn out en rst ib vdd vss |
 | tsw | a b en enb vdd vss |
-| cantrim_core | vdd vss ibias inp inn outp outn vcm fc5 ... fc0 fh qc5 ... qc0 iso gin_off gin_q az phen swa pdrst ten cmp_ph cmp_am |
+| cantrim_core | vdd vss ibias inp inn outp outn vcm fc5 ... fc0 fh qc5 ... qc0 iso gin_off gin_q az phen swa swb pdrst ten cmp_ph cmp_am |
 | cantrim | vdd vss ibias inp inn outp outn vcm clk rst_n trim fcp5 ... fcp0 fhp qcp5 ... qcp0 done sdo |
 
 Three changes to the first plan's ports, each so that a loop or a bias can be reached:
