@@ -38,57 +38,52 @@ the Q code twice, with the detectors swapped, and the code is the rounded mean. 
 ## Results
 
 The figures below are **schematic** (nothing is drawn or extracted yet) and come from one run of
-every bench of the sign-off (`signoff sim signoff/cantrim.toml trim cmstate stable loops startup
-tempco`, the same benches and corners as `signoff run`) on commit 1a98d40, 2026-12-22, on this
-machine (8 cores, eight trim runs in parallel). The trim bench runs the whole circuit (cantrim_core on transistors, the
-controller in d_cosim) through its trim and 20 us of use, then .ac and .noise of cantrim_core at
-the codes it found. Rows marked "pending" are in signoff/pending with their reasons.
+`signoff run signoff/cantrim.toml` (every bench and corner of the sign-off) on commit 22fd133,
+2026-12-22, on this machine (8 cores, eight trim runs in parallel; the spec group took 1,781 s).
+The trim bench runs the whole circuit (cantrim_core on transistors, the controller in d_cosim)
+through its trim and 20 us of use, then .ac and .noise of cantrim_core at the codes it found.
+Rows marked "pending" are in signoff/pending with their reasons.
 
 | row (limit) | tt | ff_hot | ss_cold |
 |---|---|---|---|
-| codes found: f code, fh, Q code | 31, 0, 17 | 5, 0, 13 | the trim transient stops at 28.8 us |
-| function_tt / function: tone gain in use, transient (+/-1.5 dB) | -0.92 dB, met | -1.04 dB | no figure: pending |
-| f0: centre after trim (1.98 ... 2.02 MHz) | 2.0163 MHz | 2.0199 MHz | no figure: pending |
-| bw: -3 dB bandwidth (180 ... 220 kHz) | 201.9 kHz | 201.8 kHz | no figure: pending |
-| gain at centre (+/-1.5 dB) | +0.095 dB | -0.211 dB | no figure: pending |
-| att_1m2 / att_3m0 (>= 30 dB) | 36.98 / 40.00 dB | 36.74 / 39.61 dB | no figure: pending |
-| noise 1.9 ... 2.1 MHz, .noise (<= 800 uVrms) | 389.2 uVrms | 426.8 uVrms | no figure: pending |
-| idd, use with trim blocks off (<= 80 uA, tt) | 56.8 uA, met | 63.9 uA | - |
-| op_unique: .ac operating point against the settled transient (<= 5 mV, own row) | 4.26 mV | 4.19 mV | no figure: pending |
-| tran_vs_ac: tone gain, transient less .ac (+/-0.2 dB, own row) | -1.02 dB: pending (use window 4 us after done, too short) | -0.81 dB | no figure |
-| loops_pm: A1, B1, A2, B2 inside the macro, obuf's two loops (>= 45 deg) | 61.2 ... 81.6 deg, met | 58.2 ... 78.4 deg | 61.0 ... 83.2 deg |
-| filter_stable, four cases (>= 6 dB) | 25.7 ... 88.2 dB, met | 59.7 ... 81.6 dB | 28.1 ... 99.8 dB |
-| filter_alive: kicked envelope at 10 us (>= 0.5 uV, own row) | 7.2 ... 891 uV, met | 1.21 ... 858 uV | 38.5 ... 1235 uV |
-| cm_state: from each wrong common-mode state (<= 30 mV, own row) | 0.71, 2.13 mV, met | 9.74, 7.31 mV | 4.98, 7.17 mV |
-| startup (<= 50 us) | 13.88 us, met | 11.24 us | 16.60 us |
-| f0_tempco (stretch, <= 3 %) | 9.1 % | - | - |
+| codes found: f code, fh, Q code | 31, 0, 17 | 5, 0, 12 | 63, 1, 23 (f code at the top of its range: f_dac_range) |
+| function_tt / function: tone gain in use, transient (+/-1.5 dB) | +0.115 dB, met | +0.032 dB, met | +0.077 dB, met |
+| f0: centre after trim (1.98 ... 2.02 MHz) | 2.0163 MHz, met | 2.0199 MHz, met (0.01 % from the limit) | 2.0062 MHz, met |
+| bw: -3 dB bandwidth (180 ... 220 kHz) | 201.93 kHz, met | 201.77 kHz, met | 201.29 kHz, met |
+| gain at centre (+/-1.5 dB) | +0.095 dB, met | -0.027 dB, met | +0.064 dB, met |
+| att_1m2 / att_3m0 (>= 30 dB) | 36.98 / 40.00 dB, met | 36.92 / 39.80 dB, met | 36.81 / 40.21 dB, met |
+| noise 1.9 ... 2.1 MHz, .noise (<= 800 uVrms) | 389.2 uVrms, met | 433.1 uVrms, met | 333.4 uVrms, met |
+| idd, use with trim blocks off (<= 80 uA, tt) | 56.9 uA, met | 64.0 uA | 48.6 uA |
+| op_unique: .ac operating point against the settled transient (<= 5 mV, own row) | 4.26 mV, met | 4.22 mV, met | 4.43 mV, met |
+| tran_vs_ac: tone gain, transient less .ac (+/-0.2 dB, own row) | +0.021 dB, met | +0.075 dB, met | +0.011 dB, met |
+
+Over the three corners (same run): loops_pm 58.2 to 83.2 deg (>= 45, met); filter_stable 25.7 to
+96.1 dB (>= 6, met); filter_alive 1.21 to 1235 uV (>= 0.5, own row, met); cm_state 0.71 to
+9.74 mV (<= 30, own row, met); startup 11.2 to 16.6 us (<= 50, met); f0_tempco (stretch) 9.1 %
+against 3 % at tt.
 
 Under mismatch at tt (five fixed-seed samples): cm_state_mismatch met in all five (5.6 to
-14.3 mV); samples 2 and 4 trim (f codes 28 and 28 with fh, bandwidth 205.9 and 211.7 kHz) but
-their Q searches run to opposite ends (Q code 32, gain -2.38 and -2.85 dB: gain_mismatch
-pending), and their centres land at 2.0245 and 2.0359 MHz; samples 1, 3 and 5 stop on
-'timestep too small' (bw_mismatch pending).
+17.2 mV). Only sample 2 trims to the end (f code 28, Q code 15: bandwidth 202.8 kHz, gain
++0.003 dB, centre 2.0248 MHz, +1.24 %); samples 3 and 5 stop on 'timestep too small' and
+samples 1 and 4 on a 'time reversal' of the controller's co-simulation, so bw_mismatch and
+gain_mismatch stay pending (timestep_stop).
 
-What changed from the first cut, and what it showed: each filter node has one CMFB with full
-authority, so the latched common-mode state is gone (cm_state at three corners and five
-samples; the first cut's dead samples were all that state, doc/failures.md); start-up at ff_hot
-is 11 us (was 65); comp_ph's residual offset is 21 uV or less (was 137) and its storage nodes
-have DC paths; the loops are measured inside the macro by Tian's method. Not met, and why
-(signoff/pending has every row): four of eight trim runs stop on 'timestep too small', so
-ss_cold and three samples have no figure; the Q search rails under mismatch (comp_am has no
-offset storage); the centre lands +0.8 % (tt) and +1.0 % (ff_hot) high, its terms measured in
-doc/f0_budget.md with the comparator's delay the largest; comp_ph's auto-zero holds a sample
-of A1's noise (doc/f0_budget.md: fatal in silicon, not built yet); the f-DAC range is short at
-its low end at ff_hot. The layout, the model, the logic bench, the flow and the planted faults
-are not built yet.
+What changed in this cut, and what it showed: the trim transient keeps the header's reltol
+(1e-4), which let all eight trim runs on the netlist before comp_am's auto-zero reach done (four
+had stopped), and takes its use window 10 us after done (tran_vs_ac met at every corner);
+comp_am now auto-zeroes at the end of a longer ring-down with both detectors on the input tone
+(a new control, swb), so the Q search no longer runs to the code's ends (ss_cold: Q code 23 and
++0.06 dB, was 32 and -0.94 dB; design review QA rows). New block benches: comp_step (comp under
+the trim run's integration settings) and pins_yin (the pins' load in use and in the Q search,
+which misses its limits by far: pins_load). Not met, and why (signoff/pending has every row):
+some samples' trim transients still stop (timestep_stop); the f-DAC range has the trimmed code
+at both ends (ff_hot 5, ss_cold 63 with fh); under mismatch the centre lands up to +2.4 % off
+(f0 is a corner row; f0_centring); comp_ph's auto-zero holds a sample of A1's noise
+(noise_fsearch: fatal in silicon, not built); at ff_hot two of five mismatch samples ran the
+frequency search to the top of the code (mismatch_runs). The layout, the model, the logic
+bench, the flow and the planted faults are not built yet.
 
-Time: each trim run took about 45 minutes of wall time (eight in parallel on the 8 cores, tt
-and ff_hot from start to end). `.ci/run` in a fresh clone of commit 208cd9c (empty HOME,
-../shared beside it) took 2,744 s (45.7 min) of wall time, over the 30 minutes aimed at
-(signoff/pending, ci_time); its verdict was SIGNOFF FAIL on the wrong-state rows only, whose
-deck measured its start at t = 0, outside a uic transient's interval; that measure now reads
-20 ns in (checked with `signoff sim ... cmstate --corner tt`), every other failed item was in
-signoff/pending.
+Time: see signoff/pending (ci_time) for the last `.ci/run` in a fresh clone.
 
 Headroom and the choice of vcm (0.55 V) and of the NMOS input pair: doc/interfaces.md and
 doc/headroom.md (`make headroom`).
