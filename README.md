@@ -83,7 +83,10 @@ at both ends (ff_hot 5, ss_cold 63 with fh); under mismatch the centre lands up 
 frequency search to the top of the code (mismatch_runs). The layout, the model, the logic
 bench, the flow and the planted faults are not built yet.
 
-Time: see signoff/pending (ci_time) for the last `.ci/run` in a fresh clone.
+Time: `.ci/run` in a fresh clone of commit f0cfa5f (empty HOME, ../shared beside it) took 2,112 s
+(35.2 min) of wall time, over the 30 minutes aimed at (signoff/pending, ci_time); its verdict was
+SIGNOFF OPEN (every failed item in signoff/pending). Each trim run took about 25 to 30 minutes of
+wall time, eight in parallel.
 
 Headroom and the choice of vcm (0.55 V) and of the NMOS input pair: doc/interfaces.md and
 doc/headroom.md (`make headroom`).
