@@ -52,7 +52,7 @@ T_SETTLE_USE = 10.0e-6
 MAXSTEP = "10n"
 # Not every stop is gone at 1e-4: in the first runs of the second cut's Q auto-zero, stops came
 # back in tt samples 3 and 5 (34.7 and 232.8 us: comp_am's S4 output crossing its trip point
-# slowly, in the frequency search and in the Q search) and in two of five samples at ss_cold; a
+# slowly, in the frequency search and in the Q search) and in three of five samples at ss_cold; a
 # second run at a 9 ns maximum step stopped again in all three cases tried, so there is no retry.
 # A run that stops fails and is listed in signoff/pending (timestep_stop).
 # Through the end of each frequency decision the step is held at or under 3 ns. The trapezoidal
@@ -135,7 +135,7 @@ XCl2 outn 0 cap_cmim w=11.5u l=11.5u
 """
 
 
-def tran_deck(c, t_stop, maxstep=MAXSTEP):
+def tran_deck(c, t_stop):
     pins = " ".join(["0"] * 13)
     return f"""* Cantrim trim run, {c.name}
 {c.includes()}
@@ -163,7 +163,7 @@ Xdut vdd 0 ibias inp inn outp outn vcm clk rst_n trim {pins} done sdo cantrim
 .save v(inp) v(inn) v(outp) v(outn) v(done) i(Vdd) {' '.join('v(xdut.' + n + ')' for n in CODES)}
 .control
 {OPTRAN}
-tran 5n {t_stop} 0 {maxstep}
+tran 5n {t_stop} 0 {MAXSTEP}
 wrdata tran_sig.txt v(inp) v(inn) v(outp) v(outn) i(Vdd) v(done)
 wrdata tran_codes.txt {' '.join('v(xdut.' + n + ')' for n in CODES)}
 .endc

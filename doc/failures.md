@@ -215,8 +215,8 @@ schematic simulation unless a line says otherwise.
   all eight trim runs of the sign-off ran to done (89,700 time points at ss_cold against about
   72,000 at 1e-3). **Not fixed in full**: with comp_am's auto-zero (below) the netlist changed, the
   mismatch samples were drawn anew, and stops came back in tt samples 3 and 5 (34.7 and 232.8 us:
-  comp_am's S4 output crossing its trip point slowly, z 0.54 -> 0.62 V in 10 ns steps) and in two
-  of the first four samples at ss_cold; a second run at a 9 ns maximum step stopped again in all
+  comp_am's S4 output crossing its trip point slowly, z 0.54 -> 0.62 V in 10 ns steps) and in three
+  of five samples at ss_cold (a trim run outside the sign-off); a second run at a 9 ns maximum step stopped again in all
   three cases tried. Open (signoff/pending, timestep_stop): the step that crosses a comparator's
   trip point has to be held short without holding the whole frequency search at 1 ns (a
   holder sensing comp's z, tried on comp alone, did not prevent the stops).
