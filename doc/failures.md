@@ -272,6 +272,16 @@ schematic simulation unless a line says otherwise.
   tt, ss_cold, ff_hot and tt samples): ss_cold Q code 23, gain +0.06 dB; ff_hot -0.03 dB;
   tt sample 2 +0.003 dB.
 
+- **The pins' load differs between use and the Q search** (benches/blocks/pins_yin.sp, three
+  corners, schematic: 17 to 23 fF and 25 to 42 nS against 0.5 fF and 12 nS). Cause: in use the
+  detectors' preamps carry no current (gates near 0.05 V); in the search their pair's Miller
+  capacitance shows through the two 1 pF series MIMs. Fix (the input stage biased in use, or an
+  equal dummy load) not built (signoff/pending, pins_load).
+- **At ff_hot two of five mismatch samples ran the frequency search to the top code** (f code
+  63, fh 1, tone gain -33 and -32 dB; a trim bench run at ff_hot with five samples, outside the
+  sign-off, stopped before its end). Cause not analysed; fix not built (signoff/pending,
+  mismatch_runs).
+
 ## Benches of the second cut
 
 - **A1's noise read 4.35 mV rms where it is 0.50 mV** (noise_fsearch, tt, 10 Hz to 1 GHz).
