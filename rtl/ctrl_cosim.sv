@@ -48,4 +48,8 @@ module ctrl_cosim #(
         .done   (o[1]),
         .sdo    (o[0])
     );
+    // The co-simulation's own record of the codes, printed on each change of done: the trim bench
+    // checks that the codes on the analog side at the end are the ones the controller drove.
+    always @(o[1])
+        $display("ctrl_cosim: t=%0t done=%b fc=%0d fh=%0d qc=%0d", $time, o[1], o[23:18], o[17], o[16:11]);
 endmodule

@@ -6,6 +6,7 @@ are included from netlist/. A simulation that fails raises SimError.
 """
 
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -64,8 +65,45 @@ def prepare(folder):
     (folder / ".spiceinit").write_text(SPICEINIT.format(pdk=pdk))
 
 
-def run_deck(folder, name, text, timeout_s=3600):
-    """Write deck NAME.sp in folder and run it in batch; returns the log text."""
+# The controller's co-simulation (d_cosim with Icarus) is advanced when ngspice has solved a
+# step, before the step's truncation-error test. A step rejected after that leaves the Verilog
+# side ahead of the analog time by the rejected part, and the Icarus shim prints 'Error: time
+# reversal (a->b)' when that lead passes one Verilog tick (1 ps); it then holds the Verilog side
+# until the analog time passes it again, and inputs queued in that span reach the Verilog side
+# late by at most the lead. A lead under the co-simulation's own output delay (0.5 ns,
+# netlist/cantrim.spice) is below the timing the bridges resolve, so a deck run with
+# cosim_lead_max_s accepts it, counts it, and fails on a longer one. The d_cosim warnings of an
+# input event in the past or an output with an impossible delay (an event dropped or moved) fail
+# always. The trim bench also checks that the codes the controller drove at done are the codes
+# on the analog side.
+COSIM_LEAD_MAX_S = 0.5e-9
+REVERSAL = re.compile(r"error: time reversal \(([-+0-9.eE]+)->([-+0-9.eE]+)\) in icarus shim vpi", re.I)
+COSIM_BAD = ("simulated event is in the past", "impossible delay", "requested output in the past")
+
+
+def cosim_leads(out):
+    """Leads (s) of the Verilog side over the analog time in a log's time-reversal lines."""
+    return [float(a) - float(b) for a, b in REVERSAL.findall(out)]
+
+
+def log_errors(out, cosim_lead_max_s=None):
+    """The lines of an ngspice log that make the run a failure."""
+    lines = out.splitlines()
+    if cosim_lead_max_s is not None:
+        # a time-reversal line within the bound is not an error; the rest of the line still counts
+        lines = [REVERSAL.sub("", ln) if all(a <= cosim_lead_max_s for a in cosim_leads(ln)) else ln
+                 for ln in lines]
+    return [ln for ln in lines
+            if ln.lower().lstrip().startswith("error") or "timestep too small" in ln.lower()
+            or "simulation(s) aborted" in ln.lower() or "no such vector" in ln.lower()
+            or "error: time reversal" in ln.lower()
+            or any(w in ln.lower() for w in COSIM_BAD)]
+
+
+def run_deck(folder, name, text, timeout_s=3600, cosim_lead_max_s=None):
+    """Write deck NAME.sp in folder and run it in batch; returns the log text. With
+    cosim_lead_max_s, time-reversal lines of the co-simulation with a lead up to that are
+    accepted (see COSIM_LEAD_MAX_S)."""
     prepare(folder)
     deck = folder / f"{name}.sp"
     deck.write_text(text)
@@ -78,9 +116,7 @@ def run_deck(folder, name, text, timeout_s=3600):
         except subprocess.TimeoutExpired as exc:
             raise SimError(f"{deck}: ngspice ran past {timeout_s} s") from exc
     out = log.read_text(errors="replace")
-    bad = [ln for ln in out.splitlines()
-           if ln.lower().startswith("error") or "timestep too small" in ln.lower()
-           or "simulation(s) aborted" in ln.lower() or "no such vector" in ln.lower()]
+    bad = log_errors(out, cosim_lead_max_s)
     if proc.returncode != 0 or bad:
         tail = "\n".join((bad or out.splitlines())[-8:])
         raise SimError(f"{deck}: ngspice failed (exit {proc.returncode}):\n{tail}")

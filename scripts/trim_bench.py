@@ -15,11 +15,12 @@ noiseless. Exits non-zero when a simulation or a measurement fails.
 """
 
 import os
+import re
 import subprocess
 
 from cantrim_meas import (MeasureError, bandpass, db, gain_at, integrated_noise, logic_word, mean_over, phasor,
                           read_raw_last, read_wrdata)
-from spice_run import ROOT, Corner, SimError, bench_exit, run_deck
+from spice_run import COSIM_LEAD_MAX_S, ROOT, Corner, SimError, bench_exit, cosim_leads, run_deck
 
 F_TONE = 2.0e6
 T_CLK = 1.0 / F_TONE
@@ -82,6 +83,14 @@ STEP_SINE_HZ = 50e6
 OPTRAN = "optran 1 1 1 50n 80u 0"
 FINE_CLK = 6
 CODES = ["fc5", "fc4", "fc3", "fc2", "fc1", "fc0", "fh", "qc5", "qc4", "qc3", "qc2", "qc1", "qc0"]
+
+
+def controller_codes(log):
+    """(fc, fh, qc) the controller drove at its last rise of done, from ctrl_cosim's record."""
+    found = re.findall(r"ctrl_cosim: t=\S+ done=1 fc=(\d+) fh=(\d+) qc=(\d+)", log)
+    if not found:
+        raise MeasureError("the controller's record of done (ctrl_cosim) is not in the log")
+    return tuple(int(v) for v in found[-1])
 
 
 def trim_clocks(w=WINDOWS):
@@ -248,7 +257,9 @@ def main():
     compile_ctrl(c.dir)
     t_done = T_TRIM_ON + trim_clocks() * T_CLK
     t_stop = t_done + T_SETTLE_USE + T_USE + 2 * T_CLK
-    run_deck(c.dir, "trim_tran", tran_deck(c, t_stop), timeout_s=6600)
+    log = run_deck(c.dir, "trim_tran", tran_deck(c, t_stop), timeout_s=6600,
+                   cosim_lead_max_s=COSIM_LEAD_MAX_S)
+    leads = cosim_leads(log)
     t, (vip, vin, vop, von, idd, vdone) = read_wrdata(c.dir / "tran_sig.txt", 6)
     tc, code_levels = read_wrdata(c.dir / "tran_codes.txt", len(CODES))
     if vdone[-1] < 0.9 * c.vdd:
@@ -268,6 +279,10 @@ def main():
     fcode = logic_word(last[0:6], c.vdd)
     fh = logic_word(last[6:7], c.vdd)
     qcode = logic_word(last[7:13], c.vdd)
+    driven = controller_codes(log)
+    if driven != (fcode, fh, qcode):
+        raise MeasureError(f"the controller drove fc {driven[0]}, fh {driven[1]}, qc {driven[2]} at done; "
+                           f"the analog side holds {fcode}, {fh}, {qcode}")
 
     run_deck(c.dir, "trim_settle", settle_deck(c, fcode, fh, qcode))
     settled = read_raw_last(c.dir / "settle.raw")
@@ -294,6 +309,8 @@ def main():
     print(f"noise_uvrms = {noise * 1e6:.1f}")
     print(f"op_dev_mv = {op_dev * 1e3:.2f}")
     print(f"tran_ac_db = {tran_gain - ac_tone:.3f}")
+    print(f"cosim_reversals = {len(leads)}")
+    print(f"cosim_lead_ps = {max(leads, default=0.0) * 1e12:.1f}")
     return 0
 
 

@@ -221,10 +221,19 @@ schematic simulation unless a line says otherwise.
   trip point has to be held short without holding the whole frequency search at 1 ns (a
   holder sensing comp's z, tried on comp alone, did not prevent the stops).
 - **'time reversal in Icarus Shim VPI'** (two of five tt samples after comp_am's auto-zero, at
-  75.5 and 87.5 us, 0.4 ns after a clk rising edge): ngspice rejected a time step after the
-  controller had been advanced past it, and the Verilog side cannot go back. The trim bench takes
-  any 'Error' line of ngspice as a failed run, so those samples have no figure. Not analysed
-  further (signoff/pending, timestep_stop).
+  75.5 and 87.5 us, 0.4 ns after a clk rising edge): the trim bench took any 'Error' line of
+  ngspice as a failed run, so those samples had no figure, although both transients had run to
+  their end with done high. Cause, read in ngspice's d_cosim and Icarus shim sources: the
+  co-simulation is advanced when ngspice has solved a step, before the step's truncation-error
+  test; a step rejected after that leaves the Verilog side ahead of the analog time (here by 40
+  and 49 ps), and the shim prints the error for any lead over one Verilog tick (1 ps), then holds
+  the Verilog side until the analog time passes it again; inputs queued in that span reach it
+  late by at most the lead. Fix (scripts/spice_run.py, scripts/trim_bench.py, rtl/ctrl_cosim.sv):
+  the trim run accepts a lead up to the co-simulation's output delay (0.5 ns), counts the
+  reversals and prints the largest lead (cosim_reversals, cosim_lead_ps), and fails on a longer
+  lead or on d_cosim's warnings of an input event in the past or an output with an impossible
+  delay; ctrl_cosim prints the codes it drives at done, and the bench fails when the analog side
+  holds other codes. Short tests: tests/test_cosim.py.
 - **tran_gain 0.8 to 1.0 dB under .ac's gain after the use window was moved closer to done**
   (trim bench, T_SETTLE_USE 10 -> 4 us, to save run time: tt -1.02 dB, ff_hot -0.81 dB against
   the project's +/-0.2 dB). Cause: done moves the Q code from the second search's result to the
