@@ -402,3 +402,82 @@ two detectors, their coupling and switches and comp alone, at the three corners,
      - Not built: az, pdrst, swa and swb from flip-flops; the logic bench is not built yet
        (signoff/pending, logic_bench).
      - signoff/pending
+
+Review of a change: the bypass of comp's ib2 line
+-------------------------------------------------
+
+The change (one 0.5 pF MIM from comp's ib2 line to vss, in both comparators) went to a fresh
+reviewer before it was built: a helper with no part in it, given the specification, the plan
+and the change. It read netlist/comp.spice, netlist/cantrim_core.spice, netlist/bias.spice and
+rtl/ctrl.sv, and ran four transients of comp with the real bias block at tt and ss_cold
+(nominal models, gear, reltol 1e-4; its decks were not kept), with and without the capacitor.
+It did not run the trim. Rows CB-1 to CB-8 are its findings; what is written 'by reading' was not
+simulated.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - CB-1
+     - The kick on the ib2 line comes from S5's sink (w5 swings rail to rail on its drain within
+       about 5 ns), not from S4's tail: the line jumps -10.0 / +10.1 mV at the output edges at
+       tt without the capacitor (about 30 % of every tail's current for a moment), -4.8 / +4.9 mV
+       with it; -5.7 / -2.3 mV at ss_cold; the line's time constant is 23 ns, 47 ns with it.
+     - serious
+     - The capacitor to vss (the diode's and the copies' source; vdd would couple supply noise);
+       the mechanism written beside the device. If stops remain: S5's sink on a gate of its own
+       behind an RC.
+     - reviewer's transients; benches/blocks/comp_slow.sp
+   * - CB-2
+     - The evidence offered was a stress deck at reltol 1e-3 with fast tones, not the trim's
+       failing case (slow crossings at 1e-4). By reading.
+     - serious
+     - benches/blocks/comp_slow.sp (slow crossings with ripple, the header's settings) under
+       mismatch: 4 of 48 runs stopped without the capacitor, none of 48 with it (tt, ss_cold,
+       ff_hot, 16 samples each); the trim's own failing cases were rerun with an ideal 0.5 pF
+       (the same mismatch draws; doc/failures.md).
+     - make blocks (comp_slow); doc/failures.md
+   * - CB-3
+     - Each cap_cmim instance draws its own mismatch in the kit's model, so the change shifts
+       every fixed-seed draw after it: the mismatch samples after the change are new samples.
+       By reading.
+     - serious
+     - The mismatch rows and records are rerun and written as new draws.
+     - row gain_mismatch, bw_mismatch; make mismatch
+   * - CB-4
+     - Enable edges: after phen rises the line settles to 0.1 mV in 0.20 -> 0.50 us (tt) and
+       0.23 -> 0.65 us (ss_cold), inside the 4 us before az; when en falls XMoff drains the
+       capacitor and ib2 ends at 0.70 mV as without it; nothing is left on the line in use.
+     - note
+     - None.
+     - reviewer's transients
+   * - CB-5
+     - Auto-zero and delay unchanged: trip after az +2.6 -> -0.3 uV (tt), +3.5 uV (ss_cold);
+       delay 5.941 -> 5.953 ns (tt), 6.896 -> 6.902 ns (ss_cold); nominal devices only.
+     - note
+     - None.
+     - reviewer's transients; make blocks (comp_delay, comp_offset)
+   * - CB-6
+     - ib1 (the input stage's line) moves +/-1 uV during the tone: it needs no bypass.
+     - note
+     - None.
+     - reviewer's transients
+   * - CB-7
+     - comp_am's turn-on is set by the bias block: ten's switches kick vbp -32 mV on the rise
+       and +21 mV on the fall (tt); ib2 reaches 0.05 mV of its final value 4.7 us after ten,
+       with or without the capacitor.
+     - note
+     - Not built: steer the trim currents instead of switching them open.
+     - reviewer's transients
+   * - CB-8
+     - The icp1, icp2, ica1 and ica2 nets carry no estimated wire loads; pdet's bias line and the
+       DAC's gate bus have no rail-to-rail drain on them (not the same weakness); the capacitor
+       adds 324 um2 a comparator. By reading.
+     - minor
+     - Wire loads of 5 fF (about 100 um) on the four nets (netlist/cantrim_core.spice).
+     - the trim rows

@@ -79,4 +79,9 @@ Cw_swa swa vss 3f
 Cw_swab swab vss 3f
 Cw_swb swb vss 3f
 Cw_swbb swbb vss 3f
+* the comparators' bias currents run about 100 um from the bias block to each comparator
+Cw_icp1 icp1 vss 5f
+Cw_icp2 icp2 vss 5f
+Cw_ica1 ica1 vss 5f
+Cw_ica2 ica2 vss 5f
 .ends cantrim_core

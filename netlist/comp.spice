@@ -58,6 +58,13 @@ XR1b vdd x1p vss rhigh w=0.5u l=18.4u
 XMb2 ib2 ib2 vss vss sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * en = 0: grounds the mirror gate, every ib2 copy is off (ib2 itself is zero in use)
 XMoff ib2 enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* bypass of the ib2 line, 0.5 pF to vss (the diode's and the copies' source): at each output edge
+* w5 swings rail to rail on the drain of S5's sink (a copy on this line) and kicks the shared,
+* high-impedance line through its gate-drain overlap; the cap halves the kick (design review
+* CB-1). The kicked diode line was where ngspice's Newton failed at slow output edges ('timestep
+* too small'; benches/blocks/comp_slow.sp, doc/failures.md). The line settles within 0.7 us of en
+* rising, and en rises 4 us or more before az.
+XCib2 ib2 vss cap_cmim w=18u l=18u
 
 * ---- vref: replica of a gain-stage half (10 uA into 35 kOhm): the held level of S2..S4 inputs,
 * it tracks their output common mode, so every stage sees the same input level

@@ -220,6 +220,23 @@ schematic simulation unless a line says otherwise.
   three cases tried. Open (signoff/pending, timestep_stop): the step that crosses a comparator's
   trip point has to be held short without holding the whole frequency search at 1 ns (a
   holder sensing comp's z, tried on comp alone, did not prevent the stops).
+  Third attempt (this cut): comp alone under slow crossings with ripple (the amplitude
+  instance's case; benches/blocks/comp_slow.sp, the header's gear and reltol 1e-4) stops under
+  mismatch too, in 4 of 48 runs (tt, ss_cold, ff_hot, 16 samples each), where ngspice names
+  comp's bias diode lines (ib1, ib2) as the trouble nodes; holding ib2 with an ideal source
+  removed the stops of a fast-tone stress deck, holding ib1 did not. Mechanism (design review
+  CB-1): at each output edge w5 swings rail to rail on the drain of S5's sink and kicks the
+  shared, high-impedance ib2 line through the gate-drain overlap, and Newton diverges on that
+  diode line within the step. Tried and dropped: a 20 to 200 fF load on w5 or 20 fF on z (the
+  fast-tone stress stopped as often; 50 fF on w5 still stopped 2 of 48 slow runs), trapezoidal
+  without damping, gear, trtol 7, no load inverter, a bench step holder keyed to z (it held the
+  step at about 1 ns for most of the searches, since comp_am's z rests near its trip: 2.6 times
+  the time points), a 3 ns maximum step (2 of 12 fast-tone runs stopped; 2 ns: none, at three
+  times the run time). Fix (netlist/comp.spice): a 0.5 pF MIM from ib2 to vss, which halves the
+  kick; comp_slow then ran through in 48 of 48 (a wider run outside the committed benches, 24
+  more samples a corner, stopped once in 72). The trim's own failing case, tt sample 3 with
+  an ideal 0.5 pF in place of the MIM (so that the mismatch draws stay those of the failing
+  sample), ran past its stop at 34.7 us.
 - **'time reversal in Icarus Shim VPI'** (two of five tt samples after comp_am's auto-zero, at
   75.5 and 87.5 us, 0.4 ns after a clk rising edge): the trim bench took any 'Error' line of
   ngspice as a failed run, so those samples had no figure, although both transients had run to
@@ -287,9 +304,21 @@ schematic simulation unless a line says otherwise.
   capacitance shows through the two 1 pF series MIMs. Fix (the input stage biased in use, or an
   equal dummy load) not built (signoff/pending, pins_load).
 - **At ff_hot two of five mismatch samples ran the frequency search to the top code** (f code
-  63, fh 1, tone gain -33 and -32 dB; a trim bench run at ff_hot with five samples, outside the
-  sign-off, stopped before its end). Cause not analysed; fix not built (signoff/pending,
-  mismatch_runs).
+  63, fh 1, Q code 0, tone gain -33 and -32 dB; a trim bench run at ff_hot with five samples,
+  outside the sign-off, reproduced in full for samples 2 and 5 with A1 and comp_ph's nodes
+  saved). Cause: comp_ph's residual offset after its auto-zero is larger than A1's tone at the
+  start of the search. At ff_hot the search starts at f code 32, far above the code the corner
+  needs (5), so A1 carries only 0.7 to 1.0 mV peak of tone (gm_in at a quarter, iso on); the
+  gain ahead of comp's S4 is about 21 there (S1 1.2, S2 2.3, S3 with S3b 7.8; the plan's is
+  about 100), and S4 with S5, which the auto-zero does not store, leave a residual of 270 uV
+  rms at ff_hot (comp_offset under mismatch, 12 samples: -456 to +460 uV and one past the
+  bench's 500 uV range) against 90 uV rms at tt. In sample 2 comp_ph never toggled (the output
+  stuck low, A1's stored DC -7.75 mV moved by under 0.3 mV through the search), so every
+  decision read 'raise the code' and the tone at A1 fell further. Fix not built: store S4's and
+  S5's offset too (a coupling capacitor to S5's gate, reset to w5 in the last az stage), or more
+  gain ahead of S4. Longer S4 and mirror devices (8u/0.5u, 8u/0.6u) halved the residual but
+  added 2.7 ns of delay (+0.13 % of centre, where ff_hot's centre sits at +0.995 %), so they
+  were not taken (signoff/pending, comp_ph_offset).
 
 ## Benches of the second cut
 
