@@ -234,9 +234,11 @@ schematic simulation unless a line says otherwise.
   the time points), a 3 ns maximum step (2 of 12 fast-tone runs stopped; 2 ns: none, at three
   times the run time). Fix (netlist/comp.spice): a 0.5 pF MIM from ib2 to vss, which halves the
   kick; comp_slow then ran through in 48 of 48 (a wider run outside the committed benches, 24
-  more samples a corner, stopped once in 72). The trim's own failing case, tt sample 3 with
-  an ideal 0.5 pF in place of the MIM (so that the mismatch draws stay those of the failing
-  sample), ran past its stop at 34.7 us.
+  more samples a corner, stopped once in 72). The trim's own failing cases, rerun with an ideal
+  0.5 pF in place of the MIM (so that the mismatch draws stay those of the failing samples):
+  tt sample 3 and ss_cold sample 3 ran past their stops (34.7 us, and 85.8 us, where the same
+  deck without the capacitor stopped again in this cut) to 130 us, and tt sample 5 past its stop
+  at 232.8 us to 253 us, where they were ended to free the cores for CI.
 - **'time reversal in Icarus Shim VPI'** (two of five tt samples after comp_am's auto-zero, at
   75.5 and 87.5 us, 0.4 ns after a clk rising edge): the trim bench took any 'Error' line of
   ngspice as a failed run, so those samples had no figure, although both transients had run to
