@@ -37,12 +37,15 @@ the Q code twice, with the detectors swapped, and the code is the rounded mean. 
 
 ## Results
 
-The figures below are **schematic** (nothing is drawn or extracted yet) and come from one run of
-`signoff run signoff/cantrim.toml` (every bench and corner of the sign-off) on commit 22fd133,
-2026-12-22, on this machine (8 cores, eight trim runs in parallel; the spec group took 1,781 s).
-The trim bench runs the whole circuit (cantrim_core on transistors, the controller in d_cosim)
-through its trim and 20 us of use, then .ac and .noise of cantrim_core at the codes it found.
-Rows marked "pending" are in signoff/pending with their reasons.
+The figures below are **schematic** (nothing is drawn or extracted yet) and come from the
+sign-off run (`signoff run signoff/cantrim.toml`, every bench and corner) inside `.ci/run` on a
+fresh clone of commit 9d9cf79, 2026-12-22, on this machine (8 cores, eight trim runs in
+parallel; the spec group took 2,012 s). Its verdict was SIGNOFF FAIL for one reason only:
+gain_mismatch, met in all five samples, was still listed in signoff/pending ('remove the row');
+commit eb4b7eb removed it. The trim bench runs the whole circuit (cantrim_core on transistors,
+the controller in d_cosim) through its trim and 20 us of use, then .ac and .noise of
+cantrim_core at the codes it found. Rows marked "pending" are in signoff/pending with their
+reasons.
 
 | row (limit) | tt | ff_hot | ss_cold |
 |---|---|---|---|
@@ -55,38 +58,46 @@ Rows marked "pending" are in signoff/pending with their reasons.
 | noise 1.9 ... 2.1 MHz, .noise (<= 800 uVrms) | 389.2 uVrms, met | 433.1 uVrms, met | 333.4 uVrms, met |
 | idd, use with trim blocks off (<= 80 uA, tt) | 56.9 uA, met | 64.0 uA | 48.6 uA |
 | op_unique: .ac operating point against the settled transient (<= 5 mV, own row) | 4.26 mV, met | 4.22 mV, met | 4.43 mV, met |
-| tran_vs_ac: tone gain, transient less .ac (+/-0.2 dB, own row) | +0.021 dB, met | +0.075 dB, met | +0.011 dB, met |
+| tran_vs_ac: tone gain, transient less .ac (+/-0.2 dB, own row) | +0.021 dB, met | +0.075 dB, met | +0.010 dB, met |
 
 Over the three corners (same run): loops_pm 58.2 to 83.2 deg (>= 45, met); filter_stable 25.7 to
-96.1 dB (>= 6, met); filter_alive 1.21 to 1235 uV (>= 0.5, own row, met); cm_state 0.71 to
+98.2 dB (>= 6, met); filter_alive 1.21 to 1235 uV (>= 0.5, own row, met); cm_state 0.71 to
 9.74 mV (<= 30, own row, met); startup 11.2 to 16.6 us (<= 50, met); f0_tempco (stretch) 9.1 %
 against 3 % at tt.
 
-Under mismatch at tt (five fixed-seed samples): cm_state_mismatch met in all five (5.6 to
-17.2 mV). Only sample 2 trims to the end (f code 28, Q code 15: bandwidth 202.8 kHz, gain
-+0.003 dB, centre 2.0248 MHz, +1.24 %); samples 3 and 5 stop on 'timestep too small' and
-samples 1 and 4 on a 'time reversal' of the controller's co-simulation, so bw_mismatch and
-gain_mismatch stay pending (timestep_stop).
+Under mismatch at tt (five fixed-seed samples, same run; every trim transient ran to done):
 
-What changed in this cut, and what it showed: the trim transient keeps the header's reltol
-(1e-4), which let all eight trim runs on the netlist before comp_am's auto-zero reach done (four
-had stopped), and takes its use window 10 us after done (tran_vs_ac met at every corner);
-comp_am now auto-zeroes at the end of a longer ring-down with both detectors on the input tone
-(a new control, swb), so the Q search no longer runs to the code's ends (ss_cold: Q code 23 and
-+0.06 dB, was 32 and -0.94 dB; design review QA rows). New block benches: comp_step (comp under
-the trim run's integration settings) and pins_yin (the pins' load in use and in the Q search,
-which misses its limits by far: pins_load). Not met, and why (signoff/pending has every row):
-some samples' trim transients still stop (timestep_stop); the f-DAC range has the trimmed code
-at both ends (ff_hot 5, ss_cold 63 with fh); under mismatch the centre lands up to +2.4 % off
-(f0 is a corner row; f0_centring); comp_ph's auto-zero holds a sample of A1's noise
-(noise_fsearch: fatal in silicon, not built); at ff_hot two of five mismatch samples ran the
-frequency search to the top of the code (mismatch_runs). The layout, the model, the logic
-bench, the flow and the planted faults are not built yet.
+| sample | f code, fh, Q code | bw_mismatch (180 ... 220 kHz) | gain_mismatch (+/-1.5 dB) | centre |
+|---|---|---|---|---|
+| 1 | 27, 0, 11 | 221.84 kHz, not met | -0.097 dB | 1.9833 MHz (-0.84 %) |
+| 2 | 27, 1, 13 | 201.60 kHz | +0.288 dB | 2.0172 MHz (+0.86 %) |
+| 3 | 33, 0, 24 | 214.79 kHz | -0.077 dB | 2.0390 MHz (+1.95 %) |
+| 4 | 28, 0, 10 | 206.80 kHz | +0.163 dB | 2.0293 MHz (+1.47 %) |
+| 5 | 36, 0, 13 | 208.60 kHz | +0.159 dB | 2.0474 MHz (+2.37 %) |
 
-Time: `.ci/run` in a fresh clone of commit f0cfa5f (empty HOME, ../shared beside it) took 2,112 s
-(35.2 min) of wall time, over the 30 minutes aimed at (signoff/pending, ci_time); its verdict was
-SIGNOFF OPEN (every failed item in signoff/pending). Each trim run took about 25 to 30 minutes of
-wall time, eight in parallel.
+gain_mismatch is met in all five; bw_mismatch misses in sample 1 (pending); cm_state_mismatch
+met in all five (5.6 to 17.2 mV). f0 is a corner row, but the plan's +/-0.5 % target for every
+sample is missed (f0_centring).
+
+What changed in this cut, and what it showed: the trim bench accepts a co-simulation time
+reversal up to the co-simulation's output delay, counts it and checks the codes the controller
+drove at done against the analog side (two samples of the last cut had run to done and were
+thrown away for such a line); comp's ib2 bias line has a 0.5 pF bypass (slow comparator edges
+kicked it and made ngspice's Newton diverge there: comp_slow under mismatch went from 4 stops in
+48 runs to none; design review CB rows), and with it every trim run of the sign-off ran to done.
+Traced, not fixed: at ff_hot under mismatch comp_ph's residual offset (270 uV rms; S4 and S5 are
+not auto-zeroed and the gain ahead of them is about 21 there) exceeds A1's small tone at the
+start of the frequency search, and two samples of the last cut ran the search to the top code
+(comp_ph_offset). Not met, and why (signoff/pending has every row): bw_mismatch in one sample;
+the f-DAC range has the trimmed code at both ends (ff_hot 5, ss_cold 63 with fh); comp_ph's
+auto-zero holds a sample of A1's noise (noise_fsearch: fatal in silicon, not built); the pins'
+load changes between use and the Q search (pins_load). The layout, the model, the logic bench,
+the flow and the planted faults are not built yet.
+
+Time: `.ci/run` in a fresh clone of commit 9d9cf79 (empty HOME, ../shared beside it) took
+2,015 s (33.6 min) of wall time, over the 30 minutes aimed at (signoff/pending, ci_time); four
+diagnostic ngspice runs shared the cores for its first ten minutes. Each trim run took about 25
+to 33 minutes of wall time, eight in parallel; the tt corner's is the longest.
 
 Headroom and the choice of vcm (0.55 V) and of the NMOS input pair: doc/interfaces.md and
 doc/headroom.md (`make headroom`).
