@@ -481,3 +481,80 @@ simulated.
      - minor
      - Wire loads of 5 fF (about 100 um) on the four nets (netlist/cantrim_core.spice).
      - the trim rows
+
+Review of a proposed change, not built: S5's offset stored on a coupling capacitor
+----------------------------------------------------------------------------------
+
+The answer first proposed for comp_ph's residual offset at ff_hot (doc/failures.md; pending
+comp_ph_offset) went to a fresh reviewer before anything was built: S5's gate fed from z through
+a 0.5 pF coupling capacitor C4, shorted to w5 in the last az phase, so that C4 stores S4's offset
+and S5's trip. On comp alone under mismatch at ff_hot (12 samples, a shortened comp_offset deck
+outside the committed benches) it narrowed the residual from -774 ... +1072 uV to -136 ... -55 uV
+with the delay unchanged. The reviewer (a helper with no part in it, given the specification,
+the plan and the change) ran short decks of comp alone at nominal ff_hot, tt and ss_cold (its
+decks were not kept) and read the core, the bridge and rtl/ctrl.sv. Rows AZ5-1 to AZ5-7; the
+change is not built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - AZ5-1
+     - z5 is a single-ended floating store: the en PMOS leaks 1.3 nA into it and the switch's
+       NMOS 6.0 nA out of it whenever w5 is low (ff_hot); with -1 mV held after az, C4 moves
+       from -7 mV to +51 mV at 20 us and +190 mV at 100 us and the output reads the wrong sign
+       (about 20 to 80 uV a us at the input); comp_ph must hold through 84 us on the bench and
+       1.12 ms in silicon, comp_am about 200 us. Most of the measured -93 uV was this drift.
+     - fatal
+     - Not built. Instead: more gain ahead of the unstored stages from stages stored
+       differentially like C1..C3 (their nodes sit at vref, so what leaks is common mode), for
+       example one more AC-coupled S3-type stage and a higher S1 gain (1.2 now); offset and
+       delay to be measured again.
+     - signoff/pending (comp_ph_offset)
+   * - AZ5-2
+     - During the ring-down az comp_ph has az = 1 and en = 0: the switch ties z5 (held at vdd)
+       to w5 (held at 0), S5 turns on and the supply draws 76 / 61 / 43 uA (ff_hot / tt /
+       ss_cold) against 3.5 / 2.0 / 1.4 uA now.
+     - serious
+     - The switch from az3 AND en.
+     - this review
+   * - AZ5-3
+     - C4 stores S5 at its own trip (w5 = 0.887 V at ff_hot) while the output inverter trips
+       near 0.55 to 0.6 V: +55 uV left, and the likely cause of the edge skew at ff_hot (rise
+       7.25 ns against 6.42 ns now); the frequency search samples the rising edge, and +0.83 ns
+       is about +0.05 % of centre.
+     - minor
+     - Bring the inverter into the az loop or size it to trip at S5's az level; the centre
+       budget should use the rise delay, not the mean of the two.
+     - signoff/pending (f0_centring)
+   * - AZ5-4
+     - z5 jumps +3.4 mV when its switch opens, about 23 uV at the input; C3's release kicks y4
+       by +11 mV common mode and +0.07 mV differential, so a later release of C4 gains little.
+     - minor
+     - None needed.
+     - this review
+   * - AZ5-5
+     - With C4, S4's output level during az (0.77 to 1.007 V over the 12 ff_hot samples) is what
+       is stored; at ss_cold (nominal z 0.525 V on 1.08 V) a 3 sigma sample may push S4's input
+       device into triode. By reading.
+     - minor
+     - A mismatch check at ss_cold with any S4/S5 change.
+     - this review
+   * - AZ5-6
+     - The output during az is near a rail in both versions (en = 1, az = 1: 0.026 / 0.043 /
+       1.053 V) and the supply draws 116 / 102 / 84 uA as proposed against 150 / 101 / 83 uA
+       now; the controller takes no vote until 20 clocks after az falls.
+     - note
+     - None.
+     - this review
+   * - AZ5-7
+     - z5 floats for the 4 us between en's rise and az (az resets it); z5's switch kicks the ib2
+       line through S5's sink, expected small beside w5's own edges. By reading.
+     - note
+     - None.
+     - this review

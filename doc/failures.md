@@ -316,9 +316,11 @@ schematic simulation unless a line says otherwise.
   rms at ff_hot (comp_offset under mismatch, 12 samples: -456 to +460 uV and one past the
   bench's 500 uV range) against 90 uV rms at tt. In sample 2 comp_ph never toggled (the output
   stuck low, A1's stored DC -7.75 mV moved by under 0.3 mV through the search), so every
-  decision read 'raise the code' and the tone at A1 fell further. Fix not built: store S4's and
-  S5's offset too (a coupling capacitor to S5's gate, reset to w5 in the last az stage), or more
-  gain ahead of S4. Longer S4 and mirror devices (8u/0.5u, 8u/0.6u) halved the residual but
+  decision read 'raise the code' and the tone at A1 fell further. Fix not built: storing S4's and
+  S5's offset on a coupling capacitor to S5's gate, reset to w5 in the last az stage, narrowed
+  the residual on comp alone but was dropped at review before it was built (design review
+  AZ5-1: the single-ended store leaks 20 to 80 uV a us at the input at ff_hot); next, more gain
+  ahead of S4 from stages stored differentially like C1..C3. Longer S4 and mirror devices (8u/0.5u, 8u/0.6u) halved the residual but
   added 2.7 ns of delay (+0.13 % of centre, where ff_hot's centre sits at +0.995 %), so they
   were not taken (signoff/pending, comp_ph_offset).
 
