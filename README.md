@@ -96,8 +96,11 @@ the flow and the planted faults are not built yet.
 
 Time: `.ci/run` in a fresh clone of commit 9d9cf79 (empty HOME, ../shared beside it) took
 2,015 s (33.6 min) of wall time, over the 30 minutes aimed at (signoff/pending, ci_time); four
-diagnostic ngspice runs shared the cores for its first ten minutes. Each trim run took about 25
-to 33 minutes of wall time, eight in parallel; the tt corner's is the longest.
+diagnostic ngspice runs shared the cores for its first ten minutes. `.ci/run` in a fresh clone of
+commit eb4b7eb (the pending row removed) ended SIGNOFF OPEN, exit 0, with the same figures; its
+3,413 s are not a measure of CI, since a mismatch run of the trim (eight more ngspice runs) shared
+the cores through most of it. Each trim run took about 25 to 33 minutes of wall time, eight in
+parallel; the tt corner's is the longest.
 
 Headroom and the choice of vcm (0.55 V) and of the NMOS input pair: doc/interfaces.md and
 doc/headroom.md (`make headroom`).
