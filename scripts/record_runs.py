@@ -32,8 +32,12 @@ def figures_of(text):
 
 
 def last_error(text):
-    """The last line that names an error, or a note that none was found."""
-    errs = [ln.strip() for ln in text.splitlines() if "rror" in ln or "too small" in ln]
+    """The line that names why the run failed: a 'timestep too small' stop if there is one
+    (ngspice's closing 'Error: incomplete or empty netlist' follows it and says less), else the
+    last line that names an error, else a note that none was found."""
+    lines = [ln.strip() for ln in text.splitlines()]
+    stops = [ln for ln in lines if "too small" in ln]
+    errs = stops or [ln for ln in lines if "rror" in ln]
     return errs[-1] if errs else "no figure and no error line"
 
 

@@ -7,7 +7,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
 
-from record_runs import RecordError, collect, figures_of, markdown  # noqa: E402
+from record_runs import RecordError, collect, figures_of, last_error, markdown  # noqa: E402
 
 RUNS = Path(__file__).resolve().parent / "cases" / "runs"
 
@@ -50,3 +50,11 @@ def test_empty_spec_folder_fails(tmp_path):
     (tmp_path / "spec").mkdir()
     with pytest.raises(RecordError):
         collect(tmp_path)
+
+
+def test_a_stop_is_named_before_the_closing_error():
+    text = ("trim bench failed: ngspice failed (exit 1):\n"
+            "doAnalyses: TRAN:  Timestep too small; time = 0.000100793, timestep = 1.25e-20\n"
+            "Error: incomplete or empty netlist\n")
+    assert "too small" in last_error(text)
+    assert last_error("Error: x\nError: y\n") == "Error: y"

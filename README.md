@@ -79,6 +79,12 @@ gain_mismatch is met in all five; bw_mismatch misses in sample 1 (pending); cm_s
 met in all five (5.6 to 17.2 mV). f0 is a corner row, but the plan's +/-0.5 % target for every
 sample is missed (f0_centring).
 
+The trim under mismatch at ss_cold and ff_hot (five samples each, doc/mismatch.md, commit
+b3054ad; half of `make mismatch`): at ff_hot samples 3 and 5 run the frequency search to the top
+code (comp_ph_offset: fatal) and the other three trim to f codes 1 to 3; at ss_cold one sample
+stops on 'timestep too small' and the other four trim to f codes 57 to 63, one at the end of the
+range with its centre 2.5 % low (f_dac_range).
+
 What changed in this cut, and what it showed: the trim bench accepts a co-simulation time
 reversal up to the co-simulation's output delay, counts it and checks the codes the controller
 drove at done against the analog side (two samples of the last cut had run to done and were
@@ -127,7 +133,7 @@ Outside CI (each writes its record from its own run):
 | `make noise-fsearch` | A1's noise in the frequency search and the vote's decision error (from .noise) | build/noise_fsearch.md (doc/f0_budget.md) |
 | `make trim-fine` | the trim at tt with the step held at 2.8 ns or less at the end of each frequency decision | build/trim_fine |
 | `make crossings`, `make crossings-blocks` | block benches and the trim at the five crossings of the plan | doc/crossings.md |
-| `make mismatch` | the trim under mismatch at ss_cold, ff_hot and the two f-DAC range ends | doc/mismatch.md |
+| `make mismatch` | the trim under mismatch at ss_cold, ff_hot and the two f-DAC range ends | doc/mismatch.md (so far ss_cold and ff_hot only) |
 
 ## Sign-off
 

@@ -322,7 +322,8 @@ schematic simulation unless a line says otherwise.
   AZ5-1: the single-ended store leaks 20 to 80 uV a us at the input at ff_hot); next, more gain
   ahead of S4 from stages stored differentially like C1..C3. Longer S4 and mirror devices (8u/0.5u, 8u/0.6u) halved the residual but
   added 2.7 ns of delay (+0.13 % of centre, where ff_hot's centre sits at +0.995 %), so they
-  were not taken (signoff/pending, comp_ph_offset).
+  were not taken (signoff/pending, comp_ph_offset). With comp's ib2 bypass the mismatch draws are
+  new, and the same happened in them: ff_hot samples 3 and 5 of doc/mismatch.md.
 
 ## Benches of the second cut
 
