@@ -80,7 +80,7 @@ met in all five (5.6 to 17.2 mV). f0 is a corner row, but the plan's +/-0.5 % ta
 sample is missed (f0_centring).
 
 The trim under mismatch at ss_cold and ff_hot (five samples each, doc/mismatch.md, commit
-b3054ad; half of `make mismatch`): at ff_hot samples 3 and 5 run the frequency search to the top
+af28a59; half of `make mismatch`): at ff_hot samples 3 and 5 run the frequency search to the top
 code (comp_ph_offset: fatal) and the other three trim to f codes 1 to 3; at ss_cold one sample
 stops on 'timestep too small' and the other four trim to f codes 57 to 63, one at the end of the
 range with its centre 2.5 % low (f_dac_range).
