@@ -105,7 +105,8 @@ Time: `.ci/run` in a fresh clone of commit 9d9cf79 (empty HOME, ../shared beside
 diagnostic ngspice runs shared the cores for its first ten minutes. `.ci/run` in a fresh clone of
 commit eb4b7eb (the pending row removed) ended SIGNOFF OPEN, exit 0, with the same figures; its
 3,413 s are not a measure of CI, since a mismatch run of the trim (eight more ngspice runs) shared
-the cores through most of it. Each trim run took about 25 to 33 minutes of wall time, eight in
+the cores through most of it. `.ci/run` in a fresh clone of commit 0d2b8b9, alone on the
+machine: SIGNOFF OPEN, exit 0, the same figures, 1,892 s (31.5 min). Each trim run took about 25 to 33 minutes of wall time, eight in
 parallel; the tt corner's is the longest.
 
 Headroom and the choice of vcm (0.55 V) and of the NMOS input pair: doc/interfaces.md and
