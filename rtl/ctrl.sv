@@ -2,7 +2,8 @@
 //
 // Runs the successive-approximation trim of centre frequency and Q against the tester tone,
 // holds the codes, shifts them out for fuse programming, and in use passes the code pins
-// through. clk is the bench's 2.000 MHz square wave, rising at the tone's rising zero crossing.
+// through. clk is the bench's 2.000 MHz square wave, rising at the tone's rising zero crossing
+// and falling at its falling zero crossing.
 //
 // Phases (lengths in clk periods, parameters):
 //   use       trim = 0 or reset: codes from the pins, gm_in full, trim blocks off.
@@ -11,7 +12,12 @@
 //             stages (phen) start PHLEAD periods before its auto-zero and stay on through the
 //             f-search.
 //   f-search  7 decisions of FBIT each, fc[5] ... fc[0] then fh (the half-LSB bit); iso on,
-//             gm_in at 1/4. A trial bit is kept when comp_ph says A1 lags the tone (f0 low).
+//             gm_in at 1/4. Each decision reads cmp_ph on both clk edges: A1 below zero at a
+//             rising edge and A1 above zero at a falling edge each say 'A1 lags the tone'
+//             (f0 low). A static offset after A1 (comp_ph's residual, its stored noise) moves
+//             the two edges' readings the same way and cancels in their sum wherever noise
+//             spreads them. The trial bit is kept when more than half of the 2 x FVOTE
+//             readings say 'lags'; a tie rejects it.
 //   ring-down RING: iso off, gm_in off, so resonator 2 rings down with its DC loop closed; the
 //             detectors' bias nodes are reset for PDRST periods ending AZQ before its end,
 //             released on a clk rising edge (a zero crossing of the tone). Detector b moves to
@@ -21,20 +27,22 @@
 //   settle    SETTLE: gm_in full, Q code at its first trial; swb returns to 0 one period after
 //             az falls, so comp_am's input holds still through its staged release.
 //   q-search  6 decisions of QBIT each, twice: swa = swb = 0, then 1 (detectors swapped). A trial
-//             bit is kept when cmp_am XOR swa says output > input (too little damping).
-//             qc = (c0 + c1 + 1) >> 1.
+//             bit is kept when more than half of QVOTE rising-edge readings of cmp_am XOR swa
+//             say output > input (too little damping). qc = (c0 + c1 + 1) >> 1.
 //   done      codes held, done = 1, trim blocks off; sdo shifts fc[5..0], fh, qc[5..0] out, one
 //             bit a clk period from the first period of done (MSB first), then stays low.
-// Each decision is a majority vote over FVOTE (QVOTE) clk rising edges at the end of its window,
-// each sample taken through a two-flip-flop synchroniser.
+// cmp_ph and cmp_am are asynchronous to clk: each edge's reading passes a two-flip-flop
+// synchroniser clocked on that edge, so the vote counts the readings of rising edges
+// FBIT-FVOTE-2 ... FBIT-3 of the window (edge k ends its period k, from 0) and of the falling
+// edge after each; all see the window's trial code (FVOTE <= FBIT - 2; Q likewise).
 // Dropping trim returns to use at once; raising it again restarts from warm-up.
 `timescale 1ns/1ps
 
 // FBIT and FVOTE default to the silicon values: A1's thermal noise (about 0.5 mV rms against a
 // sampled signal of under 1 mV far from tune) is averaged by voting each frequency bit over
-// FVOTE = 300 edges. ngspice's transient is noiseless, so its bench overrides them with
-// FBIT = 24, FVOTE = 3, the plan's first windows. The Q decisions read the peak detectors,
-// which filter the noise themselves: QVOTE = 3.
+// FVOTE = 300 readings of each clk edge (600 in all). ngspice's transient is noiseless, so its
+// bench overrides them with FBIT = 24, FVOTE = 3, the plan's first windows. The Q decisions read
+// the peak detectors, which filter the noise themselves: QVOTE = 3.
 module ctrl #(
     parameter int WARM   = 128,
     parameter int AZ     = 8,
@@ -82,7 +90,18 @@ module ctrl #(
         S_DONE  = 3'd6
     } state_t;
 
-    localparam int CW = 10;  // window counter width: holds the longest window (WARM)
+    function automatic int maxi(input int a, input int b);
+        return (a > b) ? a : b;
+    endfunction
+    // window counter: holds 0 ... the longest window less 1 (FBIT 320: 9 bits)
+    localparam int CW = $clog2(maxi(maxi(maxi(WARM, FBIT), maxi(RING, SETTLE)), QBIT));
+    // vote counter: holds 0 ... 2 x FVOTE readings (FVOTE 300: 600, 10 bits) and 0 ... QVOTE
+    localparam int VW = $clog2(maxi(2 * FVOTE, QVOTE) + 1);
+
+    // every reading voted must see the window's trial code (see the header)
+    if (FVOTE > FBIT - 2 || QVOTE > QBIT - 2) begin : g_vote_check
+        $error("ctrl: FVOTE must be at most FBIT - 2 and QVOTE at most QBIT - 2");
+    end
 
     state_t        state;
     logic [CW-1:0] cnt;       // clk periods into the present window
@@ -91,22 +110,25 @@ module ctrl #(
     logic [5:0]    qsar;      // Q code under search
     logic [5:0]    qfirst;    // result of the swa = 0 search
     logic          pass;      // 0: swa = 0 search, 1: swa = 1 search
-    logic [CW-1:0] votes;     // decisions for 'keep' within the vote window
+    logic [VW-1:0] votes;     // readings for 'keep' within the vote window
     logic [3:0]    shcnt;     // shift-out position
     logic [12:0]   shreg;
-    logic [1:0]    ph_s;      // cmp_ph through two flip-flops: it is asynchronous to clk
+    logic [1:0]    ph_s;      // cmp_ph through two flip-flops on clk's rising edge: it is asynchronous
+    logic [1:0]    ph_n;      // cmp_ph through two flip-flops on clk's falling edge
     logic [1:0]    am_s;      // cmp_am likewise
 
-    // The vote: samples taken on the last N rising edges of a window of length LEN.
+    // The vote: the synchronised readings are counted on the last N rising edges of a window of
+    // length LEN.
     function automatic logic in_vote(input logic [CW-1:0] c, input int len, input int n);
         return (c >= CW'(len - n));
     endfunction
 
     wire last_f = (cnt == CW'(FBIT - 1));
     wire last_q = (cnt == CW'(QBIT - 1));
-    // Each decision reads its comparator one clk period late (synchroniser), so the vote takes
-    // the edges before the window's last: all of them still belong to the window's trial code.
-    wire keep_f = ~ph_s[1];               // A1 still below zero at the tone's rising crossing: lags
+    // The synchronisers' outputs at rising edge k hold cmp_ph at rising edge k-2 (ph_s[1]) and at
+    // the falling edge between rising edges k-2 and k-1 (ph_n[1], stable for half a period).
+    wire lag_r  = ~ph_s[1];               // A1 below zero at the tone's rising crossing: lags
+    wire lag_n  =  ph_n[1];               // A1 above zero at the tone's falling crossing: lags
     wire keep_q = am_s[1] ^ pass;         // output above input: too little damping
 
     always_ff @(posedge clk or negedge rst_n) begin
@@ -118,10 +140,14 @@ module ctrl #(
             am_s <= {am_s[0], cmp_am};
         end
     end
-    wire [CW-1:0] votes_f = votes + CW'(keep_f);
-    wire [CW-1:0] votes_q = votes + CW'(keep_q);
-    wire win_f = (votes_f > CW'(FVOTE / 2));
-    wire win_q = (votes_q > CW'(QVOTE / 2));
+    always_ff @(negedge clk or negedge rst_n) begin
+        if (!rst_n) ph_n <= '0;
+        else        ph_n <= {ph_n[0], cmp_ph};
+    end
+    wire [VW-1:0] votes_f = votes + VW'(lag_r) + VW'(lag_n);
+    wire [VW-1:0] votes_q = votes + VW'(keep_q);
+    wire win_f = (votes_f > VW'(FVOTE));       // more than half of 2 x FVOTE; a tie rejects
+    wire win_q = (votes_q > VW'(QVOTE / 2));
     wire [6:0] fbit = 7'b100_0000 >> bitn;  // trial bit of the f search, fc[5] first, fh last
     wire [5:0] qbit = 6'b10_0000 >> bitn;
     wire [5:0] qnext = win_q ? qsar : (qsar & ~qbit);  // code with the present decision made

@@ -52,4 +52,32 @@ module ctrl_cosim #(
     // checks that the codes on the analog side at the end are the ones the controller drove.
     always @(o[1])
         $display("ctrl_cosim: t=%0t done=%b fc=%0d fh=%0d qc=%0d", $time, o[1], o[23:18], o[17], o[16:11]);
+
+    // One line per decision at its end (the clk rising edge that makes it, read before the edge's
+    // updates): the search (f, q0 for swa = 0, q1 for swa = 1), the decision's index, its trial
+    // code, whether the trial bit is kept, the readings that said keep over all readings voted,
+    // and the toggles of the decision's comparator (cmp_ph in f, cmp_am in Q) inside its window.
+    // At the end of each Q pass, that pass's code (before the rounded mean).
+    integer ph_toggles = 0;
+    integer am_toggles = 0;
+    always @(i[14]) ph_toggles = ph_toggles + 1;
+    always @(i[13]) am_toggles = am_toggles + 1;
+    wire in_f = u_ctrl.run && (u_ctrl.state == u_ctrl.S_FSRCH);
+    wire in_q = u_ctrl.run && (u_ctrl.state == u_ctrl.S_QSRCH);
+    always @(posedge i[17]) begin
+        if (in_f && u_ctrl.last_f)
+            $display("ctrl_cosim: t=%0t search=f decision=%0d fc=%0d fh=%0d kept=%0d votes=%0d/%0d toggles=%0d",
+                     $time, u_ctrl.bitn, u_ctrl.fsar[6:1], u_ctrl.fsar[0], u_ctrl.win_f, u_ctrl.votes_f,
+                     2 * FVOTE, ph_toggles);
+        if (in_q && u_ctrl.last_q) begin
+            $display("ctrl_cosim: t=%0t search=q%0d decision=%0d qc=%0d kept=%0d votes=%0d/%0d toggles=%0d",
+                     $time, u_ctrl.pass, u_ctrl.bitn, u_ctrl.qsar, u_ctrl.win_q, u_ctrl.votes_q, QVOTE,
+                     am_toggles);
+            if (u_ctrl.bitn == 3'd5)
+                $display("ctrl_cosim: t=%0t pass=%0d qc=%0d", $time, u_ctrl.pass, u_ctrl.qnext);
+        end
+        // each window's count starts at the edge that starts it
+        if (!in_f || u_ctrl.last_f) ph_toggles = 0;
+        if (!in_q || u_ctrl.last_q) am_toggles = 0;
+    end
 endmodule

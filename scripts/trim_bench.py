@@ -6,12 +6,16 @@
 2. .ac and .noise of cantrim_core at the codes the run found: f0_mhz (geometric centre of the
    -3 dB points), bw_khz, gain_db (at f0), att_1m2_db, att_3m0_db, noise_uvrms (1.9 to 2.1 MHz
    at the output pins). Also prints fcode, fh and qcode.
+3. From the controller's record in the transient's log (rtl/ctrl_cosim.sv): each decision as a
+   comment line, qcode_pass1 and qcode_pass2 (the two Q searches before their rounded mean),
+   ph_toggles_min and am_toggles_min (the fewest comparator toggles in a decision window of the
+   f and of the Q search) and code_margin (the trimmed codes' distance from their range ends).
 
 Bench set-up: PTAT current into ibias; the tone, 8 mV peak differential around vcm, through
 1 kOhm per side; the synchronous 2 MHz square wave as clk through 50 Ohm with 2 ns edges,
 rising at the tone's rising zero crossing; outputs loaded with 200 fF cap_cmim per side.
-The controller runs with the short windows (FBIT = 24, FVOTE = 3): ngspice's transient is
-noiseless. Exits non-zero when a simulation or a measurement fails.
+The controller runs with the short windows (FBIT = 24, FVOTE = 3 readings of each clk edge):
+ngspice's transient is noiseless. Exits non-zero when a simulation or a measurement fails.
 """
 
 import os
@@ -91,6 +95,121 @@ def controller_codes(log):
     if not found:
         raise MeasureError("the controller's record of done (ctrl_cosim) is not in the log")
     return tuple(int(v) for v in found[-1])
+
+
+# ctrl_cosim's lines: the done record, one line per decision, the code of each Q pass
+DONE_LINE = re.compile(r"ctrl_cosim: t=\d+ done=[01] fc=\d+ fh=[01] qc=\d+")
+DECISION_LINE = re.compile(r"ctrl_cosim: t=(\d+) search=(f|q0|q1) decision=(\d+) (?:fc=(\d+) fh=([01])|qc=(\d+)) "
+                           r"kept=([01]) votes=(\d+)/(\d+) toggles=(\d+)")
+PASS_LINE = re.compile(r"ctrl_cosim: t=(\d+) pass=([01]) qc=(\d+)")
+SEARCH_BITS = {"f": 7, "q0": 6, "q1": 6}
+
+
+def sar_result(decisions, nbits):
+    """Code a successive-approximation search ends on, from its decisions in order (trial code
+    and kept each); raises MeasureError when a trial code is not the one the earlier decisions
+    give (a line lost or out of order)."""
+    code = 0
+    for k, d in enumerate(decisions):
+        bit = 1 << (nbits - 1 - k)
+        if d["code"] != code | bit:
+            raise MeasureError(f"decision {k} of search {d['search']} tried code {d['code']}, "
+                               f"the earlier decisions give {code | bit}")
+        if d["kept"]:
+            code |= bit
+    return code
+
+
+def parse_decisions(log, w=WINDOWS):
+    """The controller's decisions from the trim transient's log: a dict with 'f', 'q0', 'q1'
+    (each a list of decisions: search, index, code, kept, votes, readings, toggles; the f code as
+    the 7-bit {fc, fh}) and 'passes' (the codes of Q passes 0 and 1). Every ctrl_cosim line must
+    be one of the three kinds, each search whole and in order, each vote as the controller counts
+    it (f: 2 x FVOTE readings, Q: QVOTE), each pass's code the end of its decisions; otherwise
+    MeasureError."""
+    found = {"f": [], "q0": [], "q1": []}
+    passes = {}
+    for line in log.splitlines():
+        if "ctrl_cosim:" not in line:
+            continue
+        text = line.strip()
+        if DONE_LINE.fullmatch(text):
+            continue
+        m = PASS_LINE.fullmatch(text)
+        if m:
+            if int(m.group(2)) in passes:
+                raise MeasureError(f"Q pass {m.group(2)} is reported twice")
+            passes[int(m.group(2))] = int(m.group(3))
+            continue
+        m = DECISION_LINE.fullmatch(text)
+        if not m:
+            raise MeasureError(f"unreadable controller line: {text!r}")
+        search = m.group(2)
+        code = int(m.group(4)) * 2 + int(m.group(5)) if search == "f" else int(m.group(6))
+        d = {"search": search, "index": int(m.group(3)), "code": code, "kept": m.group(7) == "1",
+             "votes": int(m.group(8)), "readings": int(m.group(9)), "toggles": int(m.group(10)),
+             "t_ps": int(m.group(1))}
+        found[search].append(d)
+    for search, nbits in SEARCH_BITS.items():
+        ds = found[search]
+        if [d["index"] for d in ds] != list(range(nbits)):
+            raise MeasureError(f"search {search}: decisions {[d['index'] for d in ds]} in the log, "
+                               f"expected 0 to {nbits - 1}")
+        readings = 2 * w["FVOTE"] if search == "f" else w["QVOTE"]
+        for d in ds:
+            if d["readings"] != readings or d["votes"] > readings or d["kept"] != (2 * d["votes"] > readings):
+                raise MeasureError(f"search {search} decision {d['index']}: votes {d['votes']}/{d['readings']} "
+                                   f"and kept {int(d['kept'])} do not agree with a vote of {readings} readings")
+        sar_result(ds, nbits)
+    if sorted(passes) != [0, 1]:
+        raise MeasureError(f"Q pass codes {sorted(passes)} in the log, expected passes 0 and 1")
+    for k in (0, 1):
+        if passes[k] != sar_result(found[f"q{k}"], 6):
+            raise MeasureError(f"Q pass {k} reported code {passes[k]}, its decisions give "
+                               f"{sar_result(found[f'q{k}'], 6)}")
+    return {**found, "passes": (passes[0], passes[1])}
+
+
+def check_decisions(dec, fcode, fh, qcode):
+    """MeasureError unless the decisions end on the trimmed codes: the f search on (fcode, fh),
+    the rounded mean of the two Q passes on qcode."""
+    f7 = sar_result(dec["f"], 7)
+    if f7 != fcode * 2 + fh:
+        raise MeasureError(f"the f decisions end on fc {f7 >> 1}, fh {f7 & 1}; the trimmed code is {fcode}, {fh}")
+    mean = (dec["passes"][0] + dec["passes"][1] + 1) >> 1
+    if mean != qcode:
+        raise MeasureError(f"the Q passes {dec['passes']} give {mean}; the trimmed Q code is {qcode}")
+
+
+def decision_lines(dec):
+    """One comment line per decision, for the bench's output."""
+    out = []
+    for search in SEARCH_BITS:
+        comp = "cmp_ph" if search == "f" else "cmp_am"
+        for d in dec[search]:
+            code = f"fc {d['code'] >> 1} fh {d['code'] & 1}" if search == "f" else f"qc {d['code']}"
+            out.append(f"# {search} decision {d['index']}: {code} {'kept' if d['kept'] else 'not kept'}, "
+                       f"votes {d['votes']}/{d['readings']}, {comp} toggles {d['toggles']}")
+    out.append(f"# Q passes: {dec['passes'][0]}, {dec['passes'][1]}")
+    return out
+
+
+def toggles_min(decisions):
+    """Fewest comparator toggles in any of the decisions' windows."""
+    if not decisions:
+        raise MeasureError("no decisions to take the toggles of")
+    return min(d["toggles"] for d in decisions)
+
+
+def code_margin(fcode, fh, qcode, passes):
+    """Smallest distance of the trimmed codes from the ends of their ranges, in code LSB: the f
+    code fcode + fh / 2 against 0 and 63.5, the Q code and each Q pass's code against 0 and 63
+    (a pass at a rail is a dead search even when the rounded mean looks normal)."""
+    f = fcode + fh / 2
+    margins = [f, 63.5 - f]
+    for q in (qcode, *passes):
+        margins += [q, 63 - q]
+    return min(margins)
 
 
 def trim_clocks(w=WINDOWS):
@@ -283,6 +402,8 @@ def main():
     if driven != (fcode, fh, qcode):
         raise MeasureError(f"the controller drove fc {driven[0]}, fh {driven[1]}, qc {driven[2]} at done; "
                            f"the analog side holds {fcode}, {fh}, {qcode}")
+    dec = parse_decisions(log)
+    check_decisions(dec, fcode, fh, qcode)
 
     run_deck(c.dir, "trim_settle", settle_deck(c, fcode, fh, qcode))
     settled = read_raw_last(c.dir / "settle.raw")
@@ -294,6 +415,8 @@ def main():
     fn, (dens,) = read_wrdata(c.dir / "noise_out.txt", 1)
     noise = integrated_noise(fn, dens, 1.9e6, 2.1e6)
 
+    for line in decision_lines(dec):
+        print(line)
     print(f"fcode = {fcode}")
     print(f"fh = {fh}")
     print(f"qcode = {qcode}")
@@ -311,6 +434,11 @@ def main():
     print(f"tran_ac_db = {tran_gain - ac_tone:.3f}")
     print(f"cosim_reversals = {len(leads)}")
     print(f"cosim_lead_ps = {max(leads, default=0.0) * 1e12:.1f}")
+    print(f"qcode_pass1 = {dec['passes'][0]}")
+    print(f"qcode_pass2 = {dec['passes'][1]}")
+    print(f"ph_toggles_min = {toggles_min(dec['f'])}")
+    print(f"am_toggles_min = {toggles_min(dec['q0'] + dec['q1'])}")
+    print(f"code_margin = {code_margin(fcode, fh, qcode, dec['passes']):.1f}")
     return 0
 
 
