@@ -3,7 +3,7 @@
 PYTHON ?= python3
 BUILD  := build
 
-.PHONY: setup build rtl test trim trim-fine signoff sim-% blocks headroom noise-fsearch f0-budget crossings crossings-blocks mismatch clean
+.PHONY: setup build rtl test trim trim-fine signoff sim-% blocks headroom tails noise-fsearch f0-budget crossings crossings-blocks mismatch clean
 
 setup:
 	$(PYTHON) -m pip install -q -r requirements.txt
@@ -47,11 +47,17 @@ headroom:
 	signoff sim benches/blocks/blocks.toml headroom --corner ss_cold,ff_hot --schematic -j 1 --out $(BUILD)/headroom
 	$(PYTHON) scripts/headroom_table.py $(BUILD)/headroom doc/headroom.md
 
+# every transconductor tail inside cantrim_core against its design share of I_F (or I_Q) at the
+# three locked corners (schematic device names); doc/tails.md is written from the run
+tails:
+	signoff sim benches/blocks/blocks.toml tail_copy --corner tt,ss_cold,ff_hot --schematic --out $(BUILD)/tails
+	$(PYTHON) scripts/record_runs.py $(BUILD)/tails "Tail copies in cantrim_core" "make tails" > doc/tails.md
+
 # outside CI: A1's noise in the frequency search and the vote's decision error (an estimate from
 # .noise), and each term of the trimmed centre's error with the f-DAC code margin, at the three
 # corners (f0-budget also at the two ends of the f-DAC range); records in doc/f0_budget.md
 noise-fsearch: setup build
-	-signoff sim benches/blocks/blocks.toml noise_fsearch --corner tt,ss_cold,ff_hot --out $(BUILD)/noise_fsearch
+	-signoff sim benches/blocks/blocks.toml noise_fsearch --corner tt,ss_cold,ff_hot -j 3 --out $(BUILD)/noise_fsearch
 	$(PYTHON) scripts/record_runs.py $(BUILD)/noise_fsearch "Noise in the frequency search" "make noise-fsearch" > $(BUILD)/noise_fsearch.md
 
 f0-budget: setup build

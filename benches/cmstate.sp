@@ -5,7 +5,9 @@
 * at -40 C), at f codes 0 and 63 (Q code 32, trim blocks off). After 40 us every filter node's
 * common mode must be back at vcm: cm_dev_mv is the largest distance of any of the eight node
 * pairs' common mode (A1, B1, A2, B2) from vcm, averaged over the last 2 us, per case; a filter
-* with a second DC state stays away by hundreds of mV.
+* with a second DC state stays away by hundreds of mV. Maximum step 10 ns: with the self-cascode
+* tails, the case f code 0, A low, B high at ss_cold stopped on 'timestep too small' at 13.7 us
+* with 20 ns (A1's common mode swings 0.37 V in 0.5 us there); at 10 ns it runs through.
 .include $ROOT/netlist/filter.spice
 .include $ROOT/netlist/cantrim_core.spice
 .param vah=1.0 vbl=0.25
@@ -70,7 +72,7 @@ foreach fcode 0 63
       alter vfc0 dc = vh
       alter vfh dc = vh
     end
-    tran 10n 40u 0 20n uic
+    tran 10n 40u 0 10n uic
     meas tran sa1 find v(ca1) at=20n
     meas tran sb1 find v(cb1) at=20n
     echo "# f code $fcode, start $st: CM - vcm at 20 ns: A1 $&sa1 B1 $&sb1 V"

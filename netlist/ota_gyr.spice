@@ -5,19 +5,30 @@
 * value (the other cells on the node have fixed output sources, see ota_term).
 * Mirrors are built from repeated unit devices (m on kit devices only): this kit's current per um
 * of width changes by 2.7x between W = 1 um and 16 um, so only equal widths ratio correctly.
+* Every copy of ib is a self-cascode unit (a long lower device under a wide upper device, gates
+* tied), as the bias block's mirrors are: a single long device moves its current about 20 % with
+* VDS in these models, and the tail sits 0.1 ... 0.24 V from its diode's VDS over the corners.
 .subckt ota_gyr inp inn outp outn ib vcm cmo cmi vdd vss
-* ib diode: 8 units of 2/4 um at 0.3 uA, moderate inversion, long L for matching
-XMN_D ib ib vss vss sg13_lv_nmos w=2u l=4u ng=1 as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06 m=8
-* tail: 8 units, W 1.85 um: corrects the +9% of its higher VDS (0.37 V against 0.24 V of MN_D)
-XMN_T tail ib vss vss sg13_lv_nmos w=1.85u l=4u ng=1 as=6.29e-13 ad=6.29e-13 ps=4.38e-06 pd=4.38e-06 m=8
+* ib diode, upper device of the self-cascode unit: 8 units at 0.3 uA; W/L 16 against the lower device's 1/8 (128x) holds the lower VDS near 0.13 ... 0.22 V at every corner
+XMN_D ib ib mn_d_s vss sg13_lv_nmos w=16u l=1u ng=1 as=5.44e-12 ad=5.44e-12 ps=32.68e-06 pd=32.68e-06 m=8
+* ib diode, lower device: 1/8 um, long for matching; every copy on ib has this lower device at the same VDS, so the copies ratio by unit count at any output VDS
+XMN_DL mn_d_s ib vss vss sg13_lv_nmos w=1u l=8u ng=1 as=0.34e-12 ad=0.34e-12 ps=2.68e-06 pd=2.68e-06 m=8
+* tail, upper device: 8 units = ib; the self-cascode copies the diode within 0.998 ... 1.004 with its drain at 0.22 ... 0.41 V (ss_cold ... ff_hot; a single long device gave 0.850 ... 1.032)
+XMN_T tail ib mn_t_s vss sg13_lv_nmos w=16u l=1u ng=1 as=5.44e-12 ad=5.44e-12 ps=32.68e-06 pd=32.68e-06 m=8
+* tail, lower device
+XMN_TL mn_t_s ib vss vss sg13_lv_nmos w=1u l=8u ng=1 as=0.34e-12 ad=0.34e-12 ps=2.68e-06 pd=2.68e-06 m=8
 * pair: W/L 40, inversion coefficient 0.035 (tt) ... 0.063 (ss_cold, top code); L 0.3 um keeps input C at 25 fF a side and the fold pole high
 XMN_Pp fn inp tail vss sg13_lv_nmos w=12u l=0.3u ng=1 as=4.08e-12 ad=4.08e-12 ps=2.468e-05 pd=2.468e-05
 * pair, matched to MN_Pp
 XMN_Pn fp inn tail vss sg13_lv_nmos w=12u l=0.3u ng=1 as=4.08e-12 ad=4.08e-12 ps=2.468e-05 pd=2.468e-05
-* output sink: 4 units = ib/2 = 1.20 uA, branch current = pair drain current
-XMN_Bp bp ib vss vss sg13_lv_nmos w=2u l=4u ng=1 as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06 m=4
-* output sink, matched to MN_Bp
-XMN_Bn bn ib vss vss sg13_lv_nmos w=2u l=4u ng=1 as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06 m=4
+* output sink, upper device: 4 units = ib/2 = 1.20 uA, branch current = pair drain current
+XMN_Bp bp ib mn_bp_s vss sg13_lv_nmos w=16u l=1u ng=1 as=5.44e-12 ad=5.44e-12 ps=32.68e-06 pd=32.68e-06 m=4
+* output sink, lower device
+XMN_BpL mn_bp_s ib vss vss sg13_lv_nmos w=1u l=8u ng=1 as=0.34e-12 ad=0.34e-12 ps=2.68e-06 pd=2.68e-06 m=4
+* output sink, matched to MN_Bp (upper device)
+XMN_Bn bn ib mn_bn_s vss sg13_lv_nmos w=16u l=1u ng=1 as=5.44e-12 ad=5.44e-12 ps=32.68e-06 pd=32.68e-06 m=4
+* output sink, lower device
+XMN_BnL mn_bn_s ib vss vss sg13_lv_nmos w=1u l=8u ng=1 as=0.34e-12 ad=0.34e-12 ps=2.68e-06 pd=2.68e-06 m=4
 * NMOS cascode: weak inversion, low VDSsat; L 0.5 um for gm ro (DC gain >= 55 dB)
 XMN_Kp outp vnc bp vss sg13_lv_nmos w=4u l=0.5u ng=1 as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06
 * NMOS cascode, matched
@@ -32,23 +43,36 @@ XMP_Tp fp cmi vdd vdd sg13_lv_pmos w=0.5u l=0.5u ng=1 as=1.7e-13 ad=1.7e-13 ps=1
 * top source, matched
 XMP_Tn fn cmi vdd vdd sg13_lv_pmos w=0.5u l=0.5u ng=1 as=1.7e-13 ad=1.7e-13 ps=1.68e-06 pd=1.68e-06 m=14
 * cascode gate biases (about 0.05 uA each, not ratio critical)
-* narrow sink for the PMOS cascode bias
-XMN_PB vpc ib vss vss sg13_lv_nmos w=0.5u l=4u ng=1 as=1.7e-13 ad=1.7e-13 ps=1.68e-06 pd=1.68e-06
+* narrow sink for the PMOS cascode bias, upper device: about 0.07 uA (0.028 ib), as before the self-cascode
+XMN_PB vpc ib mn_pb_s vss sg13_lv_nmos w=4.8u l=1u ng=1 as=1.632e-12 ad=1.632e-12 ps=10.28e-06 pd=10.28e-06
+* narrow sink, lower device: 0.3/10 um, sized by simulation for 0.028 ib (narrow devices do not ratio by W)
+XMN_PBL mn_pb_s ib vss vss sg13_lv_nmos w=0.3u l=10u ng=1 as=0.102e-12 ad=0.102e-12 ps=1.28e-06 pd=1.28e-06
 * long PMOS diode: VSG above the cascode VSG by the top-source VDS (about 0.22 V)
 XMP_PB vpc vpc vdd vdd sg13_lv_pmos w=0.5u l=42u ng=1 as=1.7e-13 ad=1.7e-13 ps=1.68e-06 pd=1.68e-06
 * copy of MP_PB: feeds the NMOS cascode bias (no zero-current state: vpc is set by MN_PB)
 XMP_NB vnc vpc vdd vdd sg13_lv_pmos w=0.5u l=42u ng=1 as=1.7e-13 ad=1.7e-13 ps=1.68e-06 pd=1.68e-06
 * diode at the density of MN_K: cancels the cascode VGS
 XMN_NA vnc vnc nz vss sg13_lv_nmos w=0.5u l=0.9u ng=1 as=1.7e-13 ad=1.7e-13 ps=1.68e-06 pd=1.68e-06
-* dense diode: sink VDS = its VGS, about 50 mV above VGS(MN_D); tracks MN_D over corners
+* dense diode: sink VDS = its VGS (0.27 ... 0.33 V over the corners), room for the self-cascode sinks
 XMN_NB nz nz vss vss sg13_lv_nmos w=0.5u l=16u ng=1 as=1.7e-13 ad=1.7e-13 ps=1.68e-06 pd=1.68e-06
 * CMFB: two NMOS pairs sense outp and outn against vcm with gates only (no resistive load)
-* sense tail: two MN_D units = ib/4 = 0.60 uA a pair; the cmo diode gets 0 ... 1.2 uA from them.
+* sense tail: two ib units = ib/4 = 0.60 uA a pair; the cmo diode gets 0 ... 1.2 uA from them.
+* Self-cascode like MN_D's units but with a 4/1 um upper device: not ratio critical (both halves
+* of a sense pair share its tail, so the sensed level does not depend on its value), and the
+* 16/1 um upper's drain on csp/csn cost the A nodes' CM loops 7 deg (loops at ff_hot: 51.5
+* against 58.8 deg); the smaller upper also leaves the sense tail more VDS. Its lower device is
+* 1/7.2 um (not 1/8) to keep the old ib/4 a pair with the smaller upper: the sense current sets
+* the nodes' common-mode level (8 % less current put the outputs 10 mV low).
 * The current is set by the CM loop's second pole: cmo carries the 28 top-source gates, and its
 * diode's gm at 0.68 uA puts that pole near 30 MHz, twice the loop's unity gain
-XMN_CTp csp ib vss vss sg13_lv_nmos w=2u l=4u ng=1 as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06 m=2
-* sense tail, the other pair
-XMN_CTn csn ib vss vss sg13_lv_nmos w=2u l=4u ng=1 as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06 m=2
+* sense tail, upper device
+XMN_CTp csp ib mn_ctp_s vss sg13_lv_nmos w=4u l=1u ng=1 as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06 m=2
+* sense tail, lower device (1/7.2 um, see above)
+XMN_CTpL mn_ctp_s ib vss vss sg13_lv_nmos w=1u l=7.2u ng=1 as=0.34e-12 ad=0.34e-12 ps=2.68e-06 pd=2.68e-06 m=2
+* sense tail, the other pair (upper device, 4/1 um as MN_CTp)
+XMN_CTn csn ib mn_ctn_s vss sg13_lv_nmos w=4u l=1u ng=1 as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06 m=2
+* sense tail, lower device
+XMN_CTnL mn_ctn_s ib vss vss sg13_lv_nmos w=1u l=7.2u ng=1 as=0.34e-12 ad=0.34e-12 ps=2.68e-06 pd=2.68e-06 m=2
 * sense device on outp; drain to the dummy diode. 1/4 um: moderate inversion, gm about 2/3 of
 * weak inversion's, so the CM loop's transconductance is about 20 uS a side (see CM caps below)
 XMN_S1 cmx outp csp vss sg13_lv_nmos w=1u l=4u ng=1 as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06
@@ -58,8 +82,10 @@ XMN_S2 cmo vcm csp vss sg13_lv_nmos w=1u l=4u ng=1 as=3.4e-13 ad=3.4e-13 ps=2.68
 XMN_S3 cmx outn csn vss sg13_lv_nmos w=1u l=4u ng=1 as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06
 * sense device on vcm
 XMN_S4 cmo vcm csn vss sg13_lv_nmos w=1u l=4u ng=1 as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06
-* fixed 0.08 uA into the CMFB diode: keeps cmo alive when both sense pairs steer away from it
-XMN_CF cmo ib vss vss sg13_lv_nmos w=0.3u l=8u ng=1 as=1.02e-13 ad=1.02e-13 ps=1.28e-06 pd=1.28e-06 m=2
+* fixed 0.08 uA (0.033 ib) into the CMFB diode, upper device: keeps cmo alive when both sense pairs steer away from it
+XMN_CF cmo ib mn_cf_s vss sg13_lv_nmos w=4.8u l=1u ng=1 as=1.632e-12 ad=1.632e-12 ps=10.28e-06 pd=10.28e-06
+* fixed CMFB current, lower device: 0.3/11 um, sized by simulation (narrow devices do not ratio by W)
+XMN_CFL mn_cf_s ib vss vss sg13_lv_nmos w=0.3u l=11u ng=1 as=0.102e-12 ad=0.102e-12 ps=1.28e-06 pd=1.28e-06
 * CMFB diode, 4 units, cascoded to the top sources' VDS (gate vpc, as MP_K): without it the
 * diode sits at VSD 0.45 V against the tops' 0.2 V and the tops run 15 % low at ss_cold
 XMP_CM cmd cmo vdd vdd sg13_lv_pmos w=0.5u l=0.5u ng=1 as=1.7e-13 ad=1.7e-13 ps=1.68e-06 pd=1.68e-06 m=4
@@ -77,6 +103,7 @@ XCMn outn vss cap_cmim w=10u l=10u
 Cw_fp fp vss 2f
 Cw_fn fn vss 2f
 Cw_tail tail vss 1f
+Cw_ib ib vss 2f
 Cw_outp outp vss 3f
 Cw_outn outn vss 3f
 Cw_cmo cmo vss 1f

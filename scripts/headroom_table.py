@@ -3,11 +3,12 @@
 Usage: python3 scripts/headroom_table.py OUT_FOLDER DOC_FILE
 
 Reads OUT_FOLDER/spec/headroom/CORNER/run.log for the corners ss_cold and ff_hot. The deck prints,
-per device, a line `# CASE DEVICE [diode|capacitor]` and then the figures vds_mv, vdss_mv and
+per device, a line `# CASE DEVICE [diode|capacitor|lower]` and then the figures vds_mv, vdss_mv and
 margin_mv; per case `# CASE worst DEVICE` and worst_margin_mv. Each case's devices are checked
 against the subcircuit in netlist/CELL.spice (every transistor printed, none extra; a note
 `diode` only on a device with its gate on its drain, `capacitor` only on one with its source on
-its drain) and each worst_margin_mv against the judged devices' margins. Any missing or garbled
+its drain, `lower` only on the lower device of a self-cascode unit: its drain is the source of
+another device with the same gate) and each worst_margin_mv against the judged devices' margins. Any missing or garbled
 run fails (exit 1) and leaves DOC_FILE as it was.
 """
 
@@ -25,7 +26,7 @@ CASES = {
     "ota_term_t045": ("ota_term", "ota_term, tail 0.45 uA, ibo 0.30 uA"),
     "obuf": ("obuf", "obuf, ib 1.00 uA"),
 }
-NOTES = ("diode", "capacitor")
+NOTES = ("diode", "capacitor", "lower")
 FIGURE = re.compile(r"^([a-z_][a-z0-9_]*) = (-?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 DEVICE = re.compile(r"^# (\w+) (xm[np]_\w+)(?: (\w+))?\s*$")
 WORST = re.compile(r"^# (\w+) worst (xm[np]_\w+)\s*$")
@@ -131,7 +132,8 @@ def check_case(case_name, case, devices, where):
         raise HeadroomError(f"{where}: {case_name}: devices not printed {miss}, unknown {extra}")
     for name, drain, gate, source in devices:
         note = case["devices"][f"x{name.lower()}"]["note"]
-        want = "diode" if gate == drain else "capacitor" if source == drain else ""
+        lower = any(g2 == gate and s2 == drain for n2, _, g2, s2 in devices if n2 != name)
+        want = "diode" if gate == drain else "capacitor" if source == drain else "lower" if lower else ""
         if note != want:
             raise HeadroomError(f"{where}: {case_name}: {name} printed as {note or 'judged'}, "
                                 f"netlist makes it {want or 'judged'}")
@@ -195,7 +197,9 @@ def markdown(runs, texts):
         "",
         "Not judged (listed with their note): diode-connected devices (gate on drain: saturated",
         "by construction) and the neutralisers MN_Np/MN_Nn of ota_term (source on drain:",
-        "capacitors). The cascodes of the high-swing cascoded diodes (MP_CMK on ota_gyr's CMFB",
+        "capacitors) and the lower devices of the self-cascode units (drain on the source of the",
+        "upper device, same gate: their VDS is set by the pair, 0.1 to 0.2 V, by design; the unit's",
+        "saturation is its upper device's, which is judged). The cascodes of the high-swing cascoded diodes (MP_CMK on ota_gyr's CMFB",
         "diode MP_CM, MP_RK on the PMOS reference diode MP_R of ota_term and obuf) are judged:",
         "their VDS is the VSG of the diode device below them less that device's VDS, so they are",
         "the first to leave saturation when the PMOS VSG falls (fast and hot).", "",

@@ -12,7 +12,8 @@
 *   netlist/filter.spice, inputs at vcm +/- 25 mV: the closed loop puts the outputs there.
 * Output, per device: a line `# CELL DEVICE [diode|capacitor]`, then vds_mv, vdss_mv and
 * margin_mv; per cell `# CELL worst DEVICE` and worst_margin_mv over the judged devices
-* (diode-connected devices and the source-on-drain neutralisers are printed, not judged).
+* (diode-connected devices, the source-on-drain neutralisers and the lower devices of the
+* self-cascode units, whose VDS the unit sets by design, are printed, not judged).
 * Run it with the schematic's device names (else signoff renumbers the devices and the @ names
 * fail): signoff sim benches/blocks/blocks.toml headroom --corner ss_cold --schematic
 * (make headroom runs ss_cold and ff_hot and writes doc/headroom.md).
@@ -101,6 +102,16 @@ foreach c ota_gyr ota_gyr_f63
     echo "vdss_mv = $&vdss"
     echo "margin_mv = $&m"
   end
+  foreach d xmn_dl xmn_tl xmn_bpl xmn_bnl xmn_pbl xmn_ctpl xmn_ctnl xmn_cfl
+    strslice k $d 2 1
+    let vds = @n.x{$c}.{$d}.nsg13_lv_{$k}mos[vds]*1000
+    let vdss = @n.x{$c}.{$d}.nsg13_lv_{$k}mos[vdss]*1000
+    let m = vds - max(vdss, ut4*1000)
+    echo "# $c $d lower"
+    echo "vds_mv = $&vds"
+    echo "vdss_mv = $&vdss"
+    echo "margin_mv = $&m"
+  end
   echo "# $c worst $wdev"
   echo "worst_margin_mv = $&worst"
 end
@@ -127,6 +138,16 @@ foreach c ota_term_t015 ota_term_t045
     let vdss = @n.x{$c}.{$d}.nsg13_lv_{$k}mos[vdss]*1000
     let m = vds - max(vdss, ut4*1000)
     echo "# $c $d diode"
+    echo "vds_mv = $&vds"
+    echo "vdss_mv = $&vdss"
+    echo "margin_mv = $&m"
+  end
+  foreach d xmn_dl xmn_tl xmn_r1l
+    strslice k $d 2 1
+    let vds = @n.x{$c}.{$d}.nsg13_lv_{$k}mos[vds]*1000
+    let vdss = @n.x{$c}.{$d}.nsg13_lv_{$k}mos[vdss]*1000
+    let m = vds - max(vdss, ut4*1000)
+    echo "# $c $d lower"
     echo "vds_mv = $&vds"
     echo "vdss_mv = $&vdss"
     echo "margin_mv = $&m"

@@ -18,7 +18,9 @@ Corners as run: ss_cold = mos_ss, 1.08 V, -40 C, res wcs, cap wcs, hbt wcs; ff_h
 
 Not judged (listed with their note): diode-connected devices (gate on drain: saturated
 by construction) and the neutralisers MN_Np/MN_Nn of ota_term (source on drain:
-capacitors). The cascodes of the high-swing cascoded diodes (MP_CMK on ota_gyr's CMFB
+capacitors) and the lower devices of the self-cascode units (drain on the source of the
+upper device, same gate: their VDS is set by the pair, 0.1 to 0.2 V, by design; the unit's
+saturation is its upper device's, which is judged). The cascodes of the high-swing cascoded diodes (MP_CMK on ota_gyr's CMFB
 diode MP_CM, MP_RK on the PMOS reference diode MP_R of ota_term and obuf) are judged:
 their VDS is the VSG of the diode device below them less that device's VDS, so they are
 the first to leave saturation when the PMOS VSG falls (fast and hot).
@@ -27,17 +29,37 @@ the first to leave saturation when the PMOS VSG falls (fast and hot).
 
 | case | worst ss_cold | worst ff_hot |
 |---|---|---|
-| ota_gyr, tail 2.40 uA (nominal) | 75 mV (MP_CM) | -174 mV (MP_CMK) |
-| ota_gyr, tail 3.00 uA (f code 63, 1.25 x) | 70 mV (MN_CTn) | -193 mV (MP_CMK) |
-| ota_term, tail 0.15 uA, ibo 0.30 uA | 105 mV (MP_R) | -143 mV (MP_RK) |
-| ota_term, tail 0.45 uA, ibo 0.30 uA | 77 mV (MN_R1) | -120 mV (MP_RK) |
+| ota_gyr, tail 2.40 uA (nominal) | 11 mV (MN_T) | -167 mV (MP_CMK) |
+| ota_gyr, tail 3.00 uA (f code 63, 1.25 x) | -1 mV (MN_T) | -187 mV (MP_CMK) |
+| ota_term, tail 0.15 uA, ibo 0.30 uA | 26 mV (MN_R1) | -144 mV (MP_RK) |
+| ota_term, tail 0.45 uA, ibo 0.30 uA | -15 mV (MN_R1) | -120 mV (MP_RK) |
 | obuf, ib 1.00 uA | 87 mV (MN_Kn) | -133 mV (MP_RK) |
 
 ## Misses (judged devices below 60 mV)
 
-- ota_gyr, tail 2.40 uA (nominal): MP_CMK at ff_hot, VDS 14 mV, VDSsat 188 mV, margin -174 mV
-- ota_gyr, tail 3.00 uA (f code 63, 1.25 x): MP_CMK at ff_hot, VDS 14 mV, VDSsat 207 mV, margin -193 mV
-- ota_term, tail 0.15 uA, ibo 0.30 uA: MP_RK at ff_hot, VDS 23 mV, VDSsat 166 mV, margin -143 mV
+- ota_gyr, tail 2.40 uA (nominal): MN_T at ss_cold, VDS 96 mV, VDSsat 85 mV, margin 11 mV
+- ota_gyr, tail 2.40 uA (nominal): MN_Bp at ff_hot, VDS 51 mV, VDSsat 130 mV, margin -78 mV
+- ota_gyr, tail 2.40 uA (nominal): MN_Bn at ff_hot, VDS 49 mV, VDSsat 130 mV, margin -80 mV
+- ota_gyr, tail 2.40 uA (nominal): MN_CTp at ss_cold, VDS 123 mV, VDSsat 86 mV, margin 36 mV
+- ota_gyr, tail 2.40 uA (nominal): MN_CTp at ff_hot, VDS 171 mV, VDSsat 131 mV, margin 40 mV
+- ota_gyr, tail 2.40 uA (nominal): MN_CTn at ss_cold, VDS 103 mV, VDSsat 86 mV, margin 17 mV
+- ota_gyr, tail 2.40 uA (nominal): MN_CTn at ff_hot, VDS 150 mV, VDSsat 131 mV, margin 18 mV
+- ota_gyr, tail 2.40 uA (nominal): MP_CMK at ff_hot, VDS 15 mV, VDSsat 183 mV, margin -167 mV
+- ota_gyr, tail 3.00 uA (f code 63, 1.25 x): MN_T at ss_cold, VDS 85 mV, VDSsat 85 mV, margin -1 mV
+- ota_gyr, tail 3.00 uA (f code 63, 1.25 x): MN_T at ff_hot, VDS 173 mV, VDSsat 129 mV, margin 43 mV
+- ota_gyr, tail 3.00 uA (f code 63, 1.25 x): MN_Bp at ff_hot, VDS 56 mV, VDSsat 130 mV, margin -73 mV
+- ota_gyr, tail 3.00 uA (f code 63, 1.25 x): MN_Bn at ff_hot, VDS 54 mV, VDSsat 130 mV, margin -75 mV
+- ota_gyr, tail 3.00 uA (f code 63, 1.25 x): MN_CTp at ss_cold, VDS 108 mV, VDSsat 87 mV, margin 21 mV
+- ota_gyr, tail 3.00 uA (f code 63, 1.25 x): MN_CTp at ff_hot, VDS 148 mV, VDSsat 132 mV, margin 16 mV
+- ota_gyr, tail 3.00 uA (f code 63, 1.25 x): MN_CTn at ss_cold, VDS 89 mV, VDSsat 87 mV, margin 2 mV
+- ota_gyr, tail 3.00 uA (f code 63, 1.25 x): MN_CTn at ff_hot, VDS 126 mV, VDSsat 132 mV, margin -6 mV
+- ota_gyr, tail 3.00 uA (f code 63, 1.25 x): MP_CMK at ff_hot, VDS 14 mV, VDSsat 201 mV, margin -187 mV
+- ota_term, tail 0.15 uA, ibo 0.30 uA: MN_T at ss_cold, VDS 142 mV, VDSsat 85 mV, margin 57 mV
+- ota_term, tail 0.15 uA, ibo 0.30 uA: MN_R1 at ss_cold, VDS 111 mV, VDSsat 85 mV, margin 26 mV
+- ota_term, tail 0.15 uA, ibo 0.30 uA: MP_RK at ff_hot, VDS 22 mV, VDSsat 166 mV, margin -144 mV
+- ota_term, tail 0.45 uA, ibo 0.30 uA: MN_T at ss_cold, VDS 102 mV, VDSsat 85 mV, margin 17 mV
+- ota_term, tail 0.45 uA, ibo 0.30 uA: MN_R1 at ss_cold, VDS 70 mV, VDSsat 85 mV, margin -15 mV
+- ota_term, tail 0.45 uA, ibo 0.30 uA: MN_R1 at ff_hot, VDS 169 mV, VDSsat 129 mV, margin 40 mV
 - ota_term, tail 0.45 uA, ibo 0.30 uA: MP_RK at ff_hot, VDS 43 mV, VDSsat 163 mV, margin -120 mV
 - obuf, ib 1.00 uA: MP_RK at ff_hot, VDS 18 mV, VDSsat 150 mV, margin -133 mV
 
@@ -48,101 +70,120 @@ difference is the forced 50 mV (obuf: its closed loop's).
 
 | case | outp / outn ss_cold | outp / outn ff_hot |
 |---|---|---|
-| ota_gyr, tail 2.40 uA (nominal) | 0.5688 / 0.5188 V | 0.5826 / 0.5326 V |
-| ota_gyr, tail 3.00 uA (f code 63, 1.25 x) | 0.5677 / 0.5177 V | 0.5814 / 0.5314 V |
-| ota_term, tail 0.15 uA, ibo 0.30 uA | 0.5688 / 0.5188 V | 0.5829 / 0.5329 V |
-| ota_term, tail 0.45 uA, ibo 0.30 uA | 0.5688 / 0.5188 V | 0.5830 / 0.5330 V |
+| ota_gyr, tail 2.40 uA (nominal) | 0.5637 / 0.5137 V | 0.5824 / 0.5324 V |
+| ota_gyr, tail 3.00 uA (f code 63, 1.25 x) | 0.5638 / 0.5138 V | 0.5831 / 0.5331 V |
+| ota_term, tail 0.15 uA, ibo 0.30 uA | 0.5638 / 0.5138 V | 0.5828 / 0.5328 V |
+| ota_term, tail 0.45 uA, ibo 0.30 uA | 0.5639 / 0.5139 V | 0.5830 / 0.5330 V |
 | obuf, ib 1.00 uA | 0.5826 / 0.5329 V | 0.5799 / 0.5300 V |
 
 ### ota_gyr, tail 2.40 uA (nominal)
 
 | device | VDS ss_cold | margin ss_cold | VDS ff_hot | margin ff_hot | note |
 |---|---|---|---|---|---|
-| MN_D | 0.311 | 216 mV | 0.176 | 30 mV | diode |
-| MN_T | 0.231 | 137 mV | 0.413 | 266 mV |  |
-| MN_Pp | 0.678 | 591 mV | 0.515 | 380 mV |  |
-| MN_Pn | 0.678 | 591 mV | 0.515 | 381 mV |  |
-| MN_Bp | 0.317 | 223 mV | 0.267 | 120 mV |  |
-| MN_Bn | 0.315 | 220 mV | 0.265 | 118 mV |  |
-| MN_Kp | 0.252 | 163 mV | 0.315 | 180 mV |  |
-| MN_Kn | 0.204 | 115 mV | 0.268 | 132 mV |  |
-| MP_Kp | 0.340 | 247 mV | 0.346 | 203 mV |  |
-| MP_Kn | 0.390 | 297 mV | 0.395 | 252 mV |  |
-| MP_Tp | 0.171 | 76 mV | 0.392 | 246 mV |  |
-| MP_Tn | 0.172 | 77 mV | 0.392 | 246 mV |  |
-| MN_PB | 0.422 | 331 mV | 0.564 | 414 mV |  |
-| MP_PB | 0.658 | 447 mV | 0.756 | 340 mV | diode |
-| MP_NB | 0.386 | 175 mV | 0.864 | 449 mV |  |
-| MN_NA | 0.359 | 273 mV | 0.180 | 45 mV | diode |
-| MN_NB | 0.336 | 225 mV | 0.276 | 73 mV | diode |
-| MN_CTp | 0.196 | 102 mV | 0.314 | 167 mV |  |
-| MN_CTn | 0.176 | 81 mV | 0.292 | 145 mV |  |
-| MN_S1 | 0.431 | 327 mV | 0.709 | 543 mV |  |
-| MN_S2 | 0.421 | 323 mV | 0.706 | 553 mV |  |
-| MN_S3 | 0.451 | 356 mV | 0.731 | 575 mV |  |
-| MN_S4 | 0.441 | 336 mV | 0.728 | 566 mV |  |
-| MN_CF | 0.617 | 522 mV | 1.020 | 860 mV |  |
-| MP_CM | 0.170 | 75 mV | 0.286 | 140 mV |  |
-| MP_CMK | 0.293 | 200 mV | 0.014 | -174 mV | BELOW 60 mV |
-| MP_CX | 0.453 | 361 mV | 0.297 | 152 mV | diode |
+| MN_D | 0.232 | 147 mV | 0.055 | -75 mV | diode |
+| MN_DL | 0.134 | 15 mV | 0.211 | 24 mV | lower |
+| MN_T | 0.096 | 11 mV | 0.192 | 63 mV | BELOW 60 mV |
+| MN_TL | 0.130 | 11 mV | 0.223 | 35 mV | lower |
+| MN_Pp | 0.660 | 573 mV | 0.524 | 390 mV |  |
+| MN_Pn | 0.660 | 573 mV | 0.525 | 391 mV |  |
+| MN_Bp | 0.198 | 112 mV | 0.051 | -78 mV | BELOW 60 mV |
+| MN_BpL | 0.133 | 14 mV | 0.210 | 23 mV | lower |
+| MN_Bn | 0.195 | 110 mV | 0.049 | -80 mV | BELOW 60 mV |
+| MN_BnL | 0.133 | 14 mV | 0.210 | 22 mV | lower |
+| MN_Kp | 0.233 | 144 mV | 0.321 | 186 mV |  |
+| MN_Kn | 0.185 | 96 mV | 0.274 | 139 mV |  |
+| MP_Kp | 0.323 | 230 mV | 0.357 | 215 mV |  |
+| MP_Kn | 0.373 | 280 mV | 0.406 | 264 mV |  |
+| MP_Tp | 0.193 | 98 mV | 0.381 | 235 mV |  |
+| MP_Tn | 0.194 | 98 mV | 0.381 | 236 mV |  |
+| MN_PB | 0.281 | 196 mV | 0.377 | 248 mV |  |
+| MN_PBL | 0.116 | -4 mV | 0.202 | -2 mV | lower |
+| MP_PB | 0.683 | 456 mV | 0.740 | 336 mV | diode |
+| MP_NB | 0.369 | 142 mV | 0.873 | 469 mV |  |
+| MN_NA | 0.365 | 279 mV | 0.176 | 42 mV | diode |
+| MN_NB | 0.346 | 230 mV | 0.270 | 71 mV | diode |
+| MN_CTp | 0.123 | 36 mV | 0.171 | 40 mV | BELOW 60 mV |
+| MN_CTpL | 0.071 | -48 mV | 0.145 | -42 mV | lower |
+| MN_CTn | 0.103 | 17 mV | 0.150 | 18 mV | BELOW 60 mV |
+| MN_CTnL | 0.070 | -48 mV | 0.144 | -43 mV | lower |
+| MN_S1 | 0.435 | 332 mV | 0.708 | 544 mV |  |
+| MN_S2 | 0.421 | 323 mV | 0.706 | 554 mV |  |
+| MN_S3 | 0.455 | 361 mV | 0.731 | 576 mV |  |
+| MN_S4 | 0.441 | 334 mV | 0.729 | 567 mV |  |
+| MN_CF | 0.492 | 407 mV | 0.806 | 677 mV |  |
+| MN_CFL | 0.122 | 1 mV | 0.216 | 12 mV | lower |
+| MP_CM | 0.189 | 94 mV | 0.283 | 137 mV |  |
+| MP_CMK | 0.276 | 182 mV | 0.015 | -167 mV | BELOW 60 mV |
+| MP_CX | 0.451 | 359 mV | 0.295 | 151 mV | diode |
 
 ### ota_gyr, tail 3.00 uA (f code 63, 1.25 x)
 
 | device | VDS ss_cold | margin ss_cold | VDS ff_hot | margin ff_hot | note |
 |---|---|---|---|---|---|
-| MN_D | 0.319 | 222 mV | 0.189 | 39 mV | diode |
-| MN_T | 0.225 | 129 mV | 0.405 | 254 mV |  |
-| MN_Pp | 0.665 | 578 mV | 0.489 | 355 mV |  |
-| MN_Pn | 0.666 | 579 mV | 0.490 | 355 mV |  |
-| MN_Bp | 0.327 | 230 mV | 0.284 | 133 mV |  |
-| MN_Bn | 0.325 | 228 mV | 0.281 | 130 mV |  |
-| MN_Kp | 0.241 | 152 mV | 0.298 | 161 mV |  |
-| MN_Kn | 0.193 | 103 mV | 0.250 | 114 mV |  |
-| MP_Kp | 0.324 | 229 mV | 0.313 | 167 mV |  |
-| MP_Kn | 0.373 | 278 mV | 0.362 | 216 mV |  |
-| MP_Tp | 0.189 | 91 mV | 0.426 | 276 mV |  |
-| MP_Tn | 0.189 | 92 mV | 0.426 | 277 mV |  |
-| MN_PB | 0.394 | 301 mV | 0.512 | 358 mV |  |
-| MP_PB | 0.686 | 457 mV | 0.808 | 356 mV | diode |
-| MP_NB | 0.368 | 138 mV | 0.834 | 383 mV |  |
-| MN_NA | 0.366 | 279 mV | 0.190 | 54 mV | diode |
-| MN_NB | 0.347 | 231 mV | 0.295 | 82 mV | diode |
-| MN_CTp | 0.187 | 90 mV | 0.299 | 148 mV |  |
-| MN_CTn | 0.167 | 70 mV | 0.277 | 126 mV |  |
-| MN_S1 | 0.433 | 325 mV | 0.712 | 540 mV |  |
-| MN_S2 | 0.422 | 321 mV | 0.709 | 549 mV |  |
-| MN_S3 | 0.453 | 355 mV | 0.734 | 573 mV |  |
-| MN_S4 | 0.442 | 332 mV | 0.730 | 561 mV |  |
-| MN_CF | 0.609 | 511 mV | 1.008 | 842 mV |  |
-| MP_CM | 0.187 | 90 mV | 0.299 | 149 mV |  |
-| MP_CMK | 0.284 | 188 mV | 0.014 | -193 mV | BELOW 60 mV |
-| MP_CX | 0.460 | 366 mV | 0.309 | 160 mV | diode |
+| MN_D | 0.238 | 153 mV | 0.063 | -67 mV | diode |
+| MN_DL | 0.141 | 15 mV | 0.224 | 26 mV | lower |
+| MN_T | 0.085 | -1 mV | 0.173 | 43 mV | BELOW 60 mV |
+| MN_TL | 0.136 | 10 mV | 0.233 | 35 mV | lower |
+| MN_Pp | 0.645 | 558 mV | 0.498 | 363 mV |  |
+| MN_Pn | 0.645 | 558 mV | 0.498 | 364 mV |  |
+| MN_Bp | 0.202 | 117 mV | 0.056 | -73 mV | BELOW 60 mV |
+| MN_BpL | 0.140 | 14 mV | 0.223 | 24 mV | lower |
+| MN_Bn | 0.200 | 114 mV | 0.054 | -75 mV | BELOW 60 mV |
+| MN_BnL | 0.140 | 14 mV | 0.222 | 24 mV | lower |
+| MN_Kp | 0.222 | 133 mV | 0.304 | 168 mV |  |
+| MN_Kn | 0.174 | 84 mV | 0.257 | 120 mV |  |
+| MP_Kp | 0.303 | 208 mV | 0.321 | 175 mV |  |
+| MP_Kn | 0.352 | 257 mV | 0.370 | 225 mV |  |
+| MP_Tp | 0.214 | 115 mV | 0.416 | 267 mV |  |
+| MP_Tn | 0.214 | 116 mV | 0.417 | 268 mV |  |
+| MN_PB | 0.244 | 159 mV | 0.314 | 185 mV |  |
+| MN_PBL | 0.121 | -5 mV | 0.212 | -4 mV | lower |
+| MP_PB | 0.715 | 466 mV | 0.794 | 352 mV | diode |
+| MP_NB | 0.350 | 101 mV | 0.842 | 400 mV |  |
+| MN_NA | 0.372 | 285 mV | 0.187 | 52 mV | diode |
+| MN_NB | 0.358 | 237 mV | 0.290 | 80 mV | diode |
+| MN_CTp | 0.108 | 21 mV | 0.148 | 16 mV | BELOW 60 mV |
+| MN_CTpL | 0.076 | -48 mV | 0.154 | -44 mV | lower |
+| MN_CTn | 0.089 | 2 mV | 0.126 | -6 mV | BELOW 60 mV |
+| MN_CTnL | 0.075 | -49 mV | 0.153 | -45 mV | lower |
+| MN_S1 | 0.436 | 329 mV | 0.710 | 538 mV |  |
+| MN_S2 | 0.422 | 320 mV | 0.708 | 550 mV |  |
+| MN_S3 | 0.456 | 359 mV | 0.733 | 571 mV |  |
+| MN_S4 | 0.442 | 331 mV | 0.731 | 562 mV |  |
+| MN_CF | 0.478 | 393 mV | 0.782 | 653 mV |  |
+| MN_CFL | 0.128 | 1 mV | 0.228 | 11 mV | lower |
+| MP_CM | 0.210 | 112 mV | 0.296 | 148 mV |  |
+| MP_CMK | 0.264 | 168 mV | 0.014 | -187 mV | BELOW 60 mV |
+| MP_CX | 0.459 | 365 mV | 0.308 | 160 mV | diode |
 
 ### ota_term, tail 0.15 uA, ibo 0.30 uA
 
 | device | VDS ss_cold | margin ss_cold | VDS ff_hot | margin ff_hot | note |
 |---|---|---|---|---|---|
-| MN_D | 0.295 | 206 mV | 0.140 | 2 mV | diode |
-| MN_T | 0.232 | 142 mV | 0.433 | 296 mV |  |
-| MN_Pp | 0.643 | 557 mV | 0.531 | 398 mV |  |
-| MN_Pn | 0.644 | 557 mV | 0.532 | 398 mV |  |
+| MN_D | 0.194 | 109 mV | 0.018 | -111 mV | diode |
+| MN_DL | 0.088 | -7 mV | 0.141 | -6 mV | lower |
+| MN_T | 0.142 | 57 mV | 0.260 | 131 mV | BELOW 60 mV |
+| MN_TL | 0.087 | -9 mV | 0.176 | 29 mV | lower |
+| MN_Pp | 0.647 | 560 mV | 0.529 | 395 mV |  |
+| MN_Pn | 0.647 | 560 mV | 0.529 | 396 mV |  |
 | MN_Np | 0.000 | -86 mV | 0.000 | -133 mV | capacitor |
 | MN_Nn | 0.000 | -86 mV | 0.000 | -133 mV | capacitor |
 | MN_O | 0.275 | 189 mV | 0.108 | -24 mV | diode |
-| MN_Bp | 0.314 | 227 mV | 0.249 | 117 mV |  |
-| MN_Bn | 0.312 | 225 mV | 0.247 | 114 mV |  |
-| MN_Kp | 0.255 | 168 mV | 0.334 | 201 mV |  |
-| MN_Kn | 0.207 | 120 mV | 0.286 | 154 mV |  |
-| MP_Kp | 0.307 | 217 mV | 0.382 | 243 mV |  |
-| MP_Kn | 0.356 | 267 mV | 0.432 | 293 mV |  |
-| MP_Tp | 0.205 | 113 mV | 0.355 | 214 mV |  |
-| MP_Tn | 0.205 | 114 mV | 0.355 | 214 mV |  |
-| MN_R1 | 0.200 | 111 mV | 0.407 | 269 mV |  |
-| MN_RP | 0.432 | 345 mV | 0.624 | 491 mV |  |
+| MN_Bp | 0.313 | 227 mV | 0.249 | 117 mV |  |
+| MN_Bn | 0.311 | 225 mV | 0.247 | 114 mV |  |
+| MN_Kp | 0.250 | 163 mV | 0.334 | 201 mV |  |
+| MN_Kn | 0.202 | 115 mV | 0.286 | 154 mV |  |
+| MP_Kp | 0.312 | 222 mV | 0.382 | 244 mV |  |
+| MP_Kn | 0.361 | 272 mV | 0.432 | 293 mV |  |
+| MP_Tp | 0.204 | 113 mV | 0.355 | 214 mV |  |
+| MP_Tn | 0.205 | 113 mV | 0.355 | 215 mV |  |
+| MN_R1 | 0.111 | 26 mV | 0.234 | 105 mV | BELOW 60 mV |
+| MN_R1L | 0.086 | -10 mV | 0.175 | 28 mV | lower |
+| MN_RP | 0.434 | 347 mV | 0.623 | 490 mV |  |
 | MN_R2 | 0.316 | 229 mV | 0.264 | 132 mV |  |
-| MN_RK | 0.316 | 230 mV | 0.767 | 636 mV |  |
-| MP_RK | 0.252 | 160 mV | 0.023 | -143 mV | BELOW 60 mV |
-| MP_R | 0.196 | 105 mV | 0.266 | 125 mV |  |
+| MN_RK | 0.315 | 228 mV | 0.768 | 637 mV |  |
+| MP_RK | 0.255 | 163 mV | 0.022 | -144 mV | BELOW 60 mV |
+| MP_R | 0.195 | 103 mV | 0.265 | 125 mV |  |
 | MN_PB | 0.405 | 318 mV | 0.644 | 512 mV |  |
 | MP_PB | 0.675 | 456 mV | 0.676 | 311 mV | diode |
 | MP_NB | 0.386 | 166 mV | 0.902 | 537 mV |  |
@@ -153,27 +194,30 @@ difference is the forced 50 mV (obuf: its closed loop's).
 
 | device | VDS ss_cold | margin ss_cold | VDS ff_hot | margin ff_hot | note |
 |---|---|---|---|---|---|
-| MN_D | 0.333 | 234 mV | 0.200 | 46 mV | diode |
-| MN_T | 0.208 | 110 mV | 0.399 | 244 mV |  |
-| MN_Pp | 0.667 | 580 mV | 0.565 | 432 mV |  |
-| MN_Pn | 0.667 | 580 mV | 0.566 | 432 mV |  |
+| MN_D | 0.222 | 137 mV | 0.045 | -85 mV | diode |
+| MN_DL | 0.106 | -6 mV | 0.189 | 13 mV | lower |
+| MN_T | 0.102 | 17 mV | 0.196 | 67 mV | BELOW 60 mV |
+| MN_TL | 0.103 | -10 mV | 0.204 | 28 mV | lower |
+| MN_Pp | 0.671 | 584 mV | 0.565 | 432 mV |  |
+| MN_Pn | 0.671 | 585 mV | 0.566 | 432 mV |  |
 | MN_Np | 0.000 | -86 mV | 0.000 | -133 mV | capacitor |
 | MN_Nn | 0.000 | -86 mV | 0.000 | -133 mV | capacitor |
 | MN_O | 0.275 | 189 mV | 0.108 | -24 mV | diode |
-| MN_Bp | 0.314 | 227 mV | 0.249 | 117 mV |  |
-| MN_Bn | 0.312 | 225 mV | 0.247 | 114 mV |  |
-| MN_Kp | 0.255 | 168 mV | 0.334 | 202 mV |  |
-| MN_Kn | 0.207 | 120 mV | 0.286 | 154 mV |  |
-| MP_Kp | 0.307 | 217 mV | 0.382 | 244 mV |  |
-| MP_Kn | 0.356 | 267 mV | 0.432 | 293 mV |  |
-| MP_Tp | 0.205 | 109 mV | 0.355 | 207 mV |  |
-| MP_Tn | 0.205 | 109 mV | 0.355 | 207 mV |  |
-| MN_R1 | 0.176 | 77 mV | 0.371 | 216 mV |  |
+| MN_Bp | 0.313 | 227 mV | 0.249 | 117 mV |  |
+| MN_Bn | 0.311 | 225 mV | 0.247 | 114 mV |  |
+| MN_Kp | 0.250 | 164 mV | 0.334 | 202 mV |  |
+| MN_Kn | 0.202 | 116 mV | 0.286 | 154 mV |  |
+| MP_Kp | 0.312 | 223 mV | 0.383 | 244 mV |  |
+| MP_Kn | 0.362 | 272 mV | 0.432 | 294 mV |  |
+| MP_Tp | 0.204 | 107 mV | 0.354 | 207 mV |  |
+| MP_Tn | 0.204 | 107 mV | 0.355 | 207 mV |  |
+| MN_R1 | 0.070 | -15 mV | 0.169 | 40 mV | BELOW 60 mV |
+| MN_R1L | 0.102 | -11 mV | 0.203 | 27 mV | lower |
 | MN_RP | 0.440 | 353 mV | 0.634 | 500 mV |  |
-| MN_R2 | 0.316 | 229 mV | 0.264 | 131 mV |  |
-| MN_RK | 0.300 | 214 mV | 0.742 | 610 mV |  |
-| MP_RK | 0.282 | 186 mV | 0.043 | -120 mV | BELOW 60 mV |
-| MP_R | 0.183 | 87 mV | 0.271 | 123 mV |  |
+| MN_R2 | 0.315 | 229 mV | 0.264 | 131 mV |  |
+| MN_RK | 0.297 | 210 mV | 0.742 | 611 mV |  |
+| MP_RK | 0.289 | 192 mV | 0.043 | -120 mV | BELOW 60 mV |
+| MP_R | 0.179 | 82 mV | 0.271 | 123 mV |  |
 | MN_PB | 0.405 | 318 mV | 0.644 | 512 mV |  |
 | MP_PB | 0.675 | 456 mV | 0.676 | 311 mV | diode |
 | MP_NB | 0.386 | 166 mV | 0.902 | 537 mV |  |
