@@ -37,7 +37,7 @@ sim-%: setup build
 	signoff sim signoff/cantrim.toml $* --corner tt
 
 # every leaf block's own bench at the three locked corners (benches/blocks/blocks.toml)
-BLOCK_BENCHES := ota_gyr_ac ota_gyr_cm ota_term_ac obuf_ac idac6_dnl comp_delay comp_step comp_slow comp_offset pdet_step tsw_ron pins_yin
+BLOCK_BENCHES := loops ota_gyr_ac ota_gyr_cm ota_term_ac obuf_ac idac6_dnl comp_delay comp_step comp_slow comp_offset pdet_step tsw_ron pins_yin
 blocks: setup build
 	signoff sim benches/blocks/blocks.toml $(BLOCK_BENCHES) --corner tt,ss_cold,ff_hot --out $(BUILD)/blocks
 

@@ -1,6 +1,7 @@
 * loops: phase margin of every feedback loop of the analog macro.
 * 1-4: the common-mode loop of each filter node (A1, B1, A2, B2), inside the macro: bias, both
-*   DACs at the nominal codes (f code 29 with fh, Q code 32), the filter with its real
+*   DACs at the nominal codes (f code 29 with fh, Q code 32) and again at f code 63 with fh (the
+*   largest tails: the A nodes' loops have the least margin there), the filter with its real
 *   common-mode capacitance on every node, comp_ph on A1, in use (iso off, gm_in full). Each
 *   node's only CMFB (in the ota_gyr that drives it) is tied at the filter's ports cmo*/cmi*
 *   through a probe (a 0 V source and a 0 A current source); the other three stay closed while one
@@ -24,8 +25,15 @@ Vhi hi 0 {vdd}
 *      comp_ph on A1; the amplitude path hangs only on the pins and is left out)
 Xbias ibias lo lo lo if_ref if_in iq_ref iq_in ig1 ig2 ig3 ig4 it1 it2 iin iq1 iq2
 + ibo1 ibo2 ibo3 ibo4 ibo5 ibuf icp1 icp2 ica1 ica2 ipd1 ipd2 vcm vdd 0 bias
-* f code 29 = 011101 with fh = 1; Q code 32 = 100000
-Xdacf lo hi hi hi lo hi hi if_ref if_in vdd 0 idac6
+* f code 29 = 011101 with fh = 1 (nominal), then 63 with fh = 1 (the largest tails); Q code 32
+Vf5 f5 0 0
+Vf4 f4 0 {vdd}
+Vf3 f3 0 {vdd}
+Vf2 f2 0 {vdd}
+Vf1 f1 0 0
+Vf0 f0 0 {vdd}
+Vfh fh 0 {vdd}
+Xdacf f5 f4 f3 f2 f1 f0 fh if_ref if_in vdd 0 idac6
 Xdacq hi lo lo lo lo lo lo iq_ref iq_in vdd 0 idac6
 Xflt inp inn outp outn a1p a1n lo hi ig1 ig2 ig3 ig4 it1 it2 iin iq1 iq2
 + ibo1 ibo2 ibo3 ibo4 ibo5 ibuf cmoa1 cmia1 cmob1 cmib1 cmoa2 cmia2 cmob2 cmib2 vcm vdd 0 filter
@@ -66,27 +74,39 @@ Lb5n b5n f5n 1e6
 Cb5p f5p injp 1
 Cb5n f5n injn 1
 .control
-* 1-5: Tian's method at each probe
-foreach nd a1 b1 a2 b2 o4
-  alter vp_$nd acmag=1
-  ac dec 20 1e3 1e10
-  set pv = $curplot
-  let ix = i(vp_$nd)
-  let vx = v(cmo$nd)
-  alter vp_$nd acmag=0
-  alter ip_$nd acmag=1
-  ac dec 20 1e3 1e10
-  alter ip_$nd acmag=0
-  let t = -1/(1-1/(2*({$pv}.ix*v(cmo$nd)-{$pv}.vx*i(vp_$nd))+{$pv}.vx+i(vp_$nd)))
-  let tm = mag(t)
-  let tp = 180/pi*cph(t)
-  meas ac fu when tm=1 fall=1
-  meas ac phu find tp at=fu
-  let pm = 180 + phu - 360*floor(tp[0]/360 + 0.5)
-  let fu_mhz = fu/1e6
-  let t0 = tm[0]
-  echo "# loop $nd: DC loop gain $&t0, unity-gain frequency $&fu_mhz MHz"
-  echo "pm_deg = $&pm"
+* 1-5: Tian's method at each probe; 1-4 at the nominal f code (pass 0), then at 63 with fh (pass 1)
+let vh = @vdd[dc]
+foreach pass 0 1
+  if $pass = 1
+    alter vf5 dc = vh
+    alter vf1 dc = vh
+    echo "# f code 63 with fh (loops 1-4)"
+    set nodes = ( a1 b1 a2 b2 )
+  else
+    echo "# f code 29 with fh (loops 1-4) and obuf's common-mode loop"
+    set nodes = ( a1 b1 a2 b2 o4 )
+  end
+  foreach nd $nodes
+    alter vp_$nd acmag=1
+    ac dec 20 1e3 1e10
+    set pv = $curplot
+    let ix = i(vp_$nd)
+    let vx = v(cmo$nd)
+    alter vp_$nd acmag=0
+    alter ip_$nd acmag=1
+    ac dec 20 1e3 1e10
+    alter ip_$nd acmag=0
+    let t = -1/(1-1/(2*({$pv}.ix*v(cmo$nd)-{$pv}.vx*i(vp_$nd))+{$pv}.vx+i(vp_$nd)))
+    let tm = mag(t)
+    let tp = 180/pi*cph(t)
+    meas ac fu when tm=1 fall=1
+    meas ac phu find tp at=fu
+    let pm = 180 + phu - 360*floor(tp[0]/360 + 0.5)
+    let fu_mhz = fu/1e6
+    let t0 = tm[0]
+    echo "# loop $nd: DC loop gain $&t0, unity-gain frequency $&fu_mhz MHz"
+    echo "pm_deg = $&pm"
+  end
 end
 * 6: obuf differential loop
 ac dec 20 1e3 1e10

@@ -558,3 +558,196 @@ change is not built.
      - note
      - None.
      - this review
+
+Fourth round: the second cut measured, the frequency decision and the ranges revised
+-------------------------------------------------------------------------------------
+
+The second cut's own measurements (the noise of the frequency search from .noise, the trim
+under mismatch at ff_hot and ss_cold, the f-DAC code margin) showed three faults of the plan
+(SC rows). The plan was revised and one reviewer with no part in it read the specification and
+the revised plan by arithmetic only (RW rows); one more reader with no part in the netlists
+read them and the benches (NR rows; NR-2 to NR-8 are the next cut's, the benches that fail on a
+dead circuit). Each row names the run that covers it in this cut, or says that its fix comes
+later.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - SC-1
+     - comp_ph's auto-zero holds one sample of A1's own 2 MHz noise (0.49-0.53 mV rms) through
+       the whole frequency search; no vote averages it. In silicon the trimmed centre would
+       spread 2.4 % (tt) to 13.6 % (ff_hot) rms.
+     - fatal
+     - Each frequency decision reads cmp_ph on both clk edges, each edge through its own
+       two-flip-flop synchroniser (rtl/ctrl.sv): a rising-edge reading of A1 below zero and a
+       falling-edge reading above zero each count as 'lags'; keep when more than half of the
+       2 x FVOTE readings say so. A static offset after A1 cancels in the sum where noise
+       spreads the readings.
+     - noise_fsearch's decision model with the two-edge vote at tt, ss_cold and ff_hot
+       (doc/f0_budget.md, an estimate from .noise, schematic): 99.73 % of searches within
+       1 % of 2.000 MHz at every corner and residual offset (make noise-fsearch)
+   * - SC-2
+     - comp_ph's residual after auto-zero is 270 uV rms at ff_hot (90 at tt) against A1's
+       0.4 mV at the first trial: under mismatch at ff_hot two of five samples ran the search
+       to the top code, in each of two draws.
+     - fatal
+     - The two-edge vote of SC-1 (in silicon); in ngspice's noiseless transient an offset larger
+       than the sampled signal gives a tie, which rejects the bit, so the residual must still
+       be at most 0.1 mV at 3 sigma (the comparator decided as one block, plan step 5).
+     - noise_fsearch's model with 0, 0.1 and 0.3 mV of residual (doc/f0_budget.md); the
+       comparator's redesign and make mismatch come later: signoff/pending (comp_ph_offset)
+   * - SC-3
+     - With PTAT bias Gm/C at a fixed code rose about 14 % from -40 to 85 C, so the range ends
+       lay at the locked corners: ss_cold trimmed to the top (63 with fh), ff_hot to codes 1
+       to 5.
+     - serious
+     - First the tail copies made accurate (NR-1), then the codes measured again; the span is
+       widened with a quarter-LSB bit fq only if they still sit within 2 of an end.
+     - make f0-budget (the code margin with the PTAT current at 0.97 and 1.03) and the trim
+       bench's row code_margin at tt, ss_cold and ff_hot (doc/f0_budget.md)
+   * - RW-1
+     - A 26 % widening with fh alone makes the half step 0.51 % at ff_hot's landing and 0.56 %
+       at the new bottom, over the plan's 0.45 %.
+     - serious
+     - If the span must still widen after NR-1, a quarter-LSB bit fq below fh. Not needed in
+       this cut: after NR-1 the codes sit 6 or more from either end with 3 sigma of the bias
+       chain (doc/f0_budget.md), so the span and the code word stay as they were.
+     - make f0-budget; code_margin
+   * - RW-2
+     - The falling-edge reading makes clk's duty cycle a one-sided term: 1 % of duty error
+       moves the centre 0.12-0.17 %, in no budget; the bench's clean clock never shows it.
+     - serious
+     - The bench's clk stays exactly 50 %; the term is in the f0 budget and the pin
+       requirement is 50 +/- 0.3 % (at most 0.05 % of centre).
+     - doc/f0_budget.md (clk's duty cycle, from noise_fsearch's model and the phase slope);
+       the datasheet's tester requirements come with the datasheet
+   * - RW-3
+     - At the plan's 12 CPU minutes a run, eight trim runs on a 2-core machine take 48 minutes;
+       at today's 25-33 minutes they take 100-132, past CI's 120-minute limit.
+     - serious
+     - The trim run is cut to 12 CPU minutes (plan step 5). Not in this cut.
+     - signoff/pending (ci_time); CI's time is written with the core count in README
+   * - RW-4
+     - The order of work built the range margin, the logic bench and the flow on a controller
+       and a code word that the decision's repair changes afterwards.
+     - serious
+     - The accurate tails, the code word and the two-edge vote first (this cut), then the
+       drawn resonator; the comparator's redesign and the mismatch closure after the brief is
+       built.
+     - order of work; the code word is unchanged (no fq needed)
+   * - RW-5
+     - Cutting the residual 8.2 times needs two or three more gain stages, which add delay and
+       Newton iterations at each output edge.
+     - serious
+     - The comparator decided as one block against residual, delay and iterations per edge,
+       before the mismatch runs. Not in this cut.
+     - signoff/pending (comp_ph_offset, comp_delay)
+   * - NR-1
+     - ota_gyr's tail copied its diode at another VDS (0.231 against 0.311 V at ss_cold, 0.413
+       against 0.176 V at ff_hot); its 1.85 um width corrected tt alone: tail over ib 0.957
+       (tt), 0.850 (ss_cold), 1.032 (ff_hot). Most of the f-DAC spread and of the tempco.
+     - serious
+     - Every copy of ib in ota_gyr (diode, tail, sinks, CMFB sense tails, the two small bias
+       sinks) and in ota_term (diode, tail, top-source replica) is a self-cascode unit: 1/8 um
+       under 16/1 um, gates tied, as the bias block's mirrors (netlist/ota_gyr.spice,
+       netlist/ota_term.spice). Reviewed before it was committed: rows SK below.
+     - make tails (doc/tails.md: every tail in cantrim_core against its share of I_F at f codes
+       0, 32, 63, three corners); make headroom; the trim at tt, ss_cold and ff_hot
+
+Review of a change: self-cascode copies in the transconductors
+--------------------------------------------------------------
+
+The change (every copy of ib in ota_gyr and ota_term a self-cascode unit, 1/8 um under 16/1 um,
+in place of single long devices; NR-1) went to a fresh reviewer before it was committed: a
+helper with no part in it, given the specification, the plan, the diff and the designer's block
+figures. It ran the project's loops, cmstate, startup, headroom and ota_gyr_cm benches on copies
+of the project (old and new netlists) at the locked corners and crossings, and decks of its own
+(the macro's operating point at seven corners, tail over ib against input common mode and
+against current, 30 mismatch samples of the copies); its decks were not kept. It did not run the
+trim, noise or the stable bench. Rows SK-1 to SK-6 are its findings; the fixes were made before
+the commit, and the covering runs are the project's.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - SK-1
+     - The A nodes' common-mode loops lost 7 to 11 deg: loops at the nominal code 54.8 deg
+       (ss_cold) and 51.5 deg (ff_hot) against 64.6 and 58.2 before; at f code 63 and x_flow
+       47.9 deg against 58.6, 2.9 deg over the limit.
+     - serious
+     - Traced by swapping one device family at a time (loops at ff_hot): the CMFB sense
+       tails' 16/1 um upper devices, whose drains load csp and csn (58.8 deg with 4/1 um
+       uppers there; 4/1 um uppers on the sinks gave 48.7 deg and on the diode and tail 53.1
+       deg, against 51.5; scratch copies of the project, not kept). The sense tails take
+       a 4/1 um upper over a 1/7.2 um lower (the old ib/4 a pair; not ratio critical: both
+       halves of a sense pair share the tail).
+     - loops (locked row loops_pm), which now also runs the filter nodes' loops at f code 63
+       with fh: 61.0 deg worst at ss_cold (`signoff sim signoff/cantrim.toml loops --corner
+       ss_cold`, schematic; A1 63.4 deg nominal, 62.6 at code 63); at the five crossings
+       (`signoff sim benches/blocks/blocks.toml loops --corner x_flow,x_ss_bcs,x_ff_lowv,x_fhigh,
+       x_ff_wcs`, now part of make crossings-blocks) 56.0 deg worst, at x_flow
+   * - SK-2
+     - The locked cm_state deck stopped on 'timestep too small' at ss_cold (f code 0, A low, B
+       high, at 13.7 us) with its 20 ns maximum step; the old netlist ran all six cases. With
+       5 ns the case settles at 3.1 mV: a numerical failure, not a second state.
+     - serious
+     - benches/cmstate.sp runs at a 10 ns maximum step (the case runs through at 10 ns: 3.1 mV).
+       A run that stops is a voided run in the sign-off, so the row fails on it, not passes.
+     - cm_state and cm_state_mismatch in the sign-off run
+   * - SK-3
+     - The plan's headroom rule (60 mV on every device, section 2) is broken by the units' upper
+       devices: the tail's upper 11 mV (ss_cold) and -1 mV (f code 63), the sinks' -78 mV
+       (ff_hot), ota_term's replica -15 mV; the units' currents hold (tail over ib within 0.991
+       to 0.999 with the input common mode 80 mV lower, ss_cold and x_fhigh).
+     - serious (plan rule)
+     - Not fixed in the circuit: any self-cascode at ss_cold's 0.22 V tail node leaves its
+       upper device under 60 mV. Listed with the figures; the tail_copy bench shows the unit's
+       current at each corner. A rule for a self-cascode unit (its current ratio against its
+       output voltage) is a plan change, not taken here.
+     - make headroom (doc/headroom.md); make tails (doc/tails.md); signoff/pending
+       (ota_headroom)
+   * - SK-4
+     - The headroom bench holds vcm at 0.55 V, but the macro's vcm runs from 0.458 V (x_flow) to
+       0.663 V (x_fhigh): at x_fhigh, f code 63, the bench reads the tail's upper at -43 mV
+       where the macro has +43 mV.
+     - minor
+     - Not fixed: the bench's vcm from the bias block at each corner is the next step.
+     - signoff/pending (ota_headroom)
+   * - SK-5
+     - ota_term's copies rise at ff_hot at low tail current: the diode's upper device's VGS
+       falls under 4 UT, so tail over ib is 1.036 at 0.1 uA and 1.076 at 0.05 uA (tt about
+       1.00); gQ's low-code steps at ff_hot are 1.2 to 1.8 times nominal.
+     - minor
+     - Narrower upper devices do not help (1.05 at 0.05 uA with 2 to 16 um); the figure is in
+       the cell's comment. The Q trim absorbs the static error.
+     - make tails (gQ at Q code 32 against I_Q, three corners)
+   * - SK-6
+     - ota_term's copies under mismatch (30 samples, 0.15 uA): tail over ib 2.97 % (tt) and
+       3.86 % (ss_cold) sigma, so gT1 against gT2 about 4.2 % sigma against the plan's 3 %
+       end asymmetry (3 sigma) of the bandwidth budget.
+     - minor
+     - ota_term's lower devices are 2/16 um (four times the area of 1/8 um): about half the
+       sigma by Pelgrom's law; not measured again.
+     - bw_mismatch (five tt samples in the sign-off run); make mismatch (not rerun)
+
+Checked and found sound by the reviewer, on the netlists as first proposed (before the fixes of
+SK-1 and SK-6): the tail copy in the whole macro (0.997 to 1.006 of ib
+at tt, ss_cold, ff_hot, x_fhigh, x_flow, f codes 0 and 63; old 0.835 to 1.064); the tail's
+slope against input common mode fell from about 55 to 7 % per V (the positive A-B-A loop's drive
+about eight times weaker); one DC state (cm_state samples at ss_cold 4.0 to 15.8 mV, old 10.8 to
+21.6; ff_hot 4.1 to 4.3 mV); the bias block's PMOS outputs into ib (577 to 970 mV across them);
+start-up 17.3 us at ss_cold; the ota_gyr copy under mismatch (tail over diode 0.94 % sigma at
+tt, 1.19 % at ss_cold, old 1.57 and 1.90 %); the resized MN_CF and MN_PB; the CMFB's authority;
+ota_term's replica; the supply current; the ports and the levels above.

@@ -336,6 +336,55 @@ def majority_error(noise, signal, n_vote):
     return float(np.mean(keep != (signal < 0.0)))
 
 
+def two_edge_vote(sig_rise, sig_fall, noise_rise, noise_fall, offset=0.0):
+    """Decisions of the two-edge frequency vote: True where the trial bit is kept.
+
+    Each row of noise_rise and noise_fall is one decision's readings at the clk rising and
+    falling edges (n of each, the same n). A rising-edge reading is sig_rise + noise + offset
+    and says 'lags' below zero; a falling-edge reading is sig_fall + noise + offset and says
+    'lags' above zero. offset is a static offset added to every reading (comparator residual,
+    held auto-zero sample, A1's DC level). The bit is kept when more than n of the 2 n readings
+    say 'lags'; a tie drops it. sig_rise and sig_fall are A1's sampled signal at the two edges,
+    each a number or one per row (with a 50 % clk, sig_fall = -sig_rise).
+    """
+    nr = np.asarray(noise_rise, dtype=float)
+    nf = np.asarray(noise_fall, dtype=float)
+    if nr.ndim != 2 or nr.shape != nf.shape or nr.shape[1] < 1:
+        raise MeasureError("two_edge_vote: the two edges' noise must be trials x readings, alike")
+    if not (np.all(np.isfinite(nr)) and np.all(np.isfinite(nf))):
+        raise MeasureError("two_edge_vote: a reading's noise is not a number")
+    if not math.isfinite(offset):
+        raise MeasureError("two_edge_vote: the offset is not a number")
+    trials = nr.shape[0]
+    sr = np.asarray(sig_rise, dtype=float)
+    sf = np.asarray(sig_fall, dtype=float)
+    for s in (sr, sf):
+        if s.ndim > 1 or (s.ndim == 1 and s.size != trials) or not np.all(np.isfinite(s)):
+            raise MeasureError("two_edge_vote: a signal must be a finite number or one per trial")
+    sr = sr.reshape(-1, 1) if sr.ndim == 1 else sr
+    sf = sf.reshape(-1, 1) if sf.ndim == 1 else sf
+    lags = np.sum(sr + nr + offset < 0.0, axis=1) + np.sum(sf + nf + offset > 0.0, axis=1)
+    return lags > nr.shape[1]
+
+
+def two_edge_error(noise_rise, noise_fall, signal, n_vote, offset=0.0):
+    """Fraction of trials whose two-edge vote (two_edge_vote, 50 % clk) is wrong.
+
+    signal is A1's sampled signal at the rising edge (at the falling edge it is -signal); the
+    vote takes the last n_vote readings of each edge. The right answer is keep for signal < 0
+    (A1 lags the tone) and drop for signal > 0; signal = 0 has no right answer.
+    """
+    nr = np.asarray(noise_rise, dtype=float)
+    nf = np.asarray(noise_fall, dtype=float)
+    if nr.ndim != 2 or nr.shape != nf.shape or n_vote < 1 or nr.shape[1] < n_vote:
+        raise MeasureError("two_edge_error: noise must be trials x readings, at least n_vote, "
+                           "alike at both edges")
+    if not math.isfinite(signal) or signal == 0.0:
+        raise MeasureError("two_edge_error: the signal must be finite and non-zero")
+    keep = two_edge_vote(signal, -signal, nr[:, -n_vote:], nf[:, -n_vote:], offset)
+    return float(np.mean(keep != (signal < 0.0)))
+
+
 def _phase_sweep(freq, re, im, what):
     """Checked sweep of a phasor: (f, unwrapped phase in degrees)."""
     f = np.asarray(freq, dtype=float)

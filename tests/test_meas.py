@@ -272,6 +272,66 @@ def test_majority_error_rejects_bad_input():
         majority_error(np.zeros((3, 5)), 0.0, 3)               # no right answer
 
 
+def test_two_edge_vote_counts_each_edge_its_own_way():
+    from cantrim_meas import two_edge_vote
+    # rising reading 0.5 + n says 'lags' below zero, falling -0.5 + n above zero; 2 of each
+    rise = np.array([[-1.0, -1.0], [-1.0, -1.0], [-1.0, 0.0], [0.0, 0.0]])
+    fall = np.array([[0.0, 0.0], [1.0, 1.0], [1.0, 1.0], [1.0, 1.0]])
+    # 2 of 4 (a tie drops), 4 of 4, 3 of 4, 2 of 4
+    assert list(two_edge_vote(0.5, -0.5, rise, fall)) == [False, True, True, False]
+    # one signal per trial
+    assert list(two_edge_vote(np.array([0.5, 0.5, 0.5, -2.0]), np.array([-0.5, -0.5, -0.5, 2.0]),
+                              rise, fall)) == [False, True, True, True]
+    # the offset adds to both readings: rising -0.2 - 0.5 + 0.5 lags, falling 0.2 + 0.5 lags
+    assert list(two_edge_vote(-0.2, 0.2, [[-0.5]], [[0.0]], offset=0.5)) == [True]
+    assert list(two_edge_vote(-0.2, 0.2, [[-0.5]], [[0.0]], offset=-0.5)) == [False]
+    # without noise an offset larger than the signal splits the edges: a tie, the bit drops
+    quiet = np.zeros((1, 3))
+    assert list(two_edge_vote(-0.2, 0.2, quiet, quiet, offset=0.5)) == [False]
+    assert list(two_edge_vote(-0.2, 0.2, quiet, quiet, offset=0.1)) == [True]
+
+
+def test_two_edge_error_known_answers():
+    from cantrim_meas import two_edge_error
+    z = np.random.default_rng(5).standard_normal((400000, 4))
+    phi = lambda x: 0.5 * math.erfc(-x / math.sqrt(2))       # noqa: E731, normal CDF
+
+    def want(s, o, n):
+        pr, pf = phi(-(s + o)), phi(o - s)                    # P('lags') at each edge, unit noise
+        if n == 1:
+            keep = pr * pf                                    # both, a tie drops
+        else:                                                 # at least 3 of 4
+            keep = pr * pr * (1 - (1 - pf) ** 2) + 2 * pr * (1 - pr) * pf * pf
+        return keep if s > 0 else 1 - keep
+
+    for s in (0.5, -0.5):
+        for o in (0.0, 0.3):
+            assert two_edge_error(z[:, :2], z[:, 2:], s, 2, o) == pytest.approx(want(s, o, 2), abs=0.003)
+            assert two_edge_error(z[:, 1:2], z[:, 3:], s, 1, o) == pytest.approx(want(s, o, 1), abs=0.003)
+    # the offset's sign does not matter (the two edges trade places), the signal's does
+    assert two_edge_error(z[:, :2], z[:, 2:], 0.5, 2, 0.3) == pytest.approx(
+        two_edge_error(z[:, :2], z[:, 2:], 0.5, 2, -0.3), abs=0.003)
+
+
+def test_two_edge_rejects_bad_input():
+    from cantrim_meas import two_edge_error, two_edge_vote
+    z = np.zeros((3, 4))
+    with pytest.raises(MeasureError):
+        two_edge_vote(0.5, -0.5, z, np.zeros((3, 3)))          # edges with unequal readings
+    with pytest.raises(MeasureError):
+        two_edge_vote(0.5, -0.5, np.zeros(4), np.zeros(4))      # not trials x readings
+    with pytest.raises(MeasureError):
+        two_edge_vote(0.5, -0.5, z, np.full((3, 4), np.nan))
+    with pytest.raises(MeasureError):
+        two_edge_vote(np.ones(2), -np.ones(3), z, z)             # one signal per trial, 3 trials
+    with pytest.raises(MeasureError):
+        two_edge_vote(0.5, -0.5, z, z, offset=float("nan"))
+    with pytest.raises(MeasureError):
+        two_edge_error(z, z, 0.0, 2)                             # no right answer
+    with pytest.raises(MeasureError):
+        two_edge_error(z, z, 0.5, 5)                             # fewer readings than votes
+
+
 # ---- the centre frequency's budget (scripts/f0_budget.py)
 
 def parallel_resonator(f, f0, q):

@@ -8,7 +8,8 @@ on-chip successive-approximation trim against a tester tone; in use the codes ar
 The filter is a doubly terminated coupled-resonator ladder (Butterworth, n = 2): two gyrator
 resonators coupled by a capacitor at their B nodes, with termination and Q-compensation
 transconductors. Every transconductor is a weak-inversion NMOS pair with a folded-cascode
-output. Each filter node has exactly one common-mode feedback, in the gyrator transconductor
+output; every copy of its bias current (tail, sinks, CMFB sense tails) is a self-cascode unit,
+so the tail is its diode's current at every corner, whatever its own VDS. Each filter node has exactly one common-mode feedback, in the gyrator transconductor
 that drives it, owning that cell's whole top source (so it can hold the node at vcm with every
 tail on the node anywhere from zero to its largest value); the termination, Q-compensation and
 input transconductors on the node have fixed output sources. The macro has one DC state. A PTAT
@@ -30,7 +31,10 @@ tails (frequency code, with a half-LSB seventh bit) and the Q-compensation tails
 ```
 
 The trim: with resonator 1 isolated (B2 shorted) and gm_in at a quarter, a phase comparator on
-A1, auto-zeroed in warm-up, decides seven bits of frequency code on the tone's zero crossings;
+A1, auto-zeroed in warm-up, decides seven bits of frequency code, each by a vote over both clk
+edges (the tone's rising and falling zero crossings: a static offset after A1, such as the
+comparator's residual or its auto-zero's stored noise, moves both edges' readings alike and
+cancels in their sum);
 then, with the ladder whole, two peak detectors compare output and input amplitude and decide
 the Q code twice, with the detectors swapped, and the code is the rounded mean. The controller
 (rtl/ctrl.sv) runs in ngspice through d_cosim.
@@ -130,6 +134,7 @@ Outside CI (each writes its record from its own run):
 |---|---|---|
 | `make blocks` | every leaf block's own bench at the three corners (benches/blocks/blocks.toml) | build/blocks |
 | `make headroom` | each device's saturation margin in ota_gyr, ota_term, obuf at ss_cold and ff_hot | doc/headroom.md |
+| `make tails` | every transconductor tail in cantrim_core against its share of I_F (or I_Q), f codes 0, 32, 63, three corners | doc/tails.md |
 | `make f0-budget` | each term of the trimmed centre's error and the f-DAC code margin, five corners | build/f0_budget.md (doc/f0_budget.md quotes it) |
 | `make noise-fsearch` | A1's noise in the frequency search and the vote's decision error (from .noise) | build/noise_fsearch.md (doc/f0_budget.md) |
 | `make trim-fine` | the trim at tt with the step held at 2.8 ns or less at the end of each frequency decision | build/trim_fine |

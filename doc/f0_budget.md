@@ -216,3 +216,122 @@ compression and the first 20 clk of settling are left out. The code law is I_F ~
 with f0 ~ I_F^p, where p is fitted to the measured LSB. Mismatch is not sampled. At tt the bench's
 operating points came through ngspice's transient-op fallback (gmin and source stepping failed);
 at ff_hot they converged directly.
+
+## Noise in the frequency search with the two-edge vote (SC-1, SC-2, RW-2)
+
+Every figure here is an estimate from .noise on the **schematic** (transistor netlists with
+their wire-load estimates), made by the command bench `noise_fsearch` (scripts/noise_fsearch.py)
+with `signoff sim benches/blocks/blocks.toml noise_fsearch --corner tt,ss_cold,ff_hot -j 3`
+(`make noise-fsearch` runs the same and writes build/noise_fsearch.md). The decisions are a
+Gaussian model of the simulated noise (numpy, fixed seeds), not a simulation of the circuit.
+This is a first cut: the run was made on the sources of commit 89d09c9 with ota_gyr's and
+ota_term's tail copies as they stood during their redesign (netlists not yet committed), so
+the landing codes differ from the section above; it is to be rerun on the committed netlists.
+At tt and ss_cold every deck's operating point came from ngspice's transient op (gmin and
+source stepping failed), at ff_hot directly.
+
+The model. Each frequency decision reads comp_ph on both clk edges: at the rising edge (the
+tone's rising zero crossing) A1 below zero says 'lags'; at the falling edge, half a period
+later, A1 above zero says 'lags'. 300 readings of each edge at the end of the 320-clk window;
+the trial bit is kept when more than 300 of the 600 readings say 'lags', and a tie drops it.
+The signal at the falling edge is the rising edge's with the opposite sign. The noise at both
+edges carries the covariance of the simulated spectra (A1's and comp_ph's first stage's own) at
+every lag, half periods included. The auto-zero's held sample of that noise (as drawn, the 6 MHz
+store of the section above) is subtracted from every reading, and a static residual offset of
+0, 0.1 or 0.3 mV is added to every reading. The whole 7-bit search is run 4000 times, the ideal
+code drawn uniformly within one step. The one-edge vote (300 rising-edge readings, the
+controller before the two-edge vote, held sample as drawn) runs beside it at the same offsets.
+The bench's figures fcode, fh, a1_noise_uvrms, comp_noise_uvrms, decision_err_pct and
+f0_spread_pct now describe the two-edge vote at zero residual offset; f0_lo_2e_*, f0_hi_2e_*
+(two edges) and f0_lo_1e_*, f0_hi_1e_* (one edge) are the ranges in the table.
+
+Trimmed centre against 2.000 MHz, 99.73 % of the model's searches, in % (the 7-bit floor
+included, its one-sided terms not):
+
+| corner (landing fc, fh) | residual offset | two-edge vote | one-edge vote (as drawn) |
+|---|---|---|---|
+| tt (24, 1) | 0 | -0.584 ... +0.212 | -2.232 ... +1.946 |
+| | 0.1 mV | -0.589 ... +0.228 | -2.316 ... +1.753 |
+| | 0.3 mV | -0.589 ... +0.247 | -18.482 ... +1.182 |
+| ss_cold (36, 1) | 0 | -0.499 ... +0.162 | -1.612 ... +1.294 |
+| | 0.1 mV | -0.508 ... +0.162 | -1.751 ... +1.103 |
+| | 0.3 mV | -0.514 ... +0.169 | -2.085 ... +0.844 |
+| ff_hot (9, 1) | 0 | -0.705 ... +0.272 | -3.372 ... +44.340 |
+| | 0.1 mV | -0.705 ... +0.272 | -4.186 ... +44.335 |
+| | 0.3 mV | -0.701 ... +0.295 | -7.970 ... +44.308 |
+
+The figures behind it (same run):
+
+| figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| one f LSB; phase slope (search state) | 0.743 %; 13.85 deg per 1 % | 0.680 %; 14.37 deg per 1 % | 0.831 %; 12.64 deg per 1 % |
+| A0 (A1 at the centre) | 3.70 mV | 3.83 mV | 3.51 mV |
+| A1 noise, 1 kHz-1 GHz (a1_noise_uvrms); comp_ph first stage, own (comp_noise_uvrms) | 506; 675 uVrms | 428; 506 uVrms | 559; 906 uVrms |
+| noise per reading (A1 and comp_ph) | 844 uVrms | 663 uVrms | 1064 uVrms |
+| correlation, rising edge to the next falling edge: A1 alone; A1 and comp_ph | -0.847; -0.304 | -0.849; -0.353 | -0.837; -0.230 |
+| auto-zero's held sample (as drawn) | 492 uVrms (0.55 % of centre) | 417 uVrms (0.44 %) | 544 uVrms (0.70 %) |
+| last-bit decision wrong at 1/4 LSB, two edges / one edge (decision_err_pct: two edges) | 3.40 / 37.2 % | 1.69 / 35.4 % | 5.39 / 38.8 % |
+| centre error added by noise, rms, two edges / one edge (f0_spread_pct: two edges) | 0.168 / 0.627 % | 0.142 / 0.482 % | 0.203 / 11.9 % |
+| mean centre, two edges, against the noiseless search | -0.184 against -0.186 % | -0.169 against -0.170 % | -0.206 against -0.208 % |
+| for comparison, one edge with a slow store (80 kHz); and 600 of 620 voted | -0.688 ... +0.341; -0.661 ... +0.279 % | -0.611 ... +0.269; -0.577 ... +0.195 % | -0.863 ... +0.437; -0.804 ... +0.335 % |
+| noiseless two-edge search (as ngspice's transient decides), mean at 0 / 0.1 / 0.3 mV | -0.186 / -0.296 / -0.518 % | -0.170 / -0.273 / -0.479 % | -0.208 / -0.335 / -0.592 % |
+
+Findings.
+
+1. **With the two-edge vote, 99.73 % of the model's searches land within 1 % at all three
+   corners and at every residual offset up to 0.3 mV** (-0.71 ... +0.30 % at worst, ff_hot).
+   The held auto-zero sample and the residual offset add with the same sign to both readings
+   and cancel in the sum, because the noise (0.66-1.06 mV rms per reading) spreads the readings
+   over them: 0.3 mV moves the range by 0.035 % at most, and the mean stays on the noiseless
+   search's within 0.003 %. The one-edge vote with the same held sample reaches +44 % at ff_hot,
+   and a 0.3 mV offset sends it to -18 % at tt.
+2. **The two-edge vote also does better than a slow auto-zero store with one edge.** Its
+   decision at 1/4 LSB is wrong 1.7-5.4 % of the time against 7.8-14.3 % with the slow store.
+   Anything that takes the same sign at both edges cancels, so A1's slow noise (about 50-65
+   uVrms between 1 and 100 kHz, held through a decision) goes as well as the held sample. The
+   second edge does not average A1's 2 MHz noise, which at the falling edge is almost the
+   negative of the rising edge's (correlation -0.84 to -0.85): it averages comp_ph's wideband
+   noise.
+3. **Against the +/-0.5 % target the low end is still short** (-0.58 % at tt, -0.71 % at
+   ff_hot), because the 7-bit floor puts the mean at half a step low (-0.17 to -0.21 %). With
+   the floor centred (moved by half a step, as the plan orders after the one-sided terms are
+   removed) the same spread would be about +/-0.40 % (tt), -0.33 ... +0.33 % (ss_cold) and
+   -0.50 ... +0.48 % (ff_hot), before the one-sided terms; that is arithmetic on the table, not
+   a run.
+4. **In ngspice's noiseless transient a residual offset still biases the centre low.** Without
+   noise an offset larger than the signal splits the two edges' counts into a tie, which drops
+   the trial bit: the noiseless search's mean moves by -0.10 to -0.13 % at 0.1 mV and -0.31 to
+   -0.38 % at 0.3 mV. This is a term of the simulated trim, not of silicon, and it is why the
+   residual must stay under 0.1 mV at 3 sigma.
+
+Limits of the model: those of the section above (comp_ph's noise over its first stage's own
+bandwidth, an upper figure; the comparator as the sign of each reading, no hysteresis,
+metastability or kick-back; the signal from .ac; no mismatch sampled). The falling edge's noise
+comes from the same spectra at the half-period lags. The held sample is modelled as in the
+section above, and the offset is static. The synchroniser and the rise/fall delay difference
+of comp_ph are not modelled.
+
+### clk's duty cycle
+
+The falling-edge reading makes clk's duty cycle a term of the centre. Take clk high for
+(50 + 100 d) % of the period. The falling edge then comes d x T late, and A1 is read there
+360 deg x d later in its cycle. The falling edge's own count balances where A1 lags the tone by
+360 deg x d. Where noise spreads the readings (silicon), the two-edge sum balances halfway,
+where A1 lags by 180 deg x d. The centre therefore moves by -180 deg x d over the phase slope:
+a longer high time trims the centre low. Per 1 % of duty error this is 1.8 deg over the slope.
+
+| | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| arithmetic, -1.8 deg over the slope above, % per +1 % of duty | -0.130 | -0.125 | -0.142 |
+| model (duty_pct_per_pct: the two-edge search above with clk high 51 %, mean centre against 50 %) | -0.129 | -0.123 | -0.142 |
+| noiseless two-edge search (as ngspice's transient decides), % per +1 % | -0.259 | -0.250 | -0.284 |
+
+The plan's 0.14-0.17 % per 1 % comes from the same arithmetic (1.8 deg) on the second cut's
+slopes of 10.5-12.8 deg per 1 %; it was not a run. With the slopes of this run the term is
+0.12-0.14 % per 1 %. In a noiseless vote a trial bit is kept only where both edges say 'lags',
+so the whole shift, 360 deg x d, appears. The bench's clk is exactly 50 %, so ngspice's trim
+transient carries no duty term. The requirement at the clk pin is **50 +/- 0.3 %**. That is at
+most 0.043 % of centre at the steepest figure above (ff_hot), inside the plan's 0.05 %. For a
+given tester the term is one-sided, its sign following the tester's duty error, so it is
+budgeted as +/-0.05 %. Any duty distortion inside the macro, before comp_ph's readings (clk's
+input path, the two synchronisers' edges), adds to the pin's; it is not modelled here.

@@ -53,6 +53,24 @@ schematic simulation unless a line says otherwise.
 - **`ota_term` output common mode at 0.885 V** (ss_cold, gm_in at full tail). Cause: the top
   current followed ib through a mirror at another VDS than the tail's. Fix: the replica MN_RP.
 
+- **Tail over its diode 0.850 (ss_cold) to 1.032 (ff_hot) in `ota_gyr`, 0.85 to 1.10 in
+  `ota_term`** (design review NR-1; measured again here with benches/blocks/tail_copy.sp on the
+  second cut's netlists: every gyrator tail in cantrim_core 0.84 of I_F at ss_cold and 1.04 to
+  1.08 at ff_hot, the gQ tails 0.87 and 1.18). Cause: a single long tail device copied its diode
+  at another VDS (0.23 against 0.31 V at ss_cold, 0.41 against 0.18 V at ff_hot), and the width
+  trim (1.85 um against 2 um) corrected tt alone; the trim then had to move the f code by about
+  21 % of I_F between ss_cold and ff_hot, which put ss_cold at the top of the f-DAC and ff_hot
+  near its bottom. Fix: every copy of ib in both cells is a self-cascode unit (1/8 um under
+  16/1 um, gates tied, as the bias block's mirrors): 1.001 (ss_cold), 1.008 (tt), 1.02 (ff_hot)
+  of I_F in cantrim_core (make tails, doc/tails.md; most of what is left at ff_hot is the bias
+  block's own PMOS copies), 0.998 to 1.004 on the cell alone. The small bias sinks MN_CF and
+  MN_PB moved with the diode's higher gate voltage (0.249 to 0.315 V at tt) and were resized by
+  simulation to their old currents.
+- **The tail bench's operating point failed at ss_cold** ('timestep too small' at ibias, in
+  ngspice's transient op). Cause: the PTAT current was a behavioural source, which the transient
+  op does not ramp with the supplies. Fix: the behavioural source is scaled by a 1 V source,
+  which the op ramps.
+
 ## Comparator, peak detector, switch
 
 - **Comparator bias pins reached nothing.** The mirror diodes sat on internal nets, so ib1 and ib2
