@@ -590,8 +590,9 @@ later.
        2 x FVOTE readings say so. A static offset after A1 cancels in the sum where noise
        spreads the readings.
      - noise_fsearch's decision model with the two-edge vote at tt, ss_cold and ff_hot
-       (doc/f0_budget.md, an estimate from .noise, schematic): 99.73 % of searches within
-       1 % of 2.000 MHz at every corner and residual offset (make noise-fsearch)
+       (doc/f0_budget.md, an estimate from .noise, schematic, commit 4948915): 99.73 % of
+       searches within -0.71 ... +0.30 % of 2.000 MHz at every corner and residual offset up
+       to 0.3 mV (make noise-fsearch)
    * - SC-2
      - comp_ph's residual after auto-zero is 270 uV rms at ff_hot (90 at tt) against A1's
        0.4 mV at the first trial: under mismatch at ff_hot two of five samples ran the search
@@ -610,7 +611,9 @@ later.
      - First the tail copies made accurate (NR-1), then the codes measured again; the span is
        widened with a quarter-LSB bit fq only if they still sit within 2 of an end.
      - make f0-budget (the code margin with the PTAT current at 0.97 and 1.03) and the trim
-       bench's row code_margin at tt, ss_cold and ff_hot (doc/f0_budget.md)
+       bench's row code_margin at tt, ss_cold and ff_hot (doc/f0_budget.md): 3-sigma margins
+       21 (tt), 22 (ss_cold), 6 (ff_hot), 20 (x_fhigh), 10 (x_flow); code_margin 10 to 24 in
+       the sign-off run on commit 4948915; under mismatch not rerun (signoff/pending)
    * - RW-1
      - A 26 % widening with fh alone makes the half step 0.51 % at ff_hot's landing and 0.56 %
        at the new bottom, over the plan's 0.45 %.
@@ -658,7 +661,8 @@ later.
        under 16/1 um, gates tied, as the bias block's mirrors (netlist/ota_gyr.spice,
        netlist/ota_term.spice). Reviewed before it was committed: rows SK below.
      - make tails (doc/tails.md: every tail in cantrim_core against its share of I_F at f codes
-       0, 32, 63, three corners); make headroom; the trim at tt, ss_cold and ff_hot
+       0, 32, 63, three corners); make headroom; the trim at tt, ss_cold and ff_hot (the
+       sign-off run on commit 4948915: f codes 25, 37, 10; f0_tempco 1.52 % at tt, was 9.1 %)
 
 Review of a change: self-cascode copies in the transconductors
 --------------------------------------------------------------

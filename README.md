@@ -41,77 +41,73 @@ the Q code twice, with the detectors swapped, and the code is the rounded mean. 
 
 ## Results
 
-The figures below are **schematic** (nothing is drawn or extracted yet) and come from the
-sign-off run (`signoff run signoff/cantrim.toml`, every bench and corner) inside `.ci/run` on a
-fresh clone of commit 9d9cf79, 2026-12-22, on this machine (8 cores, eight trim runs in
-parallel; the spec group took 2,012 s). Its verdict was SIGNOFF FAIL for one reason only:
-gain_mismatch, met in all five samples, was still listed in signoff/pending ('remove the row');
-commit eb4b7eb removed it. The trim bench runs the whole circuit (cantrim_core on transistors,
-the controller in d_cosim) through its trim and 20 us of use, then .ac and .noise of
-cantrim_core at the codes it found. Rows marked "pending" are in signoff/pending with their
-reasons.
+The figures below are **schematic** (nothing is drawn or extracted yet) and come from one
+sign-off run (`signoff run signoff/cantrim.toml -j 5`, every bench and corner) on a fresh clone
+of commit 4948915, 2026-12-23, on this machine (8 cores, five trim runs at a time, other benches
+of doc/f0_budget.md beside it; the spec group took 3,482 s, not a measure of CI: see Time).
+Its verdict was SIGNOFF FAIL for one reason only: bw_mismatch, now met in all five samples, was
+still listed in signoff/pending ('remove the row'); the next commit removed it. The trim bench
+runs the whole circuit (cantrim_core on transistors, the controller in d_cosim) through its
+trim and 20 us of use, then .ac and .noise of cantrim_core at the codes it found. Rows marked
+"pending" are in signoff/pending with their reasons.
 
 | row (limit) | tt | ff_hot | ss_cold |
 |---|---|---|---|
-| codes found: f code, fh, Q code | 31, 0, 17 | 5, 0, 12 | 63, 1, 23 (f code at the top of its range: f_dac_range) |
-| function_tt / function: tone gain in use, transient (+/-1.5 dB) | +0.115 dB, met | +0.032 dB, met | +0.077 dB, met |
-| f0: centre after trim (1.98 ... 2.02 MHz) | 2.0163 MHz, met | 2.0199 MHz, met (0.01 % from the limit) | 2.0062 MHz, met |
-| bw: -3 dB bandwidth (180 ... 220 kHz) | 201.93 kHz, met | 201.77 kHz, met | 201.29 kHz, met |
-| gain at centre (+/-1.5 dB) | +0.095 dB, met | -0.027 dB, met | +0.064 dB, met |
-| att_1m2 / att_3m0 (>= 30 dB) | 36.98 / 40.00 dB, met | 36.92 / 39.80 dB, met | 36.81 / 40.21 dB, met |
-| noise 1.9 ... 2.1 MHz, .noise (<= 800 uVrms) | 389.2 uVrms, met | 433.1 uVrms, met | 333.4 uVrms, met |
-| idd, use with trim blocks off (<= 80 uA, tt) | 56.9 uA, met | 64.0 uA | 48.6 uA |
-| op_unique: .ac operating point against the settled transient (<= 5 mV, own row) | 4.26 mV, met | 4.22 mV, met | 4.43 mV, met |
-| tran_vs_ac: tone gain, transient less .ac (+/-0.2 dB, own row) | +0.021 dB, met | +0.075 dB, met | +0.010 dB, met |
+| codes found: f code, fh, Q code (the two Q passes) | 25, 0, 23 (22, 23) | 10, 0, 18 (18, 18) | 37, 1, 24 (24, 24) |
+| code_margin: codes and Q passes from their ends (>= 2 LSB, own row) | 22, met | 10, met | 24, met |
+| function_tt / function: tone gain in use, transient (+/-1.5 dB) | +0.056 dB, met | +0.144 dB, met | +0.150 dB, met |
+| f0: centre after trim (1.98 ... 2.02 MHz) | 2.0035 MHz (+0.18 %), met | 2.0021 MHz (+0.10 %), met | 2.0118 MHz (+0.59 %), met |
+| bw: -3 dB bandwidth (180 ... 220 kHz) | 200.31 kHz, met | 199.61 kHz, met | 201.53 kHz, met |
+| gain at centre (+/-1.5 dB) | +0.040 dB, met | +0.062 dB, met | +0.154 dB, met |
+| att_1m2 / att_3m0 (>= 30 dB) | 36.77 / 40.30 dB, met | 36.77 / 40.36 dB, met | 37.03 / 40.20 dB, met |
+| noise 1.9 ... 2.1 MHz, .noise (<= 800 uVrms) | 377.4 uVrms, met | 433.0 uVrms, met | 315.6 uVrms, met |
+| idd, use with trim blocks off (<= 80 uA, tt) | 55.4 uA, met | 64.5 uA | 44.6 uA |
+| op_unique: .ac operating point against the settled transient (<= 5 mV, own row) | 4.43 mV, met | 4.49 mV, met | 4.37 mV, met |
+| tran_vs_ac: tone gain, transient less .ac (+/-0.2 dB, own row) | +0.014 dB, met | +0.082 dB, met | -0.013 dB, met |
+| comp_ph toggles, fewest in one frequency decision's window | 47 | 47 | 47 |
 
-Over the three corners (same run): loops_pm 58.2 to 83.2 deg (>= 45, met); filter_stable 25.7 to
-98.2 dB (>= 6, met); filter_alive 1.21 to 1235 uV (>= 0.5, own row, met); cm_state 0.71 to
-9.74 mV (<= 30, own row, met); startup 11.2 to 16.6 us (<= 50, met); f0_tempco (stretch) 9.1 %
-against 3 % at tt.
+Over the three corners (same run): loops_pm 56.3 to 83.0 deg (>= 45, met; every filter node's
+loop at both Q passes' f codes, 29 and 63 with fh, and obuf's); filter_stable 25.0 to 94.1 dB
+(>= 6, met); filter_alive 4.03 to 1216 uV (>= 0.5, own row, met); cm_state 1.78 to 10.82 mV
+(<= 30, own row, met); startup 11.8 to 17.3 us (<= 50, met); f0_tempco (stretch) 1.52 % at tt
+against 3 %, met (9.1 % before the tail copies were made accurate).
 
 Under mismatch at tt (five fixed-seed samples, same run; every trim transient ran to done):
 
 | sample | f code, fh, Q code | bw_mismatch (180 ... 220 kHz) | gain_mismatch (+/-1.5 dB) | centre |
 |---|---|---|---|---|
-| 1 | 27, 0, 11 | 221.84 kHz, not met | -0.097 dB | 1.9833 MHz (-0.84 %) |
-| 2 | 27, 1, 13 | 201.60 kHz | +0.288 dB | 2.0172 MHz (+0.86 %) |
-| 3 | 33, 0, 24 | 214.79 kHz | -0.077 dB | 2.0390 MHz (+1.95 %) |
-| 4 | 28, 0, 10 | 206.80 kHz | +0.163 dB | 2.0293 MHz (+1.47 %) |
-| 5 | 36, 0, 13 | 208.60 kHz | +0.159 dB | 2.0474 MHz (+2.37 %) |
+| 1 | 24, 1, 22 | 201.63 kHz | +0.206 dB | 2.0131 MHz (+0.65 %) |
+| 2 | 20, 1, 21 | 200.75 kHz | +0.251 dB | 1.9970 MHz (-0.15 %) |
+| 3 | 24, 1, 21 | 208.85 kHz | -0.214 dB | 1.9821 MHz (-0.89 %) |
+| 4 | 19, 0, 23 | 200.43 kHz | +0.012 dB | 1.9907 MHz (-0.47 %) |
+| 5 | 26, 1, 23 | 200.66 kHz | +0.007 dB | 2.0061 MHz (+0.30 %) |
 
-gain_mismatch is met in all five; bw_mismatch misses in sample 1 (pending); cm_state_mismatch
-met in all five (5.6 to 17.2 mV). f0 is a corner row, but the plan's +/-0.5 % target for every
-sample is missed (f0_centring).
+bw_mismatch and gain_mismatch are met in all five; cm_state_mismatch is met in all five (1.79
+to 13.81 mV). f0 is a corner row; the plan's +/-0.5 % target for every sample is missed in
+samples 1 and 3, and at ss_cold (f0_centring).
 
-The trim under mismatch at ss_cold and ff_hot (five samples each, doc/mismatch.md, commit
-af28a59; half of `make mismatch`): at ff_hot samples 3 and 5 run the frequency search to the top
-code (comp_ph_offset: fatal) and the other three trim to f codes 1 to 3; at ss_cold one sample
-stops on 'timestep too small' and the other four trim to f codes 57 to 63, one at the end of the
-range with its centre 2.5 % low (f_dac_range).
+What changed in this cut, and what it showed. Every copy of ib in ota_gyr and ota_term is a
+self-cascode unit (design review NR-1, SK rows): in cantrim_core the gyrator tails are 1.000
+to 1.009 of I_F at ss_cold and tt and 1.017 to 1.024 at ff_hot, the termination and gm_in tails
+1.001 to 1.045 of their shares, gQ's 0.9995 to 1.04 of I_Q (doc/tails.md, `make tails`; the
+ff_hot excess is common to every tail and is not traced), against 0.85 to 1.03 before.
+The trimmed f codes moved from the ends of the range (ss_cold 63 with fh, ff_hot 5) to 37 and
+10, and stay at least 6 codes from either end with the bias chain's 3-sigma mismatch at the
+three corners and the two range-end crossings (doc/f0_budget.md, `make f0-budget`), so the code
+word is unchanged (no quarter-LSB bit). The controller votes on both clk edges: in the noise
+model of the frequency search (an estimate from .noise, `make noise-fsearch`) 99.73 % of
+searches land within -0.71 ... +0.30 % at every corner with up to 0.3 mV of residual offset,
+against +44 % at ff_hot with one edge; clk's duty cycle becomes a term of the centre (0.12 to
+0.14 % per 1 %) and the clk pin's requirement is 50 +/- 0.3 % (doc/interfaces.md). The trim
+bench prints each decision's toggles and both Q passes, and its row code_margin holds the codes
+2 or more from their ends. Not met, and why (signoff/pending has every row): comp_ph's residual
+offset and delay (the comparator's redesign, RW-5); the trim under mismatch at ss_cold and ff_hot
+and at the crossings is not rerun on these netlists; the pins' load changes between use and the
+Q search (pins_load). The layout, the model, the logic bench, the flow and the planted faults
+are not built yet.
 
-What changed in this cut, and what it showed: the trim bench accepts a co-simulation time
-reversal up to the co-simulation's output delay, counts it and checks the codes the controller
-drove at done against the analog side (two samples of the last cut had run to done and were
-thrown away for such a line); comp's ib2 bias line has a 0.5 pF bypass (slow comparator edges
-kicked it and made ngspice's Newton diverge there: comp_slow under mismatch went from 4 stops in
-48 runs to none; design review CB rows), and with it every trim run of the sign-off ran to done.
-Traced, not fixed: at ff_hot under mismatch comp_ph's residual offset (270 uV rms; S4 and S5 are
-not auto-zeroed and the gain ahead of them is about 21 there) exceeds A1's small tone at the
-start of the frequency search, and two samples of the last cut ran the search to the top code
-(comp_ph_offset). Not met, and why (signoff/pending has every row): bw_mismatch in one sample;
-the f-DAC range has the trimmed code at both ends (ff_hot 5, ss_cold 63 with fh); comp_ph's
-auto-zero holds a sample of A1's noise (noise_fsearch: fatal in silicon, not built); the pins'
-load changes between use and the Q search (pins_load). The layout, the model, the logic bench,
-the flow and the planted faults are not built yet.
-
-Time: `.ci/run` in a fresh clone of commit 9d9cf79 (empty HOME, ../shared beside it) took
-2,015 s (33.6 min) of wall time, over the 30 minutes aimed at (signoff/pending, ci_time); four
-diagnostic ngspice runs shared the cores for its first ten minutes. `.ci/run` in a fresh clone of
-commit eb4b7eb (the pending row removed) ended SIGNOFF OPEN, exit 0, with the same figures; its
-3,413 s are not a measure of CI, since a mismatch run of the trim (eight more ngspice runs) shared
-the cores through most of it. `.ci/run` in a fresh clone of commit 0d2b8b9, alone on the
-machine: SIGNOFF OPEN, exit 0, the same figures, 1,892 s (31.5 min). Each trim run took about 25 to 33 minutes of wall time, eight in
-parallel; the tt corner's is the longest.
+Time: `.ci/run` in a fresh clone of commit 0d2b8b9, alone on the machine: SIGNOFF OPEN, exit 0,
+1,892 s (31.5 min; 8 cores). The CI run of this cut is written in signoff/pending (ci_time).
 
 Headroom and the choice of vcm (0.55 V) and of the NMOS input pair: doc/interfaces.md and
 doc/headroom.md (`make headroom`).

@@ -80,6 +80,14 @@ Three changes to the first plan's ports, each so that a loop or a bias can be re
   before its auto-zero to the end of the frequency search, so that they draw no current and
   make no edges outside it.
 
+## The clk pin
+
+clk is the tester's tone reference (2.000 MHz, the same source as the tone). The frequency vote
+reads comp_ph on both of its edges, so clk's duty cycle enters the trimmed centre: 1 % of duty
+error moves the centre by 0.12 to 0.14 % (doc/f0_budget.md, "clk's duty cycle"; an estimate from
+the noise model, schematic). The requirement at the pin is a duty cycle of **50 +/- 0.3 %**
+(0.043 % of centre at most). The benches drive clk at exactly 50 %.
+
 ## Writing a block
 
 - One subcircuit a file, netlist/NAME.spice, hand-written, with the reason for each size in a
