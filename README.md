@@ -106,8 +106,11 @@ and at the crossings is not rerun on these netlists; the pins' load changes betw
 Q search (pins_load). The layout, the model, the logic bench, the flow and the planted faults
 are not built yet.
 
-Time: `.ci/run` in a fresh clone of commit 0d2b8b9, alone on the machine: SIGNOFF OPEN, exit 0,
-1,892 s (31.5 min; 8 cores). The CI run of this cut is written in signoff/pending (ci_time).
+Time: `.ci/run` in a fresh clone of commit 990d084 (the pending row removed; empty HOME,
+../shared beside it), alone on the machine with 8 cores: SIGNOFF OPEN, exit 0, the same figures
+as above, 2,291 s (38.2 min; the spec group 2,287 s), over the 30 minutes aimed at
+(signoff/pending, ci_time; on commit 0d2b8b9 it took 1,892 s). The tt corner's trim run is the
+longest; eight run in parallel.
 
 Headroom and the choice of vcm (0.55 V) and of the NMOS input pair: doc/interfaces.md and
 doc/headroom.md (`make headroom`).
