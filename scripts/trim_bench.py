@@ -123,10 +123,10 @@ def sar_result(decisions, nbits):
 def parse_decisions(log, w=WINDOWS):
     """The controller's decisions from the trim transient's log: a dict with 'f', 'q0', 'q1'
     (each a list of decisions: search, index, code, kept, votes, readings, toggles; the f code as
-    the 7-bit {fc, fh}) and 'passes' (the codes of Q passes 0 and 1). Every ctrl_cosim line must
-    be one of the three kinds, each search whole and in order, each vote as the controller counts
-    it (f: 2 x FVOTE readings, Q: QVOTE), each pass's code the end of its decisions; otherwise
-    MeasureError."""
+    the 7-bit {fc, fh}), 'passes' (the codes of Q passes 0 and 1) and 'f7' (the 7-bit code the f
+    decisions end on). Every ctrl_cosim line must be one of the three kinds, each search whole
+    and in order, each vote as the controller counts it (f: 2 x FVOTE readings, Q: QVOTE), each
+    pass's code the end of its decisions; otherwise MeasureError."""
     found = {"f": [], "q0": [], "q1": []}
     passes = {}
     for line in log.splitlines():
@@ -160,20 +160,19 @@ def parse_decisions(log, w=WINDOWS):
             if d["readings"] != readings or d["votes"] > readings or d["kept"] != (2 * d["votes"] > readings):
                 raise MeasureError(f"search {search} decision {d['index']}: votes {d['votes']}/{d['readings']} "
                                    f"and kept {int(d['kept'])} do not agree with a vote of {readings} readings")
-        sar_result(ds, nbits)
+    ends = {search: sar_result(found[search], nbits) for search, nbits in SEARCH_BITS.items()}
     if sorted(passes) != [0, 1]:
         raise MeasureError(f"Q pass codes {sorted(passes)} in the log, expected passes 0 and 1")
     for k in (0, 1):
-        if passes[k] != sar_result(found[f"q{k}"], 6):
-            raise MeasureError(f"Q pass {k} reported code {passes[k]}, its decisions give "
-                               f"{sar_result(found[f'q{k}'], 6)}")
-    return {**found, "passes": (passes[0], passes[1])}
+        if passes[k] != ends[f"q{k}"]:
+            raise MeasureError(f"Q pass {k} reported code {passes[k]}, its decisions give {ends[f'q{k}']}")
+    return {**found, "passes": (passes[0], passes[1]), "f7": ends["f"]}
 
 
 def check_decisions(dec, fcode, fh, qcode):
     """MeasureError unless the decisions end on the trimmed codes: the f search on (fcode, fh),
     the rounded mean of the two Q passes on qcode."""
-    f7 = sar_result(dec["f"], 7)
+    f7 = dec["f7"]
     if f7 != fcode * 2 + fh:
         raise MeasureError(f"the f decisions end on fc {f7 >> 1}, fh {f7 & 1}; the trimmed code is {fcode}, {fh}")
     mean = (dec["passes"][0] + dec["passes"][1] + 1) >> 1
