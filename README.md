@@ -90,7 +90,8 @@ What changed in this cut, and what it showed. Every copy of ib in ota_gyr and ot
 self-cascode unit (design review NR-1, SK rows): in cantrim_core the gyrator tails are 1.000
 to 1.009 of I_F at ss_cold and tt and 1.017 to 1.024 at ff_hot, the termination and gm_in tails
 1.001 to 1.045 of their shares, gQ's 0.9995 to 1.04 of I_Q (doc/tails.md, `make tails`; the
-ff_hot excess is common to every tail and is not traced), against 0.85 to 1.03 before.
+ff_hot excess is common to every tail; doc/failures.md puts most of it on the bias block's own
+PMOS copies), against 0.85 to 1.03 before.
 The trimmed f codes moved from the ends of the range (ss_cold 63 with fh, ff_hot 5) to 37 and
 10, and stay at least 6 codes from either end with the bias chain's 3-sigma mismatch at the
 three corners and the two range-end crossings (doc/f0_budget.md, `make f0-budget`), so the code

@@ -70,6 +70,15 @@ schematic simulation unless a line says otherwise.
   ngspice's transient op). Cause: the PTAT current was a behavioural source, which the transient
   op does not ramp with the supplies. Fix: the behavioural source is scaled by a 1 V source,
   which the op ramps.
+- **The A nodes' common-mode loops lost 7 to 11 deg with the self-cascode copies** (design
+  review SK-1: loops 51.5 deg at ff_hot against 58.2 before, 47.9 deg at f code 63 and x_flow).
+  Cause: the CMFB sense tails' 16/1 um upper devices loaded csp and csn with their drain
+  capacitance. Fix: a 4/1 um upper over a 1/7.2 um lower on the sense tails (not ratio critical);
+  loops 56.3 deg worst over the three corners in the sign-off run on commit 4948915.
+- **cmstate stopped on 'timestep too small'** at 13.7 us (ss_cold, f code 0, A low and B high,
+  20 ns maximum step) once the tails were self-cascodes: A1's common mode swings 0.37 V in 0.5 us
+  there. Fix: the deck's maximum step is 10 ns (benches/cmstate.sp); it runs through at every
+  corner and sample in the sign-off.
 
 ## Comparator, peak detector, switch
 
