@@ -110,8 +110,10 @@ are not built yet.
 Time: `.ci/run` in a fresh clone of commit 990d084 (the pending row removed; empty HOME,
 ../shared beside it), alone on the machine with 8 cores: SIGNOFF OPEN, exit 0, the same figures
 as above, 2,291 s (38.2 min; the spec group 2,287 s), over the 30 minutes aimed at
-(signoff/pending, ci_time; on commit 0d2b8b9 it took 1,892 s). The tt corner's trim run is the
-longest; eight run in parallel.
+(signoff/pending, ci_time; on commit 0d2b8b9 it took 1,892 s). On commit ba8b47a (the trim
+bench's log parser tidied, two failure notes) `.ci/run` in a fresh clone, again alone on the
+machine: SIGNOFF OPEN, exit 0, the same figures, 2,527 s (42.1 min). The tt corner's trim run is
+the longest; eight run in parallel.
 
 Headroom and the choice of vcm (0.55 V) and of the NMOS input pair: doc/interfaces.md and
 doc/headroom.md (`make headroom`).
