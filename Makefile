@@ -3,7 +3,7 @@
 PYTHON ?= python3
 BUILD  := build
 
-.PHONY: setup build rtl test trim trim-fine signoff sim-% blocks headroom tails noise-fsearch f0-budget crossings crossings-blocks mismatch clean
+.PHONY: setup build rtl test trim trim-fine signoff sim-% blocks headroom tails noise-fsearch f0-budget crossings crossings-blocks mismatch mismatch-corners clean
 
 setup:
 	$(PYTHON) -m pip install -q -r requirements.txt
@@ -77,11 +77,21 @@ crossings-blocks: setup build
 	-signoff sim benches/blocks/blocks.toml $(BLOCK_BENCHES) --corner $(CROSSINGS) --samples 0 --out $(BUILD)/crossings
 	$(PYTHON) scripts/record_runs.py $(BUILD)/crossings "Crossings (block benches; the trim at the crossings not run)" "make crossings-blocks" > doc/crossings.md
 
-# outside CI: the trim under mismatch, five fixed-seed samples at ss_cold, ff_hot and the two
-# ends of the f-DAC range; the record doc/mismatch.md is written from the run
+# outside CI: the trim under mismatch at tt, ten samples: the sign-off's own five (its fixed
+# draw) and five of a second fixed draw (--seed 2); each sample's codes, its two Q passes, the
+# level each pass decides at and their mean (q_bias_db), and its gain in use. The record
+# doc/mismatch.md is written from the two runs.
 mismatch: setup build
-	-signoff sim benches/blocks/blocks.toml trim --samples 5 --out $(BUILD)/mismatch
-	$(PYTHON) scripts/record_runs.py $(BUILD)/mismatch "Trim under mismatch" "make mismatch" > doc/mismatch.md
+	-signoff sim benches/blocks/blocks.toml trim --corner tt --samples 5 --out $(BUILD)/mismatch_tt
+	-signoff sim benches/blocks/blocks.toml trim --corner tt --samples 5 --seed 2 --out $(BUILD)/mismatch_tt_seed2
+	$(PYTHON) scripts/record_runs.py $(BUILD)/mismatch_tt "Trim under mismatch at tt, the sign-off's draw" "make mismatch (signoff sim benches/blocks/blocks.toml trim --corner tt --samples 5)" > doc/mismatch.md
+	$(PYTHON) scripts/record_runs.py $(BUILD)/mismatch_tt_seed2 "Trim under mismatch at tt, the second draw (seed 2)" "make mismatch (signoff sim benches/blocks/blocks.toml trim --corner tt --samples 5 --seed 2)" >> doc/mismatch.md
+
+# outside CI: the trim under mismatch, five fixed-seed samples at ss_cold and ff_hot; the record
+# doc/mismatch_corners.md is written from the run
+mismatch-corners: setup build
+	-signoff sim benches/blocks/blocks.toml trim --corner ss_cold,ff_hot --samples 5 --out $(BUILD)/mismatch_corners
+	$(PYTHON) scripts/record_runs.py $(BUILD)/mismatch_corners "Trim under mismatch at ss_cold and ff_hot" "make mismatch-corners" > doc/mismatch_corners.md
 
 # the whole sign-off (minutes; CI runs it)
 signoff: setup build

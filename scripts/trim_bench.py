@@ -28,65 +28,35 @@ from spice_run import COSIM_LEAD_MAX_S, ROOT, Corner, SimError, bench_exit, cosi
 
 F_TONE = 2.0e6
 T_CLK = 1.0 / F_TONE
-# controller windows for ngspice (see rtl/ctrl.sv). WARM: silicon waits 128 clk after power-up
-# (the startup row covers that); the ngspice run starts from its DC operating point, settled,
-# so 48 clk leave A1's ring-down (a few us) and the detector reset (the first 24) their time.
+# controller windows for ngspice (see rtl/ctrl.sv). The run starts from its DC operating point,
+# so WARM is 48 clk (silicon: 128) to leave A1's ring-down and the detector reset their time.
 WINDOWS = {"WARM": 48, "AZ": 8, "FBIT": 24, "RING": 52, "PDRST": 16, "AZQ": 20, "SETTLE": 16,
            "QBIT": 32, "FVOTE": 3, "QVOTE": 3}
 T_TRIM_ON = 3.0e-6     # trim rises (reset released at 2 us)
 T_USE = 20.0e-6        # use window after done, after T_SETTLE_USE
-# Use window after done: it starts 10 us after done. done moves the Q code to the mean of the
-# two searches, and the filter then settles with tau = 2 Q / w0 (about 1.1 us at Q 7, 2.2 us in
-# the isolated resonator); with 4 us the transient's tone gain sat 1.0 dB under .ac at tt
-# (tran_vs_ac, doc/failures.md).
+# The use window starts 10 us after done, when the filter has settled from the move of the Q code
+# to the two passes' mean (tau = 2 Q / w0, up to about 2.2 us; doc/failures.md has the 4 us try).
 T_SETTLE_USE = 10.0e-6
-# Integration of the trim transient: trapezoidal, 10 ns maximum step. Isolated resonator 1 at
-# a fixed code (tt) lags the tone by 3.5 deg with it; gear gave 24.5 deg at 20 ns, 7.8 deg at
-# 10 ns and 4.9 deg at 7 ns (its numerical damping shifts a Q-14 resonator) and took about twice
-# the time at 7 ns. xmu = 0.499 damps the rule's ringing after sharp edges and damps a 2 MHz tank
-# by 3 % over 40 periods at a 10 ns step (shared tool notes), a Q above 4000 against the
-# resonators' 11 to 14.
-# reltol is the sign-off header's 1e-4, not 1e-3. With 1e-3 the step control (trtol is 1 with
-# XSPICE devices in the deck) let 3 to 10 ns steps cross the comparators' output edges (z leaves
-# the rail at about 2 V/ns); Newton then failed inside the edge, and because the kit's transistors
-# (PSP through OSDI) are evaluated at the last Newton iterate, every retry at a shorter step
-# started from the failed one and the run stopped on 'timestep too small' (ss_cold at 28.8 us,
-# three mismatch samples). comp alone at ss_cold (a 2 MHz tone, 0.3 to 8 mV) stopped in 5 of 6
-# runs at reltol 1e-3 and in none at 1e-4 (doc/failures.md); the whole ss_cold run at 1e-4 took
-# 89,700 time points against about 72,000.
+# Integration: trapezoidal with xmu 0.499 at a 10 ns maximum step (gear's numerical damping
+# shifts a Q-14 resonator's phase; xmu damps the rule's ringing after edges and a 2 MHz tank only
+# by 3 % over 40 periods). reltol is the header's 1e-4: at 1e-3 steps crossed the comparators'
+# output edges and the run stopped (doc/failures.md, 'timestep too small').
 MAXSTEP = "10n"
-# Not every stop is gone at 1e-4: in the first runs of the second cut's Q auto-zero, stops came
-# back in tt samples 3 and 5 (34.7 and 232.8 us: comp_am's S4 output crossing its trip point
-# slowly, in the frequency search and in the Q search) and in three of five samples at ss_cold; a
-# second run at a 9 ns maximum step stopped again in all three cases tried, so there is no retry.
-# A run that stops fails and is listed in signoff/pending (timestep_stop).
-# Through the end of each frequency decision the step is held at or under 3 ns. The trapezoidal
-# rule lowers a 2 MHz resonator by (w h)^2 / 12: 0.13 % at 10 ns, 0.012 % at 3 ns; the search
-# would trim that simulator error into the codes. ngspice has one maximum step a run, so bench
-# elements hold the step down: two 50 MHz sines in quadrature, gated by a PWL envelope, each into
-# an RC of its own; their truncation error keeps the steps at 2.8 ns or less (measured alone: 400
-# steps a us, the longest 2.76 ns), and the 10 ns maximum returns once the envelope is off. Held
-# through the whole search the run took four times as long (1.4 us of circuit time a minute), so
-# the envelope is on for the last FINE_CLK periods of each decision window (and 2 after, for the
-# synchroniser): isolated resonator 1 relaxes to its fine-step phase with tau = 2 Q / w0 = 2.2 us
-# (Q about 11 at Q code 32), so after 3 us the 10 ns error left at the vote is
-# 0.13 % x exp(-3 / 2.2) = 0.033 % of f0 (12 periods: 0.009 %, measured 0.0013 % by the f0_budget
-# bench). Even so the windows took a trim run, at eight runs in parallel, from about 42 to 63
-# minutes, and the whole sign-off past what CI allows; so they are on only where
-# CANTRIM_FINE_STEP=1 is set (make trim-fine, outside CI). Without them the trimmed centre
-# carries the rule's +0.13 % (listed in signoff/pending).
+# A run that stops fails; the stops not yet removed are listed in signoff/pending (timestep_stop).
+# CANTRIM_FINE_STEP=1 (make trim-fine, outside CI) holds the step at 2.8 ns or less over the last
+# FINE_CLK periods of each frequency decision, so the search does not trim the trapezoidal rule's
+# +0.13 % at 10 ns into the code; bench elements do it (two gated 50 MHz sines in RCs of their
+# own, step_holder). Without it the centre carries that error (doc/failures.md, pending f0_trap_step).
 FINE_STEP = os.environ.get("CANTRIM_FINE_STEP") == "1"
 STEP_SINE_HZ = 50e6
-# The operating point: at -40 C the pseudo-resistors that hold the storage nodes (comp_ph's
-# offset stores, the detectors' coupling) and their midpoints carry next to nothing, and
-# ngspice's Newton, gmin and source stepping fail there; its last resort, a transient from the
-# failed point, runs 10 us by default and stops unsettled (A1 0.31 V against vcm 0.52 V at
-# ss_cold). 80 us at 50 ns settles it to the macro's one DC state (A1 0.5307 V, vcm 0.5368 V,
-# the same as with a 1 TOhm shunt on every node); the op_unique row checks it against the
-# settled transient in use.
+# The operating point: at -40 C Newton fails on the storage nodes (signoff/pending, op_cold_paths),
+# so it is an 80 us transient from zero, which lands on the macro's one DC state (doc/failures.md);
+# op_unique checks it against the settled transient in use.
 OPTRAN = "optran 1 1 1 50n 80u 0"
 FINE_CLK = 6
 CODES = ["fc5", "fc4", "fc3", "fc2", "fc1", "fc0", "fh", "qc5", "qc4", "qc3", "qc2", "qc1", "qc0"]
+# the two peak detectors' outputs (comp_am's inputs: pdb on its + input)
+DETECTORS = ["v(xdut.xcore.pda)", "v(xdut.xcore.pdb)"]
 
 
 def controller_codes(log):
@@ -200,6 +170,88 @@ def toggles_min(decisions):
     return min(d["toggles"] for d in decisions)
 
 
+# Each Q decision's gain: output over input amplitude at the pins over the 4 whole periods that
+# end at the vote's last reading (rising edge QBIT - 3 of the window, 2 periods before the edge
+# that makes the decision).
+Q_GAIN_PERIODS = 4
+Q_GAIN_END_CLK = 2
+
+
+def decision_gains(t, vin, vout, decisions, t_clk=T_CLK):
+    """Output-over-input amplitude (dB) at the tone over the periods before each decision's vote
+    (list in the decisions' order)."""
+    gains = []
+    for d in decisions:
+        t1 = d["t_ps"] * 1e-12 - Q_GAIN_END_CLK * t_clk
+        t0 = t1 - Q_GAIN_PERIODS * t_clk
+        if t0 < t[0] or t1 > t[-1]:
+            raise MeasureError(f"search {d['search']} decision {d['index']}: its window {t0:.3e} ... {t1:.3e} s "
+                               "is not in the waveform")
+        a_in = abs(phasor(t, vin, F_TONE, t0, t1))
+        a_out = abs(phasor(t, vout, F_TONE, t0, t1))
+        if a_in <= 0:
+            raise MeasureError(f"search {d['search']} decision {d['index']}: no input tone")
+        gains.append(db(a_out / a_in))
+    return gains
+
+
+def pass_level(gains, kept):
+    """The gain (dB) at which a Q pass decides, bracketed by its trials: a trial is kept when the
+    output reads larger than the level, so the level lies between the largest gain rejected and
+    the smallest gain kept. Returns (low, high, level): level is the bracket's middle; None on a
+    side with no trial (then level is None too). low > high means the pass contradicted itself
+    (its level moved between trials)."""
+    if len(gains) != len(kept) or not gains:
+        raise MeasureError("pass_level: gains and decisions differ in number or are empty")
+    rejected = [g for g, k in zip(gains, kept) if not k]
+    taken = [g for g, k in zip(gains, kept) if k]
+    low = max(rejected) if rejected else None
+    high = min(taken) if taken else None
+    level = None if low is None or high is None else (low + high) / 2.0
+    return low, high, level
+
+
+def window_means(t, v, decisions, t_clk=T_CLK):
+    """Mean of v over the same periods as decision_gains (before each decision's vote)."""
+    out = []
+    for d in decisions:
+        t1 = d["t_ps"] * 1e-12 - Q_GAIN_END_CLK * t_clk
+        out.append(mean_over(t, v, t1 - Q_GAIN_PERIODS * t_clk, t1))
+    return out
+
+
+def window_amps(t, v, decisions, t_clk=T_CLK):
+    """Peak amplitude of v at the tone over the same periods as decision_gains."""
+    out = []
+    for d in decisions:
+        t1 = d["t_ps"] * 1e-12 - Q_GAIN_END_CLK * t_clk
+        out.append(abs(phasor(t, v, F_TONE, t1 - Q_GAIN_PERIODS * t_clk, t1)))
+    return out
+
+
+def slope(x, y):
+    """Least-squares slope of y against x; MeasureError when x does not vary."""
+    n = len(x)
+    if n != len(y) or n < 2:
+        raise MeasureError("slope: two or more points of equal number needed")
+    mx, my = sum(x) / n, sum(y) / n
+    sxx = sum((a - mx) ** 2 for a in x)
+    if sxx <= 0:
+        raise MeasureError("slope: x does not vary")
+    return sum((a - mx) * (b - my) for a, b in zip(x, y)) / sxx
+
+
+def trip_bracket(diffs, kept, swapped):
+    """comp_am's trip point as pdb - pda, bracketed by a pass's trials. Unswapped, detector b
+    reads the output and a trial is kept when pdb - pda lies above the trip; swapped, when it
+    lies below. Returns (low, high): the trip lies between them (None on a side with no trial)."""
+    if len(diffs) != len(kept) or not diffs:
+        raise MeasureError("trip_bracket: levels and decisions differ in number or are empty")
+    above = [x for x, k in zip(diffs, kept) if k != swapped]
+    below = [x for x, k in zip(diffs, kept) if k == swapped]
+    return (max(below) if below else None, min(above) if above else None)
+
+
 def code_margin(fcode, fh, qcode, passes):
     """Smallest distance of the trimmed codes from the ends of their ranges, in code LSB: the f
     code fcode + fh / 2 against 0 and 63.5, the Q code and each Q pass's code against 0 and 63
@@ -249,11 +301,14 @@ def compile_ctrl(folder):
         raise SimError("iverilog failed:\n" + proc.stdout + proc.stderr)
 
 
-def tone_sources(vdd_expr="{vdd}"):
+def tone_sources(tone=True):
+    """The tester's sources and the pins' loads. tone=False keeps the sources' AC but sets the
+    transient tone to zero (the same circuit, for a settling run that holds DC only)."""
+    amp = "4m" if tone else "0"
     return f"""\
-* tone: 8 mV peak differential around vcm, 1 kOhm per side
-Vtp tp vcm dc 0 ac 0.5 sin(0 4m {F_TONE} 0 0 0)
-Vtn tn vcm dc 0 ac 0.5 180 sin(0 4m {F_TONE} 0 0 180)
+* tone: {'8 mV peak' if tone else 'off in the transient (0 V peak)'} differential around vcm, 1 kOhm per side
+Vtp tp vcm dc 0 ac 0.5 sin(0 {amp} {F_TONE} 0 0 0)
+Vtn tn vcm dc 0 ac 0.5 180 sin(0 {amp} {F_TONE} 0 0 180)
 Rsp tp inp 1k
 Rsn tn inn 1k
 * output pins loaded with 200 fF cap_cmim per side
@@ -287,18 +342,19 @@ Rtrim trims trim 1k
 Xdut vdd 0 ibias inp inn outp outn vcm clk rst_n trim {pins} done sdo cantrim
 * steps of 2.8 ns or less at the end of each frequency decision (see scripts/trim_bench.py)
 {step_holder()}
-.save v(inp) v(inn) v(outp) v(outn) v(done) i(Vdd) {' '.join('v(xdut.' + n + ')' for n in CODES)}
+.save v(inp) v(inn) v(outp) v(outn) v(done) i(Vdd) {' '.join('v(xdut.' + n + ')' for n in CODES)} {' '.join(DETECTORS)}
 .control
 {OPTRAN}
 tran 5n {t_stop} 0 {MAXSTEP}
 wrdata tran_sig.txt v(inp) v(inn) v(outp) v(outn) i(Vdd) v(done)
 wrdata tran_codes.txt {' '.join('v(xdut.' + n + ')' for n in CODES)}
+wrdata tran_det.txt {' '.join(DETECTORS)}
 .endc
 .end
 """
 
 
-def core_body(c, fcode, fh, qcode, title, temp=None, fsearch=False):
+def core_body(c, fcode, fh, qcode, title, temp=None, fsearch=False, tone=True):
     """cantrim_core at the given codes, at temp (default: the corner's), the PTAT current
     following it. In use (default): iso off, gm_in full, trim blocks off. fsearch: the frequency
     search's state, iso on, gm_in at 1/4, the trim biases on (ten: they move the centre by up to
@@ -318,7 +374,7 @@ def core_body(c, fcode, fh, qcode, title, temp=None, fsearch=False):
 Vdd vdd 0 {c.vdd}
 Vbench vb 0 {c.vdd}
 Iptat vb ibias {c.ptat(temp):.6e}
-{tone_sources()}
+{tone_sources(tone)}
 {codes}
 Vlo lo 0 0
 {high}* iso gin_off gin_q az phen swa swb pdrst ten
@@ -327,9 +383,11 @@ Xdut vdd 0 ibias inp inn outp outn vcm {' '.join(CODES)} {mode} cph cam cantrim_
 
 
 def settle_deck(c, fcode, fh, qcode):
-    """40 us of cantrim_core in use from the transient's own start: every node's last value,
-    against which the .ac deck's operating point is compared (FILTER_NODES)."""
-    return core_body(c, fcode, fh, qcode, "Cantrim in use: settling, for the operating-point check") + """.control
+    """40 us of cantrim_core in use from the transient's own start, with the tone off: every
+    node's last value, against which the .ac deck's operating point is compared (FILTER_NODES).
+    With the tone on, the B nodes' last point carried 4.2 to 4.4 mV of tone (design review NR-2)."""
+    return core_body(c, fcode, fh, qcode, "Cantrim in use: settling, tone off, for the operating-point check",
+                     tone=False) + """.control
 set filetype=ascii
 tran 0.2u 40u 39u
 write settle.raw
@@ -403,6 +461,36 @@ def main():
                            f"the analog side holds {fcode}, {fh}, {qcode}")
     dec = parse_decisions(log)
     check_decisions(dec, fcode, fh, qcode)
+    td, (pda, pdb) = read_wrdata(c.dir / "tran_det.txt", 2)
+    levels = []
+    level_lines = []
+    fmt = lambda x, f="+.3f": "none" if x is None else format(x, f)
+    # comp_am's stored reference: pdb - pda over the last periods of its auto-zero
+    t_az = T_TRIM_ON + (1 + WINDOWS["WARM"] + 7 * WINDOWS["FBIT"] + WINDOWS["RING"]) * T_CLK
+    d_az = mean_over(td, pdb - pda, t_az - Q_GAIN_PERIODS * T_CLK, t_az)
+    level_lines.append(f"# comp_am's auto-zero: pdb - pda = {d_az * 1e3:+.2f} mV over its last {Q_GAIN_PERIODS} periods")
+    for k, search in enumerate(("q0", "q1")):
+        kept = [d["kept"] for d in dec[search]]
+        gains = decision_gains(t, vip - vin, vop - von, dec[search])
+        low, high, level = pass_level(gains, kept)
+        levels.append(level)
+        diffs = [x * 1e3 for x in window_means(td, pdb - pda, dec[search])]
+        tlow, thigh = trip_bracket(diffs, kept, swapped=(k == 1))
+        trials = ", ".join(f"qc {d['code']} {g:+.3f} dB pdb-pda {x:+.2f} mV {'kept' if d['kept'] else 'not kept'}"
+                           for d, g, x in zip(dec[search], gains, diffs))
+        level_lines.append(f"# Q pass {k + 1} trials (before the vote): {trials}")
+        level_lines.append(f"# Q pass {k + 1} decides at a gain between {fmt(low)} (largest rejected) and "
+                           f"{fmt(high)} (smallest kept) dB" + (" : contradicted" if low is not None and high is not None
+                                                                 and low > high else ""))
+        level_lines.append(f"# Q pass {k + 1}: comp_am trips at pdb - pda between {fmt(tlow, '+.2f')} and "
+                           f"{fmt(thigh, '+.2f')} mV")
+        # the output's detector (b unswapped, a swapped): its level against the output's amplitude
+        out_det = pda if k == 1 else pdb
+        amps = [a * 1e3 for a in window_amps(t, vop - von, dec[search])]
+        lvl = [x * 1e3 for x in window_means(td, out_det, dec[search])]
+        level_lines.append(f"# Q pass {k + 1}: detector {'a' if k == 1 else 'b'} on the output: "
+                           f"{slope(amps, lvl):.2f} mV per mV of the pins' amplitude over its trials "
+                           f"({min(amps):.2f} to {max(amps):.2f} mV peak)")
 
     run_deck(c.dir, "trim_settle", settle_deck(c, fcode, fh, qcode))
     settled = read_raw_last(c.dir / "settle.raw")
@@ -414,7 +502,7 @@ def main():
     fn, (dens,) = read_wrdata(c.dir / "noise_out.txt", 1)
     noise = integrated_noise(fn, dens, 1.9e6, 2.1e6)
 
-    for line in decision_lines(dec):
+    for line in decision_lines(dec) + level_lines:
         print(line)
     print(f"fcode = {fcode}")
     print(f"fh = {fh}")
@@ -438,6 +526,13 @@ def main():
     print(f"ph_toggles_min = {toggles_min(dec['f'])}")
     print(f"am_toggles_min = {toggles_min(dec['q0'] + dec['q1'])}")
     print(f"code_margin = {code_margin(fcode, fh, qcode, dec['passes']):.1f}")
+    # the level each pass decides at, and their mean: the Q search's bias that the swap does not
+    # cancel (design review NR-8); a pass with every trial kept or none kept has no level
+    if None in levels:
+        raise MeasureError("a Q pass kept every trial or none: its deciding level is not bracketed")
+    print(f"q_level1_db = {levels[0]:.3f}")
+    print(f"q_level2_db = {levels[1]:.3f}")
+    print(f"q_bias_db = {(levels[0] + levels[1]) / 2.0:.3f}")
     return 0
 
 

@@ -110,3 +110,55 @@ def test_pass_code_against_its_decisions_fails():
 def test_trial_code_out_of_sequence_fails():
     with pytest.raises(MeasureError):
         parse_decisions(LOG.replace("decision=4 fc=38 fh=0", "decision=4 fc=39 fh=0"))
+
+
+# ---- the level each Q pass decides at (its bracket from the trials' gains)
+
+def test_pass_level_known_answer():
+    from trim_bench import pass_level
+    # gains in dB; a trial is kept when the output reads above the level
+    low, high, level = pass_level([1.0, -2.0, 0.4, -0.2, 0.1, 0.0], [True, False, True, False, True, False])
+    assert (low, high) == (0.0, 0.1)
+    assert level == pytest.approx(0.05)
+
+
+def test_pass_level_one_side_and_contradiction():
+    from trim_bench import pass_level
+    assert pass_level([0.5, 0.2], [True, True]) == (None, 0.2, None)
+    low, high, level = pass_level([0.5, -0.3, 0.7], [True, False, False])
+    assert low > high and level == pytest.approx(0.6)
+    with pytest.raises(MeasureError):
+        pass_level([0.1], [True, False])
+    with pytest.raises(MeasureError):
+        pass_level([], [])
+
+
+def test_decision_gains_known_answer_and_window():
+    import numpy as np
+    from trim_bench import F_TONE, T_CLK, decision_gains
+    t = np.linspace(0, 20e-6, 40001)
+    vin = 8e-3 * np.sin(2 * np.pi * F_TONE * t)
+    # output twice the input up to 10 us, then half of it
+    vout = np.where(t < 10e-6, 2.0, 0.5) * vin
+    ds = [{"search": "q0", "index": 0, "t_ps": round((9e-6 + 2 * T_CLK) * 1e12)},
+          {"search": "q0", "index": 1, "t_ps": round((19e-6 + 2 * T_CLK) * 1e12)}]
+    g = decision_gains(t, vin, vout, ds)
+    assert g[0] == pytest.approx(6.0206, abs=1e-3)
+    assert g[1] == pytest.approx(-6.0206, abs=1e-3)
+    late = [{"search": "q1", "index": 0, "t_ps": round(30e-6 * 1e12)}]
+    with pytest.raises(MeasureError):
+        decision_gains(t, vin, vout, late)
+
+
+def test_trip_bracket_and_slope():
+    from trim_bench import slope, trip_bracket
+    # unswapped: kept above the trip
+    assert trip_bracket([3.0, -1.0, 0.5, 0.2], [True, False, True, False], False) == (0.2, 0.5)
+    # swapped: kept below the trip
+    assert trip_bracket([3.0, -1.0, 0.5, 0.2], [False, True, False, True], True) == (0.2, 0.5)
+    with pytest.raises(MeasureError):
+        trip_bracket([1.0], [True, True], False)
+    assert slope([1.0, 2.0, 3.0], [5.0, 3.0, 1.0]) == pytest.approx(-2.0)
+    assert slope([3.0, 1.0], [1.0, 5.0]) == pytest.approx(-2.0)
+    with pytest.raises(MeasureError):
+        slope([1.0, 1.0], [2.0, 3.0])

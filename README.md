@@ -141,7 +141,8 @@ Outside CI (each writes its record from its own run):
 | `make noise-fsearch` | A1's noise in the frequency search and the vote's decision error (from .noise) | build/noise_fsearch.md (doc/f0_budget.md) |
 | `make trim-fine` | the trim at tt with the step held at 2.8 ns or less at the end of each frequency decision | build/trim_fine |
 | `make crossings`, `make crossings-blocks` | block benches and the trim at the five crossings of the plan | doc/crossings.md |
-| `make mismatch` | the trim under mismatch at ss_cold, ff_hot and the two f-DAC range ends | doc/mismatch.md (so far ss_cold and ff_hot only) |
+| `make mismatch` | the trim under mismatch at tt, ten samples (the sign-off's draw and a second, seed 2): codes, both Q passes, the level each pass decides at, the common bias, the gain | doc/mismatch.md |
+| `make mismatch-corners` | the trim under mismatch at ss_cold and ff_hot, five samples each | doc/mismatch_corners.md (commit af28a59, not rerun) |
 
 ## Sign-off
 

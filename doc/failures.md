@@ -150,7 +150,9 @@ schematic simulation unless a line says otherwise.
   30 lagged the tone by 24.5 deg in transient against 1.6 deg in .ac (numerical damping and
   frequency warping of a Q-14 resonator at 25 points a period), so the search kept bits it should
   have dropped. Trapezoidal integration at 10 ns, or gear at 5 ns, both gave 4.2 deg. Fix: the trim
-  and stable transients use trapezoidal integration with a 10 ns maximum step.
+  and stable transients use trapezoidal integration with a 10 ns maximum step. Gear at 10 ns gave 7.8 deg and
+  at 7 ns 4.9 deg, at about twice the run time; trapezoidal at 10 ns (xmu 0.499) left isolated
+  resonator 1 at tt 3.5 deg behind the tone.
 - **The frequency search kept every bit at ss_cold** (f code 63 with fh; the ladder then sat at
   2.103 MHz in .ac) with the second-cut comparator, which had not been run at ss_cold; at tt the
   same netlist trimmed to +1.02 % (its 13.4 ns delay makes A1 look late by 9.6 deg, 0.6 % of
@@ -350,7 +352,7 @@ schematic simulation unless a line says otherwise.
   ahead of S4 from stages stored differentially like C1..C3. Longer S4 and mirror devices (8u/0.5u, 8u/0.6u) halved the residual but
   added 2.7 ns of delay (+0.13 % of centre, where ff_hot's centre sits at +0.995 %), so they
   were not taken (signoff/pending, comp_ph_offset). With comp's ib2 bypass the mismatch draws are
-  new, and the same happened in them: ff_hot samples 3 and 5 of doc/mismatch.md.
+  new, and the same happened in them: ff_hot samples 3 and 5 of doc/mismatch_corners.md.
 
 ## Benches of the second cut
 
