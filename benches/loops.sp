@@ -8,8 +8,9 @@
 *   is measured. Loop gain by Tian's method: one run with the probe's voltage injection, one with
 *   its current injection, T = -1 / (1 - 1 / (2 (Ix Vy - Vx Iy) + Vx + Iy)), exact for any
 *   loading at the break (checked on a loop with a known answer: 97.66 deg computed, 97.66 deg).
-* 5: obuf's common-mode loop, probed the same way at its cmo/cmi ports; 200 fF cap_cmim per side
-*   and 20 fF estimated pin wiring on the outputs.
+* 5: obuf's common-mode loop, probed the same way at its cmo/cmi ports; 200 fF cap_cmim per side,
+*   20 fF estimated pin wiring and the amplitude path's 97 fF on the outputs (design review NR-6;
+*   the path's figures at benches/blocks/obuf_ac.sp's Cpathp).
 * 6: obuf's differential loop, broken between out and fb with 1 MH (DC closed) and driven through
 *   1 F: the fb inputs are gates, so the break loads nothing the loop would see.
 * pm_deg = 180 + phase(T) at |T| = 1. No .lib/.temp: models, temperature and {vdd} come from
@@ -22,7 +23,8 @@ Bptat vb ibias I=1u*(273.15+temper)/300.15
 Vlo lo 0 0
 Vhi hi 0 {vdd}
 * ---- 1-4: the macro's analog core in use (as netlist/cantrim_core.spice: bias, DACs, filter,
-*      comp_ph on A1; the amplitude path hangs only on the pins and is left out)
+*      comp_ph on A1; the amplitude path hangs only on the pins and stands in as its
+*      capacitance there, Cpathp and Cpathn)
 Xbias ibias lo lo lo if_ref if_in iq_ref iq_in ig1 ig2 ig3 ig4 it1 it2 iin iq1 iq2
 + ibo1 ibo2 ibo3 ibo4 ibo5 ibuf icp1 icp2 ica1 ica2 ipd1 ipd2 vcm vdd 0 bias
 * f code 29 = 011101 with fh = 1 (nominal), then 63 with fh = 1 (the largest tails); Q code 32
@@ -42,6 +44,10 @@ Rsp vcm inp 1k
 Rsn vcm inn 1k
 XCl1 outp 0 cap_cmim w=11.5u l=11.5u
 XCl2 outn 0 cap_cmim w=11.5u l=11.5u
+* the amplitude path on the output pins in use, 97 fF per side at 2 MHz (schematic, tt; see
+* benches/blocks/obuf_ac.sp)
+Cpathp outp 0 97f
+Cpathn outn 0 97f
 * probes, driver side (cmo) first
 Vp_a1 cmoa1 cmia1 dc 0 ac 0
 Ip_a1 0 cmoa1 dc 0 ac 0
@@ -58,6 +64,8 @@ XCB4p b4p 0 cap_cmim w=11.5u l=11.5u
 XCB4n b4n 0 cap_cmim w=11.5u l=11.5u
 Cpin4p b4p 0 20f
 Cpin4n b4n 0 20f
+Cpath4p b4p 0 97f
+Cpath4n b4n 0 97f
 Vp_o4 cmoo4 cmio4 dc 0 ac 0
 Ip_o4 0 cmoo4 dc 0 ac 0
 * ---- 6: obuf differential loop, CMFB closed
@@ -69,11 +77,14 @@ XCB5p b5p 0 cap_cmim w=11.5u l=11.5u
 XCB5n b5n 0 cap_cmim w=11.5u l=11.5u
 Cpin5p b5p 0 20f
 Cpin5n b5n 0 20f
+Cpath5p b5p 0 97f
+Cpath5n b5n 0 97f
 Lb5p b5p f5p 1e6
 Lb5n b5n f5n 1e6
 Cb5p f5p injp 1
 Cb5n f5n injn 1
 .control
+set num_threads=1
 * 1-5: Tian's method at each probe; 1-4 at the nominal f code (pass 0), then at 63 with fh (pass 1)
 let vh = @vdd[dc]
 foreach pass 0 1

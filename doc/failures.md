@@ -376,3 +376,36 @@ schematic simulation unless a line says otherwise.
   transient's interval ("out of interval"), and the sign-off voids a run whose measure fails.
   Fix: read it 20 ns in.
 
+
+## Benches and the amplitude path of the fourth cut
+
+- **op_unique read the tone, not the operating point** (4.37 to 4.49 mV of its 5 mV at the
+  three corners, design review NR-2). Cause: the settled transient it compared with carried the
+  8 mV tone, and its last point sat near the B nodes' peak. Fix (scripts/trim_bench.py): the
+  settling run holds the tone's sources at 0 V peak; op_dev at tt then read 0.01 mV (the trim
+  bench at tt with the previous detector, schematic).
+- **One peak detector in ten lost most of its gain in a tt mismatch draw** (1.6 mV per mV
+  against 7.8 to 11.2; the Q search then decided about 1.4 dB off in both passes, design review
+  NR-8). Cause: the two DC-coupled preamps amplified preamp A's input offset (1.39 mV sigma,
+  pdet_gain under mismatch at tt) about 44 times; at 4.5 to 7.5 mV the rectifier stayed on one
+  side and B's tanh clipped that side: gain 9.95 / 9.54 / 8.29 / 5.91 / 2.12 / -1.45 mV per mV
+  at 0 / 1.5 / 3 / 4.5 / 6 / 7.5 mV (an offset source on A's input device, tt). With such a
+  detector, the auto-zero's smaller amplitude (both detectors on the input coupling node) puts
+  both passes' levels off together: 1 - eps (k_b - k_a) / k_b and 1 + eps (k_b - k_a) / k_a give
+  1.42 dB for k 1.6 and 9.5 and eps 0.105. Fix (netlist/pdet.spice, reviewed first: review AC in
+  doc/design_review.rst): B AC-coupled to A through 0.75 pF, its gates reset to a replica of A's
+  output level on rst; the bias copies made of one unit finger. pdet_gain, 30 samples (schematic):
+  8.97 to 9.79 mV per mV at tt, 9.34 to 10.41 at ss_cold, 7.56 to 8.18 at ff_hot, against 8.61 to
+  11.10, 10.09 to 13.51 and 5.55 to 8.28 with the previous detector; the offset at the rectifier,
+  referred to the input, is 0.23 mV sigma.
+- **pdet_step's settling read 14.75 us at x_ss_bcs** (the Q vote reads cmp_am 14.0 to 15.0 us after
+  each trial code, NR-7). Cause: mostly the bench: it sampled every 250 ns, and a 2 MHz ripple
+  (the rectifier's two half-waves unequal, from the step left on preamp A's input at reset) of
+  about 1 % of the step alternated between the samples; the level itself settled in about 5.5 us.
+  Also real at ss_cold: two equal RC sections load each other (slow pole at 2.62 RC). Fix: the
+  bench samples once per tone period and prints the 2 MHz ripple on its own; the filter's second
+  section is 4 x R on 1/4 C (same ripple, slow pole 1.64 RC); pdet_step's settle_us is 3 to 8 us
+  at the three corners and five crossings (schematic).
+- **pdet_step's operating point failed at ss_cold and x_ss_bcs** (the detector's pseudo-resistors
+  conduct next to nothing at -40 C, signoff/pending op_cold_paths). Fix in the bench: a 10 TOhm
+  shunt on every node (rshunt), which gives the same figures at the six warmer corners.
