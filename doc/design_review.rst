@@ -755,3 +755,107 @@ about eight times weaker); one DC state (cm_state samples at ss_cold 4.0 to 15.8
 start-up 17.3 us at ss_cold; the ota_gyr copy under mismatch (tail over diode 0.94 % sigma at
 tt, 1.19 % at ss_cold, old 1.57 and 1.90 %); the resized MN_CF and MN_PB; the CMFB's authority;
 ota_term's replica; the supply current; the ports and the levels above.
+
+Review of a change: the peak detector's AC coupling
+---------------------------------------------------
+
+The change (in pdet, preamp B AC-coupled to preamp A: two MIMs from A's outputs to B's gates,
+B's gates reset to a replica of A's output level on rst and held by pseudo-resistors; NR-8)
+went to a fresh reviewer before it was built: a helper with no part in it, given the
+specification, the plan, the proposal and the block analysis behind it. It built the proposal in
+copies of its own and ran short decks of pdet alone (an offset source on either preamp's input,
+the release of rst, a differential step after release, the operating point in each mode, the
+pseudo-resistors' current, pdet_step, and pdet_gain with 30 tt samples) at tt, ss_cold and
+ff_hot; it did not run the crossings, the whole macro or the trim. Rows AC-1 to AC-10 are its
+findings; AC-8 and the budget sums are by reading and arithmetic only. Its verdict: build with
+the fixes. The fixes taken are in the fix column; the covering runs are the project's.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - AC-1
+     - Does the change remove the collapse? Gain at 0 / 4.5 / 6.8 mV of offset on A's input:
+       today tt 9.77 / 5.82 / 0.12 mV per mV (ff_hot 8.16 / 4.70 / 0.51); with the change tt
+       9.02 / 9.01 / 9.00 (ff_hot 7.47 / 7.47 / 7.46). B's own offset (4.5 to 5 mV at its gates
+       at 3 sigma) against 45 to 54 mV of signal there; the proposal's 0.2 mV was that offset
+       referred to pdet's input.
+     - none (found sound)
+     - The proposal's figures corrected in netlist/pdet.spice's comments.
+     - pdet_gain under mismatch, 30 samples at tt, ss_cold, ff_hot (schematic, commit 7c36aa5):
+       8.97 to 9.79, 9.34 to 10.41, 7.56 to 8.18 mV per mV; the offset at the rectifier,
+       referred to the input, 0.23 to 0.24 mV sigma
+   * - AC-2
+     - The gain is not recovered: the coupling passes 0.84 to 0.88 (B's gate side carries about
+       83 fF), pdet_step's slope 4 to 8 % lower.
+     - minor
+     - 0.75 pF coupling MIMs (0.5 pF proposed) and A's loads 10 % higher.
+     - pdet_step at the three corners and five crossings: slope 0.60 to 0.84 mV per % (plan
+       0.5); coupling 0.887 to 0.915 (pdet_gain)
+   * - AC-3
+     - pdet_step's settling read 14.75 us at ff_hot with the change (and NR-7's 14.75 us at
+       x_ss_bcs): a 2 MHz ripple of about 1 % of the step between alternate 250 ns samples,
+       while the level had settled in about 4.5 us.
+     - serious
+     - pdet_step samples once per tone period (500 ns) and prints the 2 MHz ripple on its own.
+     - pdet_step: settle_us 3 to 8 us at the three corners and five crossings (schematic, commit
+       7c36aa5)
+   * - AC-4
+     - At -40 C the new nodes (B's gates and the pseudo-resistors' midpoints) join
+       op_cold_paths: an .op with rst = 0 fails as it does today; with a 10 TOhm shunt B's gates
+       sit 0.28 V under vab. The trim resets them at warm-up; in use they sit 20 to 30 mV under
+       vab, defined.
+     - minor
+     - Listed in signoff/pending (op_cold_paths); pdet's benches take the operating point with
+       rshunt; pdet_gain takes the stages' gains from its transient after release.
+     - pdet_gain and pdet_step at ss_cold and x_ss_bcs; the trim at ss_cold (op_unique)
+   * - AC-5
+     - The release leaves 0.36 / 1.05 / 1.58 mV (tt / ss_cold / ff_hot, nominal; up to 2.65 mV
+       in seeds) differential on B's gates against 45 to 54 mV of signal; the NMOS halves of the
+       new reset switches hardly conduct at vab and only add charge.
+     - minor
+     - The reset switches are PMOS only; both resets on the same rst edge.
+     - pdet_gain relb_mv under mismatch: -1.53 ... +1.45 mV (tt), -2.91 ... +0.07 mV (ff_hot)
+   * - AC-6
+     - Droop over the Q search (200 us after the last pdrst): B's input moves 0.2 mV (tt) to
+       1.0 mV (ff_hot), the detectors' difference 0.2 mV (0.03 dB).
+     - minor
+     - None.
+     - The trim's q_bias_db (make mismatch, CI's sign-off run)
+   * - AC-7
+     - A 0.38 mV step at the swap moves the level 0.2 to 0.3 mV (0.03 to 0.05 dB), against
+       0.75 to 2.25 mV before; the swap does not cancel it.
+     - minor
+     - A term of at most 0.05 dB of the Q search's gain budget; not in the plan's budget table
+       (the plan is not this project's file).
+     - q_bias_db of every trim run
+   * - AC-8
+     - The schematic has no plate parasitic on the MIMs (the kit's cap_cmim has none) and no
+       well capacitance of the hold PMOS; the proposal named no plate orientation.
+     - minor
+     - Bottom plate on A's outputs (low impedance), 6 fF of wire load on each of B's gates.
+     - The extracted detector (not drawn yet)
+   * - AC-9
+     - pdet_gain's .op/.ac figures at rst = 1 would read B's gain as 0.12 (its input shorted).
+     - minor
+     - pdet_gain takes each stage's gain from its transient after release.
+     - pdet_gain (gain_a, gain_c, gain_b)
+   * - AC-10
+     - The proposal's vab (vdd - 0.46 / 0.38 / 0.51 V, not vdd - 0.375), supply (+0.8 to +1.3 uA),
+       area (about 1500 um2) were off; the 4 MHz ripple at ff_hot is 0.168 dB against the plan's
+       0.1 dB (0.159 dB before the change).
+     - minor
+     - The comments corrected; the ripple listed in signoff/pending (q_ripple).
+     - pdet_step (ripple_db 0.166 dB at ff_hot, commit 7c36aa5)
+
+Auto-zero loading, checked by the reviewer by arithmetic: with detector gains k_a, k_b and the
+auto-zero's amplitude (1 - eps) of the passes', the passes decide at 1 - eps (k_b - k_a)/k_b and
+1 + eps (k_b - k_a)/k_a; their product is 1 + eps (1 - eps) (k_b - k_a)^2 / (k_a k_b), second
+order: 1.42 dB for NR-8's pair (1.6 and 9.5 mV per mV, eps 0.105), under 0.003 dB for the
+spread of the 30 tt samples with the change. Once the gains hold, the unequal loading of the
+input coupling node at the auto-zero no longer matters, and it is left as it is.

@@ -409,3 +409,15 @@ schematic simulation unless a line says otherwise.
 - **pdet_step's operating point failed at ss_cold and x_ss_bcs** (the detector's pseudo-resistors
   conduct next to nothing at -40 C, signoff/pending op_cold_paths). Fix in the bench: a 10 TOhm
   shunt on every node (rshunt), which gives the same figures at the six warmer corners.
+- **The startup bench's own operating point failed** once it had to take one (NR-4: the ramp's
+  end against the use operating point). Causes: the supply as a pwl source (even held at vdd) at
+  tt, and the PTAT bias as a B source, which source stepping does not scale, at ss_cold (NaN).
+  Fix: a DC supply whose ramp the control block sets for the run, an independent PTAT source
+  set from the temperature, and the operating point taken first (taken after the ramp, from its
+  last state, it failed at ss_cold).
+- **filter_stable's and filter_alive's small figures were the simulator's residue** (NR-5): at
+  the sign-off's reltol 1e-4 a pin is held to 55 uV, against 4 uV envelopes at 10 us and decays
+  up to 94 dB. Even at 10 us the old tolerances were 7 % off (ff_hot, f code 63, Q code 63:
+  4.03 against 3.77 uV). Fix: the stable deck at reltol 5e-7 and vntol 1 nV (1e-6 capped that
+  case's lower bound at 5.1 dB; 1e-7 took 7.2 min a case), the floor standing in for a 30 us
+  envelope under it; the run takes 5 to 12 min a corner against 2 to 4.
