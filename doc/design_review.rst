@@ -859,3 +859,85 @@ auto-zero's amplitude (1 - eps) of the passes', the passes decide at 1 - eps (k_
 order: 1.42 dB for NR-8's pair (1.6 and 9.5 mV per mV, eps 0.105), under 0.003 dB for the
 spread of the 30 tt samples with the change. Once the gains hold, the unequal loading of the
 input coupling node at the auto-zero no longer matters, and it is left as it is.
+
+Fifth round: benches that fail on a dead circuit, detectors that settle before the Q vote
+-----------------------------------------------------------------------------------------
+
+Rows NR-2 to NR-8 of the fourth round's reading of the benches (above: NR-1 only), with the fixes
+of this cut. Each row names the run that covers it; figures are schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - NR-2
+     - op_unique compared the .ac operating point with the last point of a transient carrying
+       the 8 mV tone: 4.2 to 4.4 mV of its 5 mV was the tone.
+     - serious
+     - The settling transient runs with the tone's sources at 0 V peak
+       (scripts/trim_bench.py, settle_deck).
+     - op_unique in the sign-off run of .ci/run on commit d575667 (schematic): 0.01 / 0.00 / 0.00 mV (tt / ss_cold / ff_hot), 0.00 to 0.01 mV in the ten tt mismatch samples of make mismatch (was 4.37 to 4.49 mV)
+   * - NR-3
+     - A stuck phase comparator or two railed Q passes give normal-looking codes.
+     - serious
+     - (fourth round) the row code_margin; each decision's toggles and both passes printed.
+     - code_margin in the sign-off run of .ci/run on commit d575667 (schematic): 22 / 24 / 10 LSB; 19 to 24 in make mismatch's ten samples
+   * - NR-4
+     - startup measured settling against each node's own value at 80 us: a node stuck from the
+       ramp passed.
+     - serious
+     - benches/startup.sp takes the use operating point first (the trim bench's way), and
+       scripts/settle_post.py holds every node to 2 mV of it; a node still off at the run's end
+       has not settled (settle_us = 80, the node named).
+     - startup in the sign-off run of .ci/run on commit d575667 (schematic): settle_us 14.52 / 17.35 / 11.84 us, every node within 0.044 / 0.0067 / 0.20 mV of its use operating point at 80 us; a stuck node (settle_us = 80, named) in tests/test_settle.py
+   * - NR-5
+     - filter_alive's 0.5 uV and decays up to 98 dB lay under the simulator's accuracy (reltol
+       1e-4 holds a pin to 55 uV).
+     - serious
+     - benches/stable.sp at reltol 5e-7, vntol 1 nV, abstol 1 fA, trapezoidal; its accuracy floor
+       (four times a pin's tolerance, 1.1 to 1.2 uV) stands in for a 30 us envelope under it
+       (a lower bound on the decay, said in a printed comment); filter_alive reads the envelope 2
+       to 4 us after the kick against 1 mV (the core with its bias off reads 0.19 uV).
+     - filter_stable and filter_alive in the sign-off run of .ci/run on commit d575667 (schematic): decays 10.2 to 59.5 dB (eight of twelve lower bounds against the floor), envelopes 2,949 to 10,845 uV
+   * - NR-6
+     - obuf's benches loaded it with 220 fF a side; the macro's pins also carry the amplitude
+       path.
+     - serious
+     - obuf_ac and loops load obuf with the path's 97 fF a side (its capacitance at 2 MHz from
+       .ac of the path's devices: 89.5 to 99.1 fF over the corners).
+     - obuf_ac at tt, ss_cold, ff_hot: -3 dB at 10.75 to 11.85 MHz (was 14.8 to 17.2), gain at
+       2 MHz -0.08 to -0.09 dB (obuf_ac, schematic); loops in the sign-off run of .ci/run on commit d575667 (schematic): obuf's loops 65.0 to 69.0 deg (59.6 to 63.9 before: loops at tt, ss_cold, ff_hot on the previous bench), the filter nodes' 56.3 deg worst, unchanged
+   * - NR-7
+     - Misses not in signoff/pending: ota_gyr's DC gain at two crossings; pdet settling 14.75 us
+       at x_ss_bcs against a vote at 14.0 to 15.0 us; the ss_cold mismatch samples' tran_vs_ac
+       and op_dev.
+     - serious
+     - signoff/pending lists them (ota_gyr_dc_gain, mismatch_corner_misses). The settling: the
+       bench read a 2 MHz ripple as unsettled (review AC-3) and the two equal RC sections loaded
+       each other; the bench samples once per tone period, and the filter's second section is
+       4 x R on 1/4 C.
+     - pdet_step at the three corners and five crossings: settle_us 3 to 8 us (the vote at 14 us)
+   * - NR-8
+     - A tt mismatch draw trimmed its gain to -1.27 dB: one detector had lost most of its gain,
+       and the auto-zero's smaller amplitude then biased both passes together.
+     - serious
+     - pdet's preamp B AC-coupled to A (review AC above); the trim bench prints each pass's
+       deciding level (bracketed by its kept and rejected trials), comp_am's trip, the output
+       detector's slope and q_bias_db; own rows q_bias and q_bias_mismatch (the plan's 0.3 dB);
+       make mismatch runs ten tt samples (doc/mismatch.md).
+     - make mismatch on commit 7c36aa5 (doc/mismatch.md, schematic): in all ten tt samples the
+       two passes end within one code (19 to 24), q_bias_db -0.165 ... +0.009 dB, the gain in
+       use -0.078 ... +0.179 dB, each output detector 7.49 to 8.68 mV per mV, and comp_am trips
+       in both passes within about 1 mV of the level its auto-zero stored (the brackets'
+       width); before the change (the sign-off's draw with the previous detector, trim bench
+       of commit 15d0a89) q_bias_db was -0.246 ... +0.153 dB. The level's move between passes in
+       the review's draw: a differential DC step at the detector's input at each swap (up to
+       +/-0.38 mV) moves the level in proportion to the detector's own offset (2 mV per mV at
+       1.5 mV, about 20 once collapsed; pdet alone, tt), so the collapsed detector explains it;
+       with the change 0.2 to 0.3 mV (review AC-7). The review's draw itself (outside the
+       project's seeds) was not rerun.

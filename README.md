@@ -36,84 +36,92 @@ edges (the tone's rising and falling zero crossings: a static offset after A1, s
 comparator's residual or its auto-zero's stored noise, moves both edges' readings alike and
 cancels in their sum);
 then, with the ladder whole, two peak detectors compare output and input amplitude and decide
-the Q code twice, with the detectors swapped, and the code is the rounded mean. The controller
+the Q code twice, with the detectors swapped, and the code is the rounded mean. Each detector
+is two preamps, the second AC-coupled to the first (so the first's offset is stored at reset and
+cannot hold the rectifier to one side), a full-wave follower rectifier and two RC sections. The controller
 (rtl/ctrl.sv) runs in ngspice through d_cosim.
 
 ## Results
 
-The figures below are **schematic** (nothing is drawn or extracted yet) and come from one
-sign-off run (`signoff run signoff/cantrim.toml -j 5`, every bench and corner) on a fresh clone
-of commit 4948915, 2026-12-23, on this machine (8 cores, five trim runs at a time, other benches
-of doc/f0_budget.md beside it; the spec group took 3,482 s, not a measure of CI: see Time).
-Its verdict was SIGNOFF FAIL for one reason only: bw_mismatch, now met in all five samples, was
-still listed in signoff/pending ('remove the row'); the next commit removed it. The trim bench
-runs the whole circuit (cantrim_core on transistors, the controller in d_cosim) through its
-trim and 20 us of use, then .ac and .noise of cantrim_core at the codes it found. Rows marked
-"pending" are in signoff/pending with their reasons.
+The figures below are **schematic** (nothing is drawn or extracted yet) and come from the
+sign-off run of `.ci/run` in a fresh clone of commit d575667 (2026-12-23, alone on the machine,
+8 cores), unless a line names another run. That run's verdict was SIGNOFF FAIL for one reason
+only: op_unique's 0.01 mV, which the sign-off took for a figure without its unit prefix; the next
+commit (8e422a8) declares the figure as printed, and `.ci/run` on it is recorded under Time. The
+trim bench runs the whole circuit (cantrim_core on transistors, the controller in d_cosim)
+through its trim and 20 us of use, then .ac and .noise of cantrim_core at the codes it found.
+Rows marked "pending" are in signoff/pending with their reasons.
 
 | row (limit) | tt | ff_hot | ss_cold |
 |---|---|---|---|
 | codes found: f code, fh, Q code (the two Q passes) | 25, 0, 23 (22, 23) | 10, 0, 18 (18, 18) | 37, 1, 24 (24, 24) |
 | code_margin: codes and Q passes from their ends (>= 2 LSB, own row) | 22, met | 10, met | 24, met |
-| function_tt / function: tone gain in use, transient (+/-1.5 dB) | +0.056 dB, met | +0.144 dB, met | +0.150 dB, met |
+| function_tt / function: tone gain in use, transient (+/-1.5 dB) | +0.056 dB, met | +0.143 dB, met | +0.150 dB, met |
 | f0: centre after trim (1.98 ... 2.02 MHz) | 2.0035 MHz (+0.18 %), met | 2.0021 MHz (+0.10 %), met | 2.0118 MHz (+0.59 %), met |
 | bw: -3 dB bandwidth (180 ... 220 kHz) | 200.31 kHz, met | 199.61 kHz, met | 201.53 kHz, met |
-| gain at centre (+/-1.5 dB) | +0.040 dB, met | +0.062 dB, met | +0.154 dB, met |
+| gain at centre (+/-1.5 dB) | +0.040 dB, met | +0.055 dB, met | +0.154 dB, met |
 | att_1m2 / att_3m0 (>= 30 dB) | 36.77 / 40.30 dB, met | 36.77 / 40.36 dB, met | 37.03 / 40.20 dB, met |
-| noise 1.9 ... 2.1 MHz, .noise (<= 800 uVrms) | 377.4 uVrms, met | 433.0 uVrms, met | 315.6 uVrms, met |
-| idd, use with trim blocks off (<= 80 uA, tt) | 55.4 uA, met | 64.5 uA | 44.6 uA |
-| op_unique: .ac operating point against the settled transient (<= 5 mV, own row) | 4.43 mV, met | 4.49 mV, met | 4.37 mV, met |
-| tran_vs_ac: tone gain, transient less .ac (+/-0.2 dB, own row) | +0.014 dB, met | +0.082 dB, met | -0.013 dB, met |
+| noise 1.9 ... 2.1 MHz, .noise (<= 800 uVrms) | 377.4 uVrms, met | 432.6 uVrms, met | 315.6 uVrms, met |
+| idd, use with trim blocks off (<= 80 uA, tt) | 55.4 uA, met | 64.8 uA | 44.6 uA |
+| op_unique: .ac operating point against the settled transient, tone off (<= 5 mV, own row) | 0.01 mV, met | 0.00 mV, met | 0.00 mV, met |
+| tran_vs_ac: tone gain, transient less .ac (+/-0.2 dB, own row) | +0.014 dB, met | +0.087 dB, met | -0.013 dB, met |
+| q_bias: mean of the two Q passes' deciding gains (+/-0.3 dB, own row) | -0.061 dB, met | -0.043 dB, met | -0.046 dB, met |
 | comp_ph toggles, fewest in one frequency decision's window | 47 | 47 | 47 |
 
 Over the three corners (same run): loops_pm 56.3 to 83.0 deg (>= 45, met; every filter node's
-loop at both Q passes' f codes, 29 and 63 with fh, and obuf's); filter_stable 25.0 to 94.1 dB
-(>= 6, met); filter_alive 4.03 to 1216 uV (>= 0.5, own row, met); cm_state 1.78 to 10.82 mV
-(<= 30, own row, met); startup 11.8 to 17.3 us (<= 50, met); f0_tempco (stretch) 1.52 % at tt
-against 3 %, met (9.1 % before the tail copies were made accurate).
+loop at both Q passes' f codes, 29 and 63 with fh, and obuf's two loops with the amplitude
+path's 97 fF a side on its outputs: 65.0 to 69.0 deg); filter_stable 10.2 to 59.5 dB (>= 6,
+met; eight of the twelve read against the stable deck's accuracy floor, so lower bounds);
+filter_alive 2,949 to 10,845 uV 2 to 4 us after the kick (>= 1,000 uV, own row, met); cm_state
+1.78 to 10.82 mV (<= 30, own row, met); startup 11.8 to 17.4 us (<= 50, met; every node ends
+within 0.20 mV of its use operating point); f0_tempco (stretch) 1.52 % at tt against 3 %, met.
 
-Under mismatch at tt (five fixed-seed samples, same run; every trim transient ran to done):
+Under mismatch at tt, ten fixed-seed samples: the sign-off's five (same run) and five of a second
+draw (`make mismatch`, commit 7c36aa5, doc/mismatch.md, whose first five are the same samples
+with the same figures); every trim transient ran to done:
 
-| sample | f code, fh, Q code | bw_mismatch (180 ... 220 kHz) | gain_mismatch (+/-1.5 dB) | centre |
-|---|---|---|---|---|
-| 1 | 24, 1, 22 | 201.63 kHz | +0.206 dB | 2.0131 MHz (+0.65 %) |
-| 2 | 20, 1, 21 | 200.75 kHz | +0.251 dB | 1.9970 MHz (-0.15 %) |
-| 3 | 24, 1, 21 | 208.85 kHz | -0.214 dB | 1.9821 MHz (-0.89 %) |
-| 4 | 19, 0, 23 | 200.43 kHz | +0.012 dB | 1.9907 MHz (-0.47 %) |
-| 5 | 26, 1, 23 | 200.66 kHz | +0.007 dB | 2.0061 MHz (+0.30 %) |
+| sample | f code, fh, Q code (passes) | bw_mismatch (180 ... 220 kHz) | gain_mismatch (+/-1.5 dB) | q_bias (+/-0.3 dB) | centre |
+|---|---|---|---|---|---|
+| 1 | 24, 1, 23 (23, 23) | 201.64 kHz | +0.064 dB | -0.107 dB | 2.0131 MHz (+0.65 %) |
+| 2 | 20, 1, 22 (22, 22) | 200.78 kHz | +0.109 dB | -0.071 dB | 1.9969 MHz (-0.15 %) |
+| 3 | 24, 1, 20 (19, 20) | 208.75 kHz | -0.078 dB | -0.104 dB | 1.9821 MHz (-0.89 %) |
+| 4 | 19, 0, 23 (23, 23) | 200.43 kHz | +0.012 dB | -0.165 dB | 1.9907 MHz (-0.46 %) |
+| 5 | 26, 1, 22 (22, 22) | 200.64 kHz | +0.144 dB | -0.027 dB | 2.0061 MHz (+0.30 %) |
+| 20001 | 20, 0, 19 (19, 19) | 202.33 kHz | +0.142 dB | -0.029 dB | 1.9965 MHz (-0.18 %) |
+| 20002 | 28, 1, 24 (24, 24) | 200.96 kHz | +0.179 dB | +0.009 dB | 2.0091 MHz (+0.46 %) |
+| 20003 | 25, 1, 19 (19, 19) | 209.93 kHz | +0.002 dB | -0.058 dB | 1.9783 MHz (-1.09 %) |
+| 20004 | 24, 1, 23 (22, 23) | 201.49 kHz | +0.004 dB | -0.098 dB | 2.0106 MHz (+0.53 %) |
+| 20005 | 30, 1, 21 (20, 21) | 201.40 kHz | +0.102 dB | +0.001 dB | 2.0110 MHz (+0.55 %) |
 
-bw_mismatch and gain_mismatch are met in all five; cm_state_mismatch is met in all five (1.79
-to 13.81 mV). f0 is a corner row; the plan's +/-0.5 % target for every sample is missed in
-samples 1 and 3, and at ss_cold (f0_centring).
+bw_mismatch, gain_mismatch, q_bias_mismatch and cm_state_mismatch (1.79 to 13.81 mV) are met in
+the sign-off's five; the second draw meets the bandwidth, gain and q_bias limits (the wrong-state deck is not run in make mismatch). f0 is a corner row; the plan's +/-0.5 %
+target for every sample is missed in five of ten, and sample 20003 lands at -1.09 %, outside
+the f0 row's 1 % (signoff/pending, f0_centring).
 
-What changed in this cut, and what it showed. Every copy of ib in ota_gyr and ota_term is a
-self-cascode unit (design review NR-1, SK rows): in cantrim_core the gyrator tails are 1.000
-to 1.009 of I_F at ss_cold and tt and 1.017 to 1.024 at ff_hot, the termination and gm_in tails
-1.001 to 1.045 of their shares, gQ's 0.9995 to 1.04 of I_Q (doc/tails.md, `make tails`; the
-ff_hot excess is common to every tail; doc/failures.md puts most of it on the bias block's own
-PMOS copies), against 0.85 to 1.03 before.
-The trimmed f codes moved from the ends of the range (ss_cold 63 with fh, ff_hot 5) to 37 and
-10, and stay at least 6 codes from either end with the bias chain's 3-sigma mismatch at the
-three corners and the two range-end crossings (doc/f0_budget.md, `make f0-budget`), so the code
-word is unchanged (no quarter-LSB bit). The controller votes on both clk edges: in the noise
-model of the frequency search (an estimate from .noise, `make noise-fsearch`) 99.73 % of
-searches land within -0.71 ... +0.30 % at every corner with up to 0.3 mV of residual offset,
-against +44 % at ff_hot with one edge; clk's duty cycle becomes a term of the centre (0.12 to
-0.14 % per 1 %) and the clk pin's requirement is 50 +/- 0.3 % (doc/interfaces.md). The trim
-bench prints each decision's toggles and both Q passes, and its row code_margin holds the codes
-2 or more from their ends. Not met, and why (signoff/pending has every row): comp_ph's residual
-offset and delay (the comparator's redesign, RW-5); the trim under mismatch at ss_cold and ff_hot
-and at the crossings is not rerun on these netlists; the pins' load changes between use and the
-Q search (pins_load). The layout, the model, the logic bench, the flow and the planted faults
-are not built yet.
+What changed in this cut, and what it showed (design review NR-2 to NR-8, doc/design_review.rst).
+The benches now fail on a dead circuit: op_unique compares the .ac operating point with a
+settling run without the tone (it read the tone before: 4.4 mV, now 0.01 mV); startup holds every
+node to its use operating point, so a node stuck from the ramp fails; filter_stable and
+filter_alive read above the stable deck's accuracy floor (reltol 5e-7); obuf's benches carry
+the amplitude path. The peak detector's second preamp is AC-coupled to its first (reviewed
+before it was built, rows AC): a detector whose first preamp's offset reached 4.5 to 7.5 mV had
+lost 40 % to all of its gain, and with the auto-zero's smaller amplitude such a detector biased
+both Q passes together (1.4 dB in the review's draw); under mismatch (pdet_gain, 30 samples a
+corner, commit 7c36aa5) the detector's gain now spans 8.97 to 9.79 mV per mV at tt (8.61 to
+11.10 before), and pdet_step settles in 3 to 8 us at the three corners and five crossings
+against the Q vote at 14 us. The trim bench prints, for each Q pass, the gain at each trial, the
+level the pass decides at, comp_am's trip and the output detector's slope; q_bias is a row of
+its own. Not met, and why (signoff/pending has every row): comp_ph's residual offset and delay
+(the comparator's redesign, RW-5); the centre under mismatch (f0_centring); the trim under
+mismatch at ss_cold and ff_hot and at the crossings is not rerun on these netlists; the pins'
+load changes between use and the Q search (pins_load); ota_gyr's DC gain at two crossings. The
+layout, the model, the logic bench, the flow and the planted faults are not built yet.
 
-Time: `.ci/run` in a fresh clone of commit 990d084 (the pending row removed; empty HOME,
-../shared beside it), alone on the machine with 8 cores: SIGNOFF OPEN, exit 0, the same figures
-as above, 2,291 s (38.2 min; the spec group 2,287 s), over the 30 minutes aimed at
-(signoff/pending, ci_time; on commit 0d2b8b9 it took 1,892 s). On commit ba8b47a (the trim
-bench's log parser tidied, two failure notes) `.ci/run` in a fresh clone, again alone on the
-machine: SIGNOFF OPEN, exit 0, the same figures, 2,527 s (42.1 min). The tt corner's trim run is
-the longest; eight run in parallel.
+Time: `.ci/run` in a fresh clone of commit d575667 (empty HOME, ../shared beside it), alone on the
+machine with 8 cores, took 2,932 s (48.9 min; the spec group 2,928 s), over the 30 minutes aimed
+at (signoff/pending, ci_time; 2,527 s on ba8b47a). Its tail is the stable deck at its tighter
+tolerances (reltol 5e-7: 20 minutes and more at ss_cold and tt when it runs beside the trim
+runs), which starts after the eight trim runs have taken the cores.
 
 Headroom and the choice of vcm (0.55 V) and of the NMOS input pair: doc/interfaces.md and
 doc/headroom.md (`make headroom`).

@@ -421,3 +421,7 @@ schematic simulation unless a line says otherwise.
   4.03 against 3.77 uV). Fix: the stable deck at reltol 5e-7 and vntol 1 nV (1e-6 capped that
   case's lower bound at 5.1 dB; 1e-7 took 7.2 min a case), the floor standing in for a 30 us
   envelope under it; the run takes 5 to 12 min a corner against 2 to 4.
+- **The sign-off failed op_unique at 0.01 mV** (`.ci/run` on commit d575667): with the tone out of
+  the settling run the figure fell to a hundredth of a mV, and the sign-off reads a figure 500
+  times under its bar as one printed without its unit's prefix. Fix: the trim bench declares
+  op_dev_mv as printed (signoff/cantrim.toml, as_printed), the sign-off's way to say so.
