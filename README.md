@@ -121,7 +121,9 @@ Time: `.ci/run` in a fresh clone of commit d575667 (empty HOME, ../shared beside
 machine with 8 cores, took 2,932 s (48.9 min; the spec group 2,928 s), over the 30 minutes aimed
 at (signoff/pending, ci_time; 2,527 s on ba8b47a). Its tail is the stable deck at its tighter
 tolerances (reltol 5e-7: 20 minutes and more at ss_cold and tt when it runs beside the trim
-runs), which starts after the eight trim runs have taken the cores.
+runs), which starts after the eight trim runs have taken the cores. `.ci/run` in a fresh clone of commit 8e422a8 (op_dev_mv
+declared as printed), the same way: SIGNOFF OPEN, exit 0, 87 tests passed, 3,340 s (55.7 min),
+everything that failed listed in signoff/pending.
 
 Headroom and the choice of vcm (0.55 V) and of the NMOS input pair: doc/interfaces.md and
 doc/headroom.md (`make headroom`).
