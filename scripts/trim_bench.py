@@ -177,21 +177,35 @@ Q_GAIN_PERIODS = 4
 Q_GAIN_END_CLK = 2
 
 
-def decision_gains(t, vin, vout, decisions, t_clk=T_CLK):
-    """Output-over-input amplitude (dB) at the tone over the periods before each decision's vote
-    (list in the decisions' order)."""
+def vote_window(t, d, t_clk=T_CLK):
+    """(t0, t1) in s: the Q_GAIN_PERIODS whole periods that end Q_GAIN_END_CLK periods before
+    decision d's edge; MeasureError when they are not inside the waveform's time t."""
+    t1 = d["t_ps"] * 1e-12 - Q_GAIN_END_CLK * t_clk
+    t0 = t1 - Q_GAIN_PERIODS * t_clk
+    if t0 < t[0] or t1 > t[-1]:
+        raise MeasureError(f"search {d['search']} decision {d['index']}: its window {t0:.3e} ... {t1:.3e} s "
+                           "is not in the waveform")
+    return t0, t1
+
+
+def window_amps(t, v, decisions, t_clk=T_CLK):
+    """Peak amplitude of v at the tone over each decision's vote_window."""
+    return [abs(phasor(t, v, F_TONE, *vote_window(t, d, t_clk))) for d in decisions]
+
+
+def window_means(t, v, decisions, t_clk=T_CLK):
+    """Mean of v over each decision's vote_window."""
+    return [mean_over(t, v, *vote_window(t, d, t_clk)) for d in decisions]
+
+
+def decision_gains(a_in, a_out, decisions):
+    """Output-over-input amplitude (dB) for each decision, from the amplitudes that window_amps
+    gives at the input and the output pins (lists in the decisions' order)."""
     gains = []
-    for d in decisions:
-        t1 = d["t_ps"] * 1e-12 - Q_GAIN_END_CLK * t_clk
-        t0 = t1 - Q_GAIN_PERIODS * t_clk
-        if t0 < t[0] or t1 > t[-1]:
-            raise MeasureError(f"search {d['search']} decision {d['index']}: its window {t0:.3e} ... {t1:.3e} s "
-                               "is not in the waveform")
-        a_in = abs(phasor(t, vin, F_TONE, t0, t1))
-        a_out = abs(phasor(t, vout, F_TONE, t0, t1))
-        if a_in <= 0:
+    for d, ai, ao in zip(decisions, a_in, a_out):
+        if ai <= 0:
             raise MeasureError(f"search {d['search']} decision {d['index']}: no input tone")
-        gains.append(db(a_out / a_in))
+        gains.append(db(ao / ai))
     return gains
 
 
@@ -209,24 +223,6 @@ def pass_level(gains, kept):
     high = min(taken) if taken else None
     level = None if low is None or high is None else (low + high) / 2.0
     return low, high, level
-
-
-def window_means(t, v, decisions, t_clk=T_CLK):
-    """Mean of v over the same periods as decision_gains (before each decision's vote)."""
-    out = []
-    for d in decisions:
-        t1 = d["t_ps"] * 1e-12 - Q_GAIN_END_CLK * t_clk
-        out.append(mean_over(t, v, t1 - Q_GAIN_PERIODS * t_clk, t1))
-    return out
-
-
-def window_amps(t, v, decisions, t_clk=T_CLK):
-    """Peak amplitude of v at the tone over the same periods as decision_gains."""
-    out = []
-    for d in decisions:
-        t1 = d["t_ps"] * 1e-12 - Q_GAIN_END_CLK * t_clk
-        out.append(abs(phasor(t, v, F_TONE, t1 - Q_GAIN_PERIODS * t_clk, t1)))
-    return out
 
 
 def slope(x, y):
@@ -471,7 +467,9 @@ def main():
     level_lines.append(f"# comp_am's auto-zero: pdb - pda = {d_az * 1e3:+.2f} mV over its last {Q_GAIN_PERIODS} periods")
     for k, search in enumerate(("q0", "q1")):
         kept = [d["kept"] for d in dec[search]]
-        gains = decision_gains(t, vip - vin, vop - von, dec[search])
+        amps_in = window_amps(t, vip - vin, dec[search])
+        amps = window_amps(t, vop - von, dec[search])
+        gains = decision_gains(amps_in, amps, dec[search])
         low, high, level = pass_level(gains, kept)
         levels.append(level)
         diffs = [x * 1e3 for x in window_means(td, pdb - pda, dec[search])]
@@ -486,11 +484,11 @@ def main():
                            f"{fmt(thigh, '+.2f')} mV")
         # the output's detector (b unswapped, a swapped): its level against the output's amplitude
         out_det = pda if k == 1 else pdb
-        amps = [a * 1e3 for a in window_amps(t, vop - von, dec[search])]
+        amps_mv = [a * 1e3 for a in amps]
         lvl = [x * 1e3 for x in window_means(td, out_det, dec[search])]
         level_lines.append(f"# Q pass {k + 1}: detector {'a' if k == 1 else 'b'} on the output: "
-                           f"{slope(amps, lvl):.2f} mV per mV of the pins' amplitude over its trials "
-                           f"({min(amps):.2f} to {max(amps):.2f} mV peak)")
+                           f"{slope(amps_mv, lvl):.2f} mV per mV of the pins' amplitude over its trials "
+                           f"({min(amps_mv):.2f} to {max(amps_mv):.2f} mV peak)")
 
     run_deck(c.dir, "trim_settle", settle_deck(c, fcode, fh, qcode))
     settled = read_raw_last(c.dir / "settle.raw")

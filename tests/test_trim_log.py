@@ -135,19 +135,19 @@ def test_pass_level_one_side_and_contradiction():
 
 def test_decision_gains_known_answer_and_window():
     import numpy as np
-    from trim_bench import F_TONE, T_CLK, decision_gains
+    from trim_bench import F_TONE, T_CLK, decision_gains, window_amps
     t = np.linspace(0, 20e-6, 40001)
     vin = 8e-3 * np.sin(2 * np.pi * F_TONE * t)
     # output twice the input up to 10 us, then half of it
     vout = np.where(t < 10e-6, 2.0, 0.5) * vin
     ds = [{"search": "q0", "index": 0, "t_ps": round((9e-6 + 2 * T_CLK) * 1e12)},
           {"search": "q0", "index": 1, "t_ps": round((19e-6 + 2 * T_CLK) * 1e12)}]
-    g = decision_gains(t, vin, vout, ds)
+    g = decision_gains(window_amps(t, vin, ds), window_amps(t, vout, ds), ds)
     assert g[0] == pytest.approx(6.0206, abs=1e-3)
     assert g[1] == pytest.approx(-6.0206, abs=1e-3)
     late = [{"search": "q1", "index": 0, "t_ps": round(30e-6 * 1e12)}]
     with pytest.raises(MeasureError):
-        decision_gains(t, vin, vout, late)
+        window_amps(t, vin, late)
 
 
 def test_trip_bracket_and_slope():
