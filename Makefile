@@ -3,20 +3,29 @@
 PYTHON ?= python3
 BUILD  := build
 
-.PHONY: setup build rtl test trim trim-fine signoff sim-% blocks headroom tails noise-fsearch f0-budget crossings crossings-blocks mismatch mismatch-corners clean
+.PHONY: layout setup build rtl test trim trim-fine signoff sim-% blocks headroom tails noise-fsearch f0-budget crossings crossings-blocks mismatch mismatch-corners clean
 
 setup:
 	$(PYTHON) -m pip install -q -r requirements.txt
 
 # everything built from source: the controller for d_cosim (the benches compile their own copy
 # with their window parameters; this checks that the sources compile)
-build: rtl
+build: rtl layout
 
 rtl: $(BUILD)/ctrl_vvp
 
 $(BUILD)/ctrl_vvp: rtl/ctrl.sv rtl/ctrl_cosim.sv
 	mkdir -p $(BUILD)
 	iverilog -g2012 -s ctrl_cosim -o $@ rtl/ctrl.sv rtl/ctrl_cosim.sv
+
+# the drawn resonator: build/gds/resonator.gds (not committed) and doc/resonator_layout.png
+# (committed), from layout/resonator.py and the kit's PCells
+KLAYOUT_ENV := PYTHONDONTWRITEBYTECODE=1 TMPDIR=$(abspath $(BUILD))/klayout_tmp KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+layout: $(BUILD)/gds/resonator.gds
+
+$(BUILD)/gds/resonator.gds: layout/resonator.py netlist/resonator.spice netlist/ota_gyr.spice netlist/ota_term.spice
+	mkdir -p $(BUILD)/klayout_tmp $(BUILD)/gds
+	$(KLAYOUT_ENV) klayout -zz -r layout/resonator.py
 
 # the project's own tests (measurement code)
 test: setup

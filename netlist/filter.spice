@@ -34,4 +34,15 @@ Cw_b1p b1p vss 4f
 Cw_b1n b1n vss 4f
 Cw_b2p b2p vss 4f
 Cw_b2n b2n vss 4f
+* gm_in, gT1 and gT2 (ota_term, not drawn): their own nets' estimated loads, which ota_term
+* carries no longer (it is drawn inside the resonator as gQ): 2 fF more on each of their output
+* nodes (a1, a2), 1 fF on their bias lines. Their inner nodes (fold, tail, reference: 1 fF
+* each before) are left unloaded.
+Cw_g_a1p a1p vss 4f
+Cw_g_a1n a1n vss 4f
+Cw_g_a2p a2p vss 2f
+Cw_g_a2n a2n vss 2f
+Cw_iin iin vss 1f
+Cw_it1 it1 vss 1f
+Cw_it2 it2 vss 1f
 .ends filter

@@ -99,13 +99,6 @@ XMP_CX cmx cmx vdd vdd sg13_lv_pmos w=0.5u l=0.5u ng=1 as=1.7e-13 ad=1.7e-13 ps=
 * which the resonator's floating MIMs allow for
 XCMp outp vss cap_cmim w=10u l=10u
 XCMn outn vss cap_cmim w=10u l=10u
-* estimated wire loads
-Cw_fp fp vss 2f
-Cw_fn fn vss 2f
-Cw_tail tail vss 1f
-Cw_ib ib vss 2f
-Cw_outp outp vss 3f
-Cw_outn outn vss 3f
-Cw_cmo cmo vss 1f
-Cw_cmd cmd vss 1f
+* drawn only inside the resonator (layout/resonator.py): its wiring comes with the extracted
+* resonator, so no estimated wire loads here
 .ends ota_gyr

@@ -74,12 +74,6 @@ XMP_NB vnc vpc vdd vdd sg13_lv_pmos w=0.3u l=40u ng=1 as=1.02e-13 ad=1.02e-13 ps
 XMN_NA vnc vnc nz vss sg13_lv_nmos w=0.5u l=1u ng=1 as=1.7e-13 ad=1.7e-13 ps=1.68e-06 pd=1.68e-06
 * dense diode: sink VDS = VGS(MN_O) + about 50 mV
 XMN_NB nz nz vss vss sg13_lv_nmos w=0.5u l=32u ng=1 as=1.7e-13 ad=1.7e-13 ps=1.68e-06 pd=1.68e-06
-* estimated wire loads
-Cw_fp fp vss 1f
-Cw_fn fn vss 1f
-Cw_tail tail vss 1f
-Cw_ib ib vss 1f
-Cw_outp outp vss 2f
-Cw_outn outn vss 2f
-Cw_vpr vpr vss 1f
+* no estimated wire loads here: as gQ it is drawn inside the resonator (layout/resonator.py);
+* as gm_in, gT1 and gT2 the filter carries their wire loads on its nets
 .ends ota_term

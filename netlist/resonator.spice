@@ -18,15 +18,19 @@ XgQ bp bn bn bp ibq ibo vcm vdd vss ota_term
 * C = Gm/w0 = 1.342 pF total at the nominal code (Gm 16.6 uS at 2.40 uA, tt, scaled to the
 * bias block's nominal I_F of 2.438 uA). Differential loads on A besides the MIM: gyr2 output
 * 84 fF (its two 152 fF common-mode MIMs in series, 76, and drains), gyr1 input 12.5, gT out
-* and in 6.6, gm_in out 3.2, comp_ph or obuf input 9.2, wiring 6.5: 122 fF.
-* C_A MIM: 1.220 pF (1.5 fF/um2 plus 40 aF/um of edge)
-XCa ap an cap_cmim w=28.47u l=28.47u
-* on B: gyr1 output 84 fF, gyr2 input 12.5, gQ out and in 6.6, wiring 6, Cc/2 95: 205 fF.
-* C_B MIM: 1.137 pF
-XCb bp bn cap_cmim w=27.48u l=27.48u
-* estimated wire loads: each node runs about 150 um across the cell on Metal2/3
-Cw_ap ap vss 8f
-Cw_an an vss 8f
-Cw_bp bp vss 8f
-Cw_bn bn vss 8f
+* and in 6.6, gm_in out 3.2, comp_ph or obuf input 9.2: 115.5 fF; the drawn wiring (extracted,
+* layout/resonator.py, C-only): 52.7 fF from ap to an and 58.1 / 58.9 fF to vss, 81.9 fF
+* differential (the schematic's estimate was 6.5 fF): 197 fF besides the MIM.
+* C_A MIM: 1.143 pF (1.5 fF/um2 plus 40 aF/um of edge), drawn as two equal halves in antiparallel
+* (top plate on ap, then on an) so that ap and an see the same plate-to-substrate capacitance
+XCa1 ap an cap_cmim w=19.47u l=19.47u
+* C_A's second half, plates reversed
+XCa2 an ap cap_cmim w=19.47u l=19.47u
+* on B: gyr1 output 84 fF, gyr2 input 12.5, gQ out and in 6.6, Cc/2 95: 199 fF; drawn wiring
+* 55.2 fF from bp to bn and 67.7 / 56.9 fF to vss, 86.1 fF differential (estimate 6): 285 fF.
+* C_B MIM: 1.056 pF, two halves in antiparallel as C_A
+XCb1 bp bn cap_cmim w=18.71u l=18.71u
+* C_B's second half, plates reversed
+XCb2 bn bp cap_cmim w=18.71u l=18.71u
+* drawn: layout/resonator.py; its wiring is in the extracted netlist, so no estimated wire loads here
 .ends resonator
