@@ -57,6 +57,10 @@ FINE_CLK = 6
 CODES = ["fc5", "fc4", "fc3", "fc2", "fc1", "fc0", "fh", "qc5", "qc4", "qc3", "qc2", "qc1", "qc0"]
 # the two peak detectors' outputs (comp_am's inputs: pdb on its + input)
 DETECTORS = ["v(xdut.xcore.pda)", "v(xdut.xcore.pdb)"]
+# the filter's nodes in the trim transient (Xcore is cantrim_core), p then n of each: their DC in use
+USE_NODES = {"a1": "xdut.xcore.a1", "b1": "xdut.xcore.xflt.b1", "a2": "xdut.xcore.xflt.a2",
+             "b2": "xdut.xcore.xflt.b2"}
+NODE_VECTORS = [f"v({path}{side})" for path in USE_NODES.values() for side in "pn"]
 
 
 def controller_codes(log):
@@ -196,6 +200,12 @@ def window_amps(t, v, decisions, t_clk=T_CLK):
 def window_means(t, v, decisions, t_clk=T_CLK):
     """Mean of v over each decision's vote_window."""
     return [mean_over(t, v, *vote_window(t, d, t_clk)) for d in decisions]
+
+
+def dc_differentials(t, pairs, t0, t1):
+    """{name: mean of p - n over [t0, t1], in mV} for pairs {name: (p, n)} of waveforms on the
+    time points t: a differential node's DC in use (the tone's whole periods average out)."""
+    return {name: mean_over(t, p - n, t0, t1) * 1e3 for name, (p, n) in pairs.items()}
 
 
 def decision_gains(a_in, a_out, decisions):
@@ -338,13 +348,14 @@ Rtrim trims trim 1k
 Xdut vdd 0 ibias inp inn outp outn vcm clk rst_n trim {pins} done sdo cantrim
 * steps of 2.8 ns or less at the end of each frequency decision (see scripts/trim_bench.py)
 {step_holder()}
-.save v(inp) v(inn) v(outp) v(outn) v(done) i(Vdd) {' '.join('v(xdut.' + n + ')' for n in CODES)} {' '.join(DETECTORS)}
+.save v(inp) v(inn) v(outp) v(outn) v(done) i(Vdd) {' '.join('v(xdut.' + n + ')' for n in CODES)} {' '.join(DETECTORS)} {' '.join(NODE_VECTORS)}
 .control
 {OPTRAN}
 tran 5n {t_stop} 0 {MAXSTEP}
 wrdata tran_sig.txt v(inp) v(inn) v(outp) v(outn) i(Vdd) v(done)
 wrdata tran_codes.txt {' '.join('v(xdut.' + n + ')' for n in CODES)}
 wrdata tran_det.txt {' '.join(DETECTORS)}
+wrdata tran_nodes.txt {' '.join(NODE_VECTORS)}
 .endc
 .end
 """
@@ -447,6 +458,11 @@ def main():
     t_q = T_TRIM_ON + (1 + WINDOWS["WARM"] + 7 * WINDOWS["FBIT"] + WINDOWS["RING"] + WINDOWS["SETTLE"]) * T_CLK
     idd_q = -mean_over(t, idd, t_q, t_done)
     idd = -mean_over(t, idd, t0, t_end)
+    # DC in use: the output pins' and each filter node's p - n over the use window
+    out_offset = dc_differentials(t, {"out": (vop, von)}, t0, t_end)["out"]
+    tn, node_waves = read_wrdata(c.dir / "tran_nodes.txt", len(NODE_VECTORS))
+    node_dc = dc_differentials(tn, {name: (node_waves[2 * k], node_waves[2 * k + 1])
+                                    for k, name in enumerate(USE_NODES)}, t0, t_end)
     last = [lv[-1] for lv in code_levels]
     fcode = logic_word(last[0:6], c.vdd)
     fh = logic_word(last[6:7], c.vdd)
@@ -509,6 +525,9 @@ def main():
     print(f"idd_ua = {idd * 1e6:.3f}")
     print(f"idd_fsearch_ua = {idd_f * 1e6:.2f}")
     print(f"idd_qsearch_ua = {idd_q * 1e6:.2f}")
+    print(f"out_offset_mv = {out_offset:.3f}")
+    for name, v in node_dc.items():
+        print(f"dc_{name}_mv = {v:.3f}")
     print(f"f0_mhz = {bp['f0_hz'] / 1e6:.5f}")
     print(f"bw_khz = {bp['bw_hz'] / 1e3:.2f}")
     print(f"gain_db = {bp['gain_db']:.3f}")

@@ -162,3 +162,18 @@ def test_trip_bracket_and_slope():
     assert slope([3.0, 1.0], [1.0, 5.0]) == pytest.approx(-2.0)
     with pytest.raises(MeasureError):
         slope([1.0, 1.0], [2.0, 3.0])
+
+
+def test_dc_differentials_known_answer_and_window():
+    import numpy as np
+    from trim_bench import F_TONE, dc_differentials
+    # uneven steps, as the simulator's: 40 whole tone periods with 3 mV and -1.5 mV of DC under
+    # an 8 mV tone on p and n
+    t = np.sort(np.concatenate([np.linspace(0, 20e-6, 20001), np.linspace(0, 20e-6, 733)[1:-1] + 3e-9]))
+    tone = 4e-3 * np.sin(2 * np.pi * F_TONE * t)
+    p, n = 0.55 + 3e-3 + tone, 0.55 - 1.5e-3 - tone
+    dc = dc_differentials(t, {"a2": (p, n), "b2": (n, p)}, 0.0, 20e-6)
+    assert dc["a2"] == pytest.approx(4.5, abs=1e-3)
+    assert dc["b2"] == pytest.approx(-4.5, abs=1e-3)
+    with pytest.raises(MeasureError):
+        dc_differentials(t, {"a2": (p, n)}, 10e-6, 30e-6)

@@ -6,10 +6,12 @@
 * For a gyrator resonator V_B/V_A = Gm1/(jw C_B) at the peak, w0^2 = Gm1 Gm2/(C_A C_B), so
 * |V_B|/|V_A| = sqrt(Gm1 C_A / (Gm2 C_B)): the two gyrators' tails are one current and their
 * capacitors one kind of MIM, so the figure follows the ratio C_A/C_B, not the process corner.
-* Limit (the row node_balance, signoff/resonator.toml): -0.1 ... +0.1 dB. Schematic figures of
+* Limit (the row node_balance, signoff/resonator.toml): -0.1 ... +0.1 dB. Extracted (the drawn
+* resonator, signoff run signoff/resonator.toml): +0.001 dB at tt. Schematic figures of
 * this deck (signoff sim --schematic): +0.008 dB (tt), +0.005 dB (ss_cold), +0.014 dB (ff_hot):
 * a spread of 0.009 dB over the corners while the peak moves from 2.02 to 2.39 MHz. With C_B's
-* MIM drawn 10 % short (both halves, l 18.90 -> 17.01 um, in a copy of the netlist) it reads
+* MIM drawn 10 % short (both halves, l 18.90 -> 17.01 um then, 18.71 um now, in a copy of the
+* netlist) it reads
 * +0.390 / +0.386 / +0.393 dB; with one half short +0.194 / +0.191 / +0.198 dB; C_A's MIM 10 %
 * short reads -0.398 / -0.407 / -0.393 dB. The limit lies half way between the correct circuit
 * and one half of C_B short: 0.09 dB of room (2 % of C_A/C_B, about 25 fF on one node of

@@ -41,9 +41,37 @@ is two preamps, the second AC-coupled to the first (so the first's offset is sto
 cannot hold the rectifier to one side), a full-wave follower rectifier and two RC sections. The controller
 (rtl/ctrl.sv) runs in ngspice through d_cosim.
 
-## Results
+## The drawn resonator
 
-The figures below are **schematic** (nothing is drawn or extracted yet) and come from the
+![resonator layout](doc/resonator_layout.png)
+
+The resonator (two ota_gyr, gQ, C_A and C_B) is drawn by layout/resonator.py with the kit's
+PCells (`make layout`: build/gds/resonator.gds, not committed, and the picture above): gyr1 on the
+left, gQ in the middle, gyr2 its mirror image on the right; each input pair split A B B A with
+dummies at the ends; the self-cascode units of the tails and sinks interleaved, upper and lower
+devices in rows of their own, with a dummy at each end; C_A and C_B each two MIM halves in
+antiparallel above the rows, the transconductors' common-mode MIMs beside them; every net on its
+own Metal3 track, Metal4 spines between channels, the filter nodes' tracks between vss shields
+and the fold nodes' next to their rows. 390 x 161 um. `signoff run signoff/resonator.toml`
+checks it: zero DRC errors in the kit's deck, LVS match, C-only extraction, and its own row
+node_balance (|V_B|/|V_A| at the resonator's peak, which a C_B drawn 10 % short moves +0.39 dB:
++0.003 to +0.008 dB at the three corners, limit +/-0.1 dB) and the planted fault mim_short
+(C_B's MIM 10 % short, caught by LVS): SIGNOFF PASS. Every bench of signoff/cantrim.toml
+simulates the extracted resonator (the other blocks are schematic); the planted fault
+gq_negative (gQ wired as a negative conductance, redrawn from the patched schematic) is caught
+by filter_stable (the stable deck at tt: the Q-code-63 case grows, -2.37 dB, against at least 6).
+
+The trim at tt with the extracted resonator (signoff sim signoff/cantrim.toml trim --corner tt,
+commit 8e1c7ff; extracted resonator, other blocks schematic): codes 25, 1, 34 (both Q passes 34),
+f0 2.0022 MHz, bw 200.12 kHz, gain +0.102 dB, att_1m2 / att_3m0 36.79 / 40.38 dB, noise 379.9
+uVrms, idd 55.96 uA, op_dev 0.01 mV, tran_vs_ac +0.011 dB, q_bias -0.078 dB, code_margin 25.5,
+output offset 0.005 mV: every row met. The Q code rose from 23 to 34: the drawn fold nodes' wiring
+adds excess phase (doc/failures.md, design review LY-1). The drawing's wiring across A and B (82
+and 86 fF) is taken off C_A's and C_B's MIMs so that each node keeps the plan's capacitance.
+
+## Results (schematic)
+
+The figures below are **schematic** (before the resonator was drawn) and come from the
 sign-off run of `.ci/run` in a fresh clone of commit d575667 (2026-12-23, alone on the machine,
 8 cores), unless a line names another run. That run's verdict was SIGNOFF FAIL for one reason
 only: op_unique's 0.01 mV, which the sign-off took for a figure without its unit prefix; the next
@@ -161,7 +189,9 @@ sign-off: `signoff run signoff/cantrim.toml` runs every bench at the three corne
 ss, 1.08 V, -40 C; ff, 1.32 V, 85 C) and holds each figure to the locked limits in
 signoff/cantrim.limits.toml. Its last line is the verdict; only SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that everything that failed is listed in signoff/pending, the one list of
-what is not met or not built yet, which CI prints.
+what is not met or not built yet, which CI prints. CI (`.ci/run`) also runs `signoff run
+signoff/resonator.toml`, the drawn resonator's DRC, LVS, extraction, row and fault; `make build`
+draws it first.
 
 ## Layout of the repository
 
@@ -171,6 +201,7 @@ what is not met or not built yet, which CI prints.
 | rtl/ | the trim controller (ctrl.sv) and its d_cosim wrapper |
 | benches/ | plain ngspice decks: loops, stable, cmstate, startup; benches/blocks/ holds each block's own benches and blocks.toml, their configuration with the crossing corners (outside the sign-off) |
 | scripts/ | the command benches (trim, tempco, f0_budget, noise_fsearch), their measurements, the start-up post-processing and the record generators (record_runs, headroom_table) |
-| tests/ | tests of the measurement code and generators; tests/cases/ holds the inputs the project wrote |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| layout/ | resonator.py: the drawn resonator (make layout) |
+| tests/ | tests of the measurement code and generators; tests/cases/ holds the inputs the project wrote; tests/faults/ the planted faults' patches |
+| signoff/ | the sign-off configurations (cantrim.toml, the whole IP; resonator.toml, the drawn resonator), the locked limits and the pending list |
 | doc/ | interfaces.md (ports, levels, currents), headroom.md, f0_budget.md, design_review.rst, failures.md |

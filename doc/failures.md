@@ -425,3 +425,55 @@ schematic simulation unless a line says otherwise.
   the settling run the figure fell to a hundredth of a mV, and the sign-off reads a figure 500
   times under its bar as one printed without its unit's prefix. Fix: the trim bench declares
   op_dev_mv as printed (signoff/cantrim.toml, as_printed), the sign-off's way to say so.
+
+## The drawn resonator (fifth cut)
+
+Figures from the extracted resonator (layout/resonator.py, C-only extraction, `signoff extract
+signoff/resonator.toml`) in benches/resonator/balance.sp at tt, Q code 32, unless a line says
+otherwise. The resonator's negative conductance is read from the peak transimpedance there:
+G_neg = 1.20 uS (the bench's damping) + gQ (0.64 uS at code 32) - 1/Z_peak.
+
+- **The drawn resonator's negative conductance 0.84 uS against the schematic's 0.31 uS**
+  (peak transimpedance 996 against 654 kOhm): about 26 Q codes more at tt, which would have put
+  the Q codes near the top of their range. Cause: the gyrators' fold nodes (pair drains, top
+  sources, PMOS cascode sources), whose pole sets most of each gyrator's excess phase, carried 43
+  to 51 fF of wiring each against the schematic's 2 fF. Found by deleting the extracted
+  capacitances of one group of nets at a time from the extracted netlist: without the fold
+  nodes' wiring the drawn resonator read 0.30 uS; without the cascode sources', the tails', the
+  filter nodes' or the bias lines' it hardly moved. The fold nodes' 24 fF to vdd came from the 14
+  top-source units' drain straps and tracks: the units sat in a row 4 um tall (the PMOS
+  cascodes' height), so each drain strap ran beside its supply straps, and the fold node's
+  Metal3 ran 128 um over three channels, 95 um of it 0.32 um from a vdd shield. Fix (in
+  layout/resonator.py): the top sources in a row of their own (0.5 um), the PMOS cascodes in the
+  long-device row, the input pairs and NMOS cascodes placed under their top sources, the fold
+  nodes' tracks next to their rows with a free track beside each, spines at 1.2 um pitch: 19.7
+  to 24.4 fF a fold node, 0.61 uS (817 kOhm), about 12 Q codes over the schematic at tt.
+- **A to B coupling of 13 fF** (ap to bn, against 1.9 fF from an to bp) in the first drawing:
+  the MIM channel's tracks of ap and bn lay side by side for 69 um. A net capacitance from A to
+  B is a phase error of the gyrators, which the Q trim must take up, and an uneven one is also
+  a p/n imbalance. Fix: in every channel the filter nodes take the last tracks in the order vss,
+  ap, an, vss, bn, bp, vss, and the A and B spines stand 6 um apart: 1.0 fF (ap-bp plus an-bn)
+  against 2.8 fF (ap-bn plus an-bp).
+- **C_B's top plate unconnected at 18.71 um** (LVS: bp and bn each lacked a MIM top plate; DRC
+  TM1.b). Cause: the kit's cmim PCell draws its TopMetal1 from 0 to 0.535 um inside the plate's
+  edge, as its Vmim array fits the size; the strip that reaches the plate ran 0.5 um in, which
+  met the TopMetal1 at 19.47 um but not at 18.71 um. Fix: the strip runs 1.2 um into the plate.
+- **The drawn wiring adds 82 fF (A) and 86 fF (B) across the filter nodes** against the
+  schematic's estimated 6.5 and 6 fF (52.7 fF from ap to an, 58 fF a side to vss): the node
+  capacitances would have been 5.6 and 6.0 % over the plan's 1.342 pF, lowering the bandwidth's
+  coupling ratio by as much. Fix: C_A's and C_B's MIMs cut by the difference (1.220 -> 1.143 pF,
+  1.137 -> 1.056 pF, netlist/resonator.spice), so each node's total is the plan's again.
+- **tt mismatch sample 1 at -12.5 mV of output offset** (the earlier circuit, commit 89d09c9:
+  its bandwidth missed at 221.8 kHz, Q code 11). On the circuit of commit 074661b the same sample
+  reads -1.45 mV (trim bench, use window; offset_use, tone off, -1.42 mV; schematic) and trims to
+  201.6 kHz. Cause of the offsets that remain: at DC each filter node's voltage is the input
+  offset of the gyrator that drives it (3.84 mV sigma: the 12/0.3 um pair 2.76 mV, the 14 top
+  source units 2.53, the sinks 0.47) plus the other cells' offset currents over Gm (0.5 to 1.2
+  mV); the output is A2's voltage plus obuf's own offset (4.95 mV sigma), which is two thirds of
+  its variance. No single node or device dominates in the five samples (largest: B1 +8.18 mV in
+  sample 3, gyr2's pair; B2 +8.10 mV in sample 2, its top sources). The plan holds no offset
+  budget, so no fix was built; the fix that would lie in obuf (its pairs and top sources at four
+  times the area: about 4.2 mV sigma at the output, an estimate) is written in
+  doc/design_review.rst (OF-2). With the drawn resonator each sample is a new draw (its MIMs
+  are two halves, each with its own draw), so the sign-off's five samples now differ from
+  doc/mismatch.md's.
