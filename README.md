@@ -69,6 +69,31 @@ output offset 0.005 mV: every row met. The Q code rose from 23 to 34: the drawn 
 adds excess phase (doc/failures.md, design review LY-1). The drawing's wiring across A and B (82
 and 86 fF) is taken off C_A's and C_B's MIMs so that each node keeps the plan's capacitance.
 
+The sign-off run of `.ci/run` in a fresh clone of commit 9efe657 (8 cores, empty HOME; extracted
+resonator, other blocks schematic), read from its run folder while its last benches ran (the
+stable deck's last cases and the fault check had not ended when this was written):
+
+| row (limit) | tt | ff_hot | ss_cold |
+|---|---|---|---|
+| codes: f code, fh, Q code | 26, 0, 34 | 11, 1, 29 | 37, 1, 36 |
+| code_margin (>= 2 LSB) | 26.0 | 11.5 | 26.0 |
+| function: tone gain in use (+/-1.5 dB) | +0.110 dB | +0.102 dB | +0.115 dB |
+| f0 (1.98 ... 2.02 MHz) | 2.0091 MHz | 2.0038 MHz | 2.0122 MHz |
+| bw, extracted (180 ... 220 kHz) | 200.72 kHz | 198.22 kHz | 202.60 kHz |
+| gain at centre (+/-1.5 dB) | +0.097 dB | +0.019 dB | +0.128 dB |
+| att_1m2 / att_3m0 (>= 30 dB) | 36.88 / 40.19 dB | 36.80 / 40.33 dB | 36.94 / 40.09 dB |
+| noise, extracted (<= 800 uVrms) | 378.0 uVrms | 430.2 uVrms | 315.5 uVrms |
+| idd (<= 80 uA at tt) | 56.11 uA | 65.76 uA | 44.94 uA |
+| op_dev / tran_vs_ac / q_bias | 0.00 mV / +0.009 / -0.078 dB | 0.00 mV / +0.082 / +0.001 dB | 0.00 mV / -0.021 / -0.079 dB |
+| output offset in use (printed) | +0.005 mV | +0.006 mV | +0.006 mV |
+
+The five tt mismatch samples (new draws on the drawn resonator): bw_mismatch 200.12 to 201.55 kHz
+(sample 1: 200.82 kHz), Q codes 31 to 35, gain_mismatch +0.066 to +0.127 dB, q_bias -0.114 to
+0.000 dB, centres 1.9997 to 2.0133 MHz, output offset -8.36 to +10.77 mV. loops_pm 50.8 deg worst
+(ff_hot; 56.3 on the schematic: the CMFB nets' drawn wiring, design review LY-6), startup 11.8 to
+17.3 us, cm_state 1.8 to 10.8 mV (samples 5.1 to 11.7 mV), f0_tempco 1.538 % at tt, filter_stable
+12.7 to 40.4 dB in the cases ended.
+
 ## Results (schematic)
 
 The figures below are **schematic** (before the resonator was drawn) and come from the
