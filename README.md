@@ -170,7 +170,12 @@ mismatch at ss_cold and ff_hot and at the crossings is not rerun on these netlis
 load changes between use and the Q search (pins_load); ota_gyr's DC gain at two crossings. The
 layout, the model, the logic bench, the flow and the planted faults are not built yet.
 
-Time: `.ci/run` in a fresh clone of commit d575667 (empty HOME, ../shared beside it), alone on the
+Time with the extracted resonator: `.ci/run` in a fresh clone of commit 9efe657 (8 cores, alone on
+the machine): the resonator's sign-off about 1 minute (SIGNOFF PASS), the cantrim spec group
+6,467 s (108 min, OPEN: only the model, logic and flow rows); its fault check had not ended
+when this was written (signoff/pending, ci_time).
+
+Time before the drawn resonator: `.ci/run` in a fresh clone of commit d575667 (empty HOME, ../shared beside it), alone on the
 machine with 8 cores, took 2,932 s (48.9 min; the spec group 2,928 s), over the 30 minutes aimed
 at (signoff/pending, ci_time; 2,527 s on ba8b47a). Its tail is the stable deck at its tighter
 tolerances (reltol 5e-7: 20 minutes and more at ss_cold and tt when it runs beside the trim
