@@ -476,6 +476,18 @@ def build():
     def track_y(c, n):
         return c.y0 + 0.6 + c.tracks[n][0] * TRACK_P + TRACK_W / 2
 
+    def strap(x, y, c, net):
+        """Metal2 from a Via1 or via stack at (x, y) to net's track in channel c, with its Via2."""
+        ty = track_y(c, net)
+        end = 0.15 if ty > y else -0.15
+        dr.box("Metal2", x - WIRE / 2, y - end, x + WIRE / 2, ty + end)
+        dr.sq("Via2", x, ty, VIA)
+
+    def stack_to_m2(x, y):
+        """Vias from Metal5 down to Metal2 at (x, y), each with its pads."""
+        for cut, lo, hi in (("Via4", "Metal4", "Metal5"), ("Via3", "Metal3", "Metal4"), ("Via2", "Metal2", "Metal3")):
+            dr.via(cut, lo, hi, x, y)
+
     # ---- devices and their straps
     for p in placed:
         yb = p["y"]
@@ -490,9 +502,7 @@ def build():
                 tap = dr.pcell("ptap1" if kind == "nmos" else "ntap1", w="1u", l="1u")
                 dr.place(tap, x, yb)
                 dr.sq("Via1", x + 0.5, yb + 0.5, VIA)
-                ty = track_y(p["sch"], rail)
-                dr.box("Metal2", x + 0.5 - WIRE / 2, yb + 0.5 - 0.15, x + 0.5 + WIRE / 2, ty + 0.15)
-                dr.sq("Via2", x + 0.5, ty, VIA)
+                strap(x + 0.5, yb + 0.5, p["sch"], rail)
                 continue
             dev = dr.pcell(kind, w=fmt(u.w), l=fmt(u.l), ng="1")
             dr.place(dev, x, yb)
@@ -501,17 +511,13 @@ def build():
                 dr.box("Metal1", xc - 0.18, yb + u.w - 0.1, xc + 0.18, yb + u.w + 0.46)
                 vy = yb + u.w + 0.23
                 dr.sq("Via1", xc, vy, VIA)
-                ty = track_y(p["sch"], net)
-                dr.box("Metal2", xc - WIRE / 2, vy - 0.15, xc + WIRE / 2, ty + 0.15)
-                dr.sq("Via2", xc, ty, VIA)
+                strap(xc, vy, p["sch"], net)
             gc = x + 0.34 + u.l / 2
             if u.l > LONG:
                 tap = dr.pcell("ptap1" if kind == "nmos" else "ntap1", w="1u", l="1u")
                 dr.place(tap, gc - 0.5, yb + u.w + 0.5)
                 dr.sq("Via1", gc, yb + u.w + 1.0, VIA)
-                ty = track_y(p["sch"], rail)
-                dr.box("Metal2", gc - WIRE / 2, yb + u.w + 0.85, gc + WIRE / 2, ty + 0.15)
-                dr.sq("Via2", gc, ty, VIA)
+                strap(gc, yb + u.w + 1.0, p["sch"], rail)
             if kind == "pmos" and prev is not None:
                 # one pSD over neighbouring fingers (their own pSD would leave a 0.14 um notch)
                 dr.box("pSD", prev, yb - 0.3, x + 0.5, yb + min(u.w, prev_w) + 0.3)
@@ -520,9 +526,7 @@ def build():
             dr.sq("Cont", gc, yb - 0.72, 0.16)
             dr.box("Metal1", gc - 0.18, yb - 0.9, gc + 0.18, yb - 0.54)
             dr.sq("Via1", gc, yb - 0.72, VIA)
-            ty = track_y(p["gch"], u.g)
-            dr.box("Metal2", gc - WIRE / 2, ty - 0.15, gc + WIRE / 2, yb - 0.72 + 0.15)
-            dr.sq("Via2", gc, ty, VIA)
+            strap(gc, yb - 0.72, p["gch"], u.g)
         if kind == "pmos":
             dr.box("NWell", x_lo - 0.6, yb - 0.6, x_hi + 0.6, yb + p["top"] + 0.6)
 
@@ -538,19 +542,13 @@ def build():
         dr.box("Metal5", xt - 0.6, mim_y - 3.0, xt + 0.6, mim_y - 1.8)
         dr.sq("TopVia1", xt, mim_y - 2.4, 0.42)
         yt = mim_y - 2.4
-        for cut, lo, hi in (("Via4", "Metal4", "Metal5"), ("Via3", "Metal3", "Metal4"), ("Via2", "Metal2", "Metal3")):
-            dr.via(cut, lo, hi, xt, yt)
-        ty = track_y(mch, m["top"])
-        dr.box("Metal2", xt - WIRE / 2, ty - 0.15, xt + WIRE / 2, yt + 0.15)
-        dr.sq("Via2", xt, ty, VIA)
+        stack_to_m2(xt, yt)
+        strap(xt, yt, mch, m["top"])
         # bottom plate: Via4 in the Metal5 margin under the plate's right part
         xb = x0 + m["w"] - 0.8
         yb = mim_y - 0.3
-        for cut, lo, hi in (("Via4", "Metal4", "Metal5"), ("Via3", "Metal3", "Metal4"), ("Via2", "Metal2", "Metal3")):
-            dr.via(cut, lo, hi, xb, yb)
-        ty = track_y(mch, m["bot"])
-        dr.box("Metal2", xb - WIRE / 2, ty - 0.15, xb + WIRE / 2, yb + 0.15)
-        dr.sq("Via2", xb, ty, VIA)
+        stack_to_m2(xb, yb)
+        strap(xb, yb, mch, m["bot"])
 
     # ---- tracks, spines, labels
     span = {}
