@@ -477,3 +477,10 @@ G_neg = 1.20 uS (the bench's damping) + gQ (0.64 uS at code 32) - 1/Z_peak.
   doc/design_review.rst (OF-2). With the drawn resonator each sample is a new draw (its MIMs
   are two halves, each with its own draw), so the sign-off's five samples now differ from
   doc/mismatch.md's.
+- **The stable deck timed out at 30 minutes on the extracted resonator** (signoff sim stable at
+  tt beside four other runs: three of its four cases in 30 minutes; the gq_negative copy the
+  same). Cause: the extraction's coupling capacitances make each transient about 1.45 times
+  slower (8 us of the trim deck: 43 s against 30 s on the schematic resonator), on a deck that
+  runs at reltol 5e-7. Fix: the bench's time-out raised (75, then 150 minutes after the CI run
+  on 9efe657 took about 55 minutes at tt and ss_cold beside the trim runs); the deck itself is
+  not made cheaper (signoff/pending, ci_time).
