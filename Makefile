@@ -3,14 +3,14 @@
 PYTHON ?= python3
 BUILD  := build
 
-.PHONY: layout setup build rtl test trim trim-fine signoff sim-% blocks headroom tails noise-fsearch f0-budget crossings crossings-blocks mismatch mismatch-corners clean
+.PHONY: layout extract model logic flow datasheet setup build rtl test trim trim-fine signoff sim-% blocks headroom tails noise-fsearch f0-budget crossings crossings-blocks mismatch mismatch-corners clean
 
 setup:
 	$(PYTHON) -m pip install -q -r requirements.txt
 
 # everything built from source: the controller for d_cosim (the benches compile their own copy
 # with their window parameters; this checks that the sources compile)
-build: rtl layout
+build: rtl layout extract model
 
 rtl: $(BUILD)/ctrl_vvp
 
@@ -26,6 +26,38 @@ layout: $(BUILD)/gds/resonator.gds
 $(BUILD)/gds/resonator.gds: layout/resonator.py netlist/resonator.spice netlist/ota_gyr.spice netlist/ota_term.spice
 	mkdir -p $(BUILD)/klayout_tmp $(BUILD)/gds
 	$(KLAYOUT_ENV) klayout -zz -r layout/resonator.py
+
+# the netlist that signoff/cantrim.toml's benches simulate: Magic's C-only extraction of the drawn
+# resonator (signoff extract, build/extracted/resonator.spice) with its parallel fingers and units
+# merged into m= and its shorted dummies dropped (scripts/merge_devices.py); signoff matches it
+# against the schematic and Magic's capacitance before any bench runs
+extract: $(BUILD)/extracted/resonator_sim.spice
+
+$(BUILD)/extracted/resonator_sim.spice: $(BUILD)/gds/resonator.gds scripts/merge_devices.py
+	signoff extract signoff/resonator.toml resonator
+	$(PYTHON) scripts/merge_devices.py $(BUILD)/extracted/resonator.spice $@
+
+# the Verilog-A model of the filter path (the model bench compiles its own copy into its run folder)
+model: $(BUILD)/model/cantrim.osdi
+
+$(BUILD)/model/cantrim.osdi: model/cantrim.va
+	mkdir -p $(BUILD)/model
+	openvaf model/cantrim.va -o $@
+
+# the controller's logic bench and reset test in Icarus (build/logic)
+logic:
+	$(PYTHON) scripts/logic_bench.py
+
+# the controller through the kit's stock OpenROAD flow (build/flow): routing and antenna
+# violations, worst setup and hold slack at the slow and fast Liberty corners
+flow:
+	$(PYTHON) scripts/flow_bench.py
+
+# doc/datasheet.md and doc/plots/*.png from a whole sign-off run's outputs (build/signoff/cantrim,
+# left by `make signoff` or .ci/run); RUN names that run in every table and figure
+RUN ?= signoff run on commit $(shell git rev-parse --short HEAD)
+datasheet:
+	$(PYTHON) scripts/datasheet.py $(BUILD)/signoff/cantrim "$(RUN)"
 
 # the project's own tests (measurement code)
 test: setup

@@ -1084,3 +1084,85 @@ of commit 074661b whose netlists doc/mismatch.md was made on, so the samples are
      - moderate
      - Open (signoff/pending, end_asymmetry); the bandwidth is met in all ten recorded samples.
      - none yet
+
+The controller's status on bad input at the tester (fail flag and shift-out), reviewed before it
+was built. The proposal: a fail flag set when some frequency decision saw no toggle of cmp_ph's
+synchronisers (no tone) or a search railed, mid-scale codes on no tone, and the flag as a 14th
+sdo bit. A fresh reviewer read the specification, the plan, rtl/ctrl.sv and the proposal, and ran
+the controller in Icarus against a sine model of A1 of its own (outside the project):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - #
+     - finding
+     - severity
+     - disposition
+     - covered by
+   * - CF-1
+     - The no-toggle rule fires on a good tone: clk is locked to the tone, so each synchroniser
+       samples cmp_ph at one phase and sees a constant level (the co-simulation's toggle counts
+       are raw comparator edges, which the controller never sees).
+     - must fix
+     - Built instead: tone_ok = 1 when some f decision was decisive, the largest
+       abs(votes_f - FVOTE) over the seven at least FMARG (100 at FVOTE 300; 2 in the ngspice
+       trim's short windows).
+     - logic bench (fails = 0); trim_tone_ok row
+   * - CF-2
+     - In silicon noise toggles the synchronisers without a tone, and the codes land mid-range:
+       the proposal misses no tone, a tone 10x too weak and a 2.05 MHz tone.
+     - must fix
+     - The CF-1 rule catches them at the silicon windows (the logic bench's model: margins 11 to
+       26, 31 to 40 and 17 to 18 against 277 to 293 on a good tone). At the short windows they
+       cannot be told apart: printed, not counted (signoff/pending, fmarg_noise).
+     - logic bench at the silicon windows
+   * - CF-3
+     - The fallback 32/0/32 is not the design centre, erases what sdo would tell, and turns any
+       false flag into wrong codes.
+     - should fix
+     - No fallback: the codes are always the searches' results; the status alone says fail.
+     - logic bench
+   * - CF-4
+     - A pass sent as 0 reads like a line held low.
+     - must fix
+     - Two active-high status bits, tone_ok and range_ok, after the 13 code bits (15 in all): a
+       line held low reads fail, a line held high reads an impossible railed code.
+     - logic bench (sdo decoded bit by bit, stuck-low line); doc/ctrl_phases.md
+   * - CF-5
+     - The rail conditions are right; test each Q pass's own code, not the mean. Q code 0 at the
+       crossing x_fhigh will read range_ok = 0 on a good tone.
+     - note
+     - Built on the passes' own codes; the crossing noted in signoff/pending (q_range).
+     - logic bench
+   * - CF-6
+     - A tone locked to clk at the wrong frequency, or a slow beat, cannot be caught by any rule
+       here.
+     - note
+     - The datasheet's tester requirements: tone and clk from one reference, phase-locked, clk
+       duty 50 +/- 0.3 %.
+     - doc/ctrl_phases.md (in the datasheet)
+   * - CF-7
+     - New flops must clear on rst_n and trim = 0; no rule from raw comparator edges (a new
+       clock domain).
+     - should fix
+     - Every new flop clears on both; the status is formed on the edge that enters done.
+     - logic bench's reset test (x_outputs = 0)
+   * - CF-8
+     - For a good tone the sequence is unchanged; keep the vote-timing notes and the rules in the
+       source when the phase table moves out.
+     - note
+     - Kept in rtl/ctrl.sv; the table is doc/ctrl_phases.md. The logic bench compared 60 trims of
+       the short-window co-simulation against the previous controller: the same codes on the same
+       clk edge.
+     - logic bench; trim at tt on transistors
+   * - CF-9
+     - The benches must show all of the above, and the trim bench's done line must follow.
+     - must fix
+     - The logic bench covers the good and bad cases, sdo and reset; the trim bench parses the
+       new done line and prints tone_ok and range_ok (own rows trim_tone_ok, trim_range_ok at the
+       three corners). Decoding the sdo pin in the transistor run is not built (signoff/pending,
+       trim_sdo_decode).
+     - trim bench; tests/test_trim_log.py
+
+Verdict: build with the fixes (CF-1, CF-2, CF-4 and CF-9 before any build); built so.

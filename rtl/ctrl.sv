@@ -1,40 +1,32 @@
 // Cantrim trim controller.
 //
-// Runs the successive-approximation trim of centre frequency and Q against the tester tone,
-// holds the codes, shifts them out for fuse programming, and in use passes the code pins
-// through. clk is the bench's 2.000 MHz square wave, rising at the tone's rising zero crossing
-// and falling at its falling zero crossing.
+// It trims the filter against the tester tone: a successive-approximation search of the
+// frequency code {fc, fh} on the phase comparator (cmp_ph), then two searches of the Q code on
+// the amplitude comparator (cmp_am), with the detectors swapped in the second, whose rounded mean
+// is the Q code. In done it holds the codes and shifts them out on sdo with two status bits
+// (tone_ok, range_ok) for the tester; with trim = 0 it passes the code pins through.
+// The phases, their lengths and outputs are tabled in doc/ctrl_phases.md.
 //
-// Phases (lengths in clk periods, parameters):
-//   use       trim = 0 or reset: codes from the pins, gm_in full, trim blocks off.
-//   warm-up   WARM: iso on, gm_in off, f code at its first trial; the detectors' bias nodes are
-//             reset in the first WARM/2, comp_ph auto-zeroes in the last AZ. comp_ph's gain
-//             stages (phen) start PHLEAD periods before its auto-zero and stay on through the
-//             f-search.
-//   f-search  7 decisions of FBIT each, fc[5] ... fc[0] then fh (the half-LSB bit); iso on,
-//             gm_in at 1/4. Each decision reads cmp_ph on both clk edges: A1 below zero at a
-//             rising edge and A1 above zero at a falling edge each say 'A1 lags the tone'
-//             (f0 low). A static offset after A1 (comp_ph's residual, its stored noise) moves
-//             the two edges' readings the same way and cancels in their sum wherever noise
-//             spreads them. The trial bit is kept when more than half of the 2 x FVOTE
-//             readings say 'lags'; a tie rejects it.
-//   ring-down RING: iso off, gm_in off, so resonator 2 rings down with its DC loop closed; the
-//             detectors' bias nodes are reset for PDRST periods ending AZQ before its end,
-//             released on a clk rising edge (a zero crossing of the tone). Detector b moves to
-//             the input pins (swb = 1) one period before that release, so both settle together;
-//             in the last AZQ periods both read the input tone and comp_am auto-zeroes (az): it
-//             stores its offset with the detectors' difference at the tone's amplitude.
-//   settle    SETTLE: gm_in full, Q code at its first trial; swb returns to 0 one period after
-//             az falls, so comp_am's input holds still through its staged release.
-//   q-search  6 decisions of QBIT each, twice: swa = swb = 0, then 1 (detectors swapped). A trial
-//             bit is kept when more than half of QVOTE rising-edge readings of cmp_am XOR swa
-//             say output > input (too little damping). qc = (c0 + c1 + 1) >> 1.
-//   done      codes held, done = 1, trim blocks off; sdo shifts fc[5..0], fh, qc[5..0] out, one
-//             bit a clk period from the first period of done (MSB first), then stays low.
-// cmp_ph and cmp_am are asynchronous to clk: each edge's reading passes a two-flip-flop
-// synchroniser clocked on that edge, so the vote counts the readings of rising edges
-// FBIT-FVOTE-2 ... FBIT-3 of the window (edge k ends its period k, from 0) and of the falling
-// edge after each; all see the window's trial code (FVOTE <= FBIT - 2; Q likewise).
+// Vote timing. cmp_ph and cmp_am are asynchronous to clk: each edge's reading passes a
+// two-flip-flop synchroniser clocked on that edge, so the f vote counts the readings of rising
+// edges FBIT-FVOTE-2 ... FBIT-3 of the window (edge k ends its period k, from 0) and of the
+// falling edge after each; all see the window's trial code (FVOTE <= FBIT - 2; Q likewise, rising
+// edges only, QVOTE <= QBIT - 2). A rising-edge reading of A1 below zero and a falling-edge
+// reading above zero each say 'A1 lags the tone' (f0 low); a static offset after A1 moves both
+// edges' readings the same way and cancels in their sum. An f trial bit is kept when more than
+// half of the 2 x FVOTE readings say 'lags'; a tie rejects it. A Q trial bit is kept when more
+// than half of QVOTE readings of cmp_am XOR swa say output > input (too little damping).
+//
+// Fail rules (status, sent after the codes; 1 = good). The codes are always the searches' results.
+//   tone_ok  = some f decision was decisive: max over the 7 decisions of |votes_f - FVOTE| is at
+//              least FMARG. No tone, a stuck cmp_ph, a tone far too weak or off the clk's
+//              frequency leave every decision near a tie.
+//   range_ok = no search railed: {fc, fh} is neither 0000000 nor 1111111, and neither Q pass's
+//              own result (before the mean) is 0 or 63. A true code in a range's end step is
+//              flagged too, as the 2-LSB code margin asks.
+// Both are formed on the edge that enters done (the f rail registered when the f search ends).
+// sdo in done: fc[5..0], fh, qc[5..0], tone_ok, range_ok (15 bits, MSB first), one a clk period
+// from done's first period, then low.
 // Dropping trim returns to use at once; raising it again restarts from warm-up.
 `timescale 1ns/1ps
 
@@ -43,6 +35,11 @@
 // FVOTE = 300 readings of each clk edge (600 in all). ngspice's transient is noiseless, so its
 // bench overrides them with FBIT = 24, FVOTE = 3, the plan's first windows. The Q decisions read
 // the peak detectors, which filter the noise themselves: QVOTE = 3.
+// FMARG: the margin |votes_f - FVOTE| that one f decision must reach for tone_ok. 100 at
+// FVOTE = 300 lies between the margins of a comparator model with A1's noise (design review of
+// the status bits): 13-26 with no tone, 53 with a tone 10x too weak and 269-282 on a good tone.
+// No noise bench sets it yet. The ngspice bench's short windows (FVOTE = 3, noiseless, every
+// reading of a decision alike away from tune) pass FMARG = 2.
 module ctrl #(
     parameter int WARM   = 128,
     parameter int AZ     = 8,
@@ -54,7 +51,8 @@ module ctrl #(
     parameter int SETTLE = 16,
     parameter int QBIT   = 32,
     parameter int FVOTE  = 300,
-    parameter int QVOTE  = 3
+    parameter int QVOTE  = 3,
+    parameter int FMARG  = 100
 ) (
     input  logic       clk,
     input  logic       rst_n,
@@ -102,6 +100,10 @@ module ctrl #(
     if (FVOTE > FBIT - 2 || QVOTE > QBIT - 2) begin : g_vote_check
         $error("ctrl: FVOTE must be at most FBIT - 2 and QVOTE at most QBIT - 2");
     end
+    // a margin above FVOTE can never be reached; one of 0 is met by every decision
+    if (FMARG > FVOTE || FMARG < 1) begin : g_marg_check
+        $error("ctrl: FMARG must be 1 ... FVOTE");
+    end
 
     state_t        state;
     logic [CW-1:0] cnt;       // clk periods into the present window
@@ -112,7 +114,12 @@ module ctrl #(
     logic          pass;      // 0: swa = 0 search, 1: swa = 1 search
     logic [VW-1:0] votes;     // readings for 'keep' within the vote window
     logic [3:0]    shcnt;     // shift-out position
-    logic [12:0]   shreg;
+    logic [14:0]   shreg;     // fc[5..0], fh, qc[5..0], tone_ok, range_ok
+    logic          fdec;      // some f decision so far was decisive (margin >= FMARG)
+    logic          frail;     // the f search ended at 0000000 or 1111111
+    logic          qrail;     // the swa = 0 Q pass ended at 0 or 63
+    logic          tone_ok;   // status, formed on the edge that enters done
+    logic          range_ok;
     logic [1:0]    ph_s;      // cmp_ph through two flip-flops on clk's rising edge: it is asynchronous
     logic [1:0]    ph_n;      // cmp_ph through two flip-flops on clk's falling edge
     logic [1:0]    am_s;      // cmp_am likewise
@@ -148,10 +155,14 @@ module ctrl #(
     wire [VW-1:0] votes_q = votes + VW'(keep_q);
     wire win_f = (votes_f > VW'(FVOTE));       // more than half of 2 x FVOTE; a tie rejects
     wire win_q = (votes_q > VW'(QVOTE / 2));
+    // the f decision's margin |votes_f - FVOTE| reaches FMARG
+    wire decisive_f = (votes_f >= VW'(FVOTE + FMARG)) || (votes_f <= VW'(FVOTE - FMARG));
     wire [6:0] fbit = 7'b100_0000 >> bitn;  // trial bit of the f search, fc[5] first, fh last
     wire [5:0] qbit = 6'b10_0000 >> bitn;
     wire [5:0] qnext = win_q ? qsar : (qsar & ~qbit);  // code with the present decision made
     wire [6:0] qsum = {1'b0, qfirst} + {1'b0, qnext} + 7'd1;
+    wire [6:0] fnext = win_f ? fsar : (fsar & ~fbit);  // {fc, fh} with the present decision made
+    wire       qnext_rail = (qnext == 6'd0) || (qnext == 6'd63);
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -165,6 +176,11 @@ module ctrl #(
             votes  <= '0;
             shcnt  <= '0;
             shreg  <= '0;
+            fdec     <= 1'b0;
+            frail    <= 1'b0;
+            qrail    <= 1'b0;
+            tone_ok  <= 1'b0;
+            range_ok <= 1'b0;
         end else if (!trim) begin
             state  <= S_IDLE;
             cnt    <= '0;
@@ -174,6 +190,12 @@ module ctrl #(
             pass   <= 1'b0;
             votes  <= '0;
             shcnt  <= '0;
+            shreg  <= '0;
+            fdec     <= 1'b0;
+            frail    <= 1'b0;
+            qrail    <= 1'b0;
+            tone_ok  <= 1'b0;
+            range_ok <= 1'b0;
         end else begin
             cnt <= cnt + 1'b1;
             case (state)
@@ -192,10 +214,12 @@ module ctrl #(
                         cnt   <= '0;
                         votes <= '0;
                         // clear the trial bit if lost, set the next one
-                        fsar  <= (win_f ? fsar : (fsar & ~fbit)) | (fbit >> 1);
+                        fsar  <= fnext | (fbit >> 1);
+                        if (decisive_f) fdec <= 1'b1;
                         if (bitn == 3'd6) begin
                             state <= S_RING;
                             bitn  <= '0;
+                            frail <= (fnext == 7'd0) || (fnext == 7'd127);
                         end else begin
                             bitn <= bitn + 1'b1;
                         end
@@ -219,13 +243,16 @@ module ctrl #(
                             bitn <= '0;
                             if (!pass) begin
                                 qfirst <= qnext;
+                                qrail  <= qnext_rail;
                                 qsar   <= 6'b10_0000;
                                 pass   <= 1'b1;
                             end else begin
-                                qsar  <= qsum[6:1];
-                                state <= S_DONE;
-                                shreg <= {fsar, qsum[6:1]};
-                                shcnt <= '0;
+                                qsar     <= qsum[6:1];
+                                state    <= S_DONE;
+                                tone_ok  <= fdec;
+                                range_ok <= !(frail || qrail || qnext_rail);
+                                shreg    <= {fsar, qsum[6:1], fdec, !(frail || qrail || qnext_rail)};
+                                shcnt    <= '0;
                             end
                         end else begin
                             qsar <= qnext | (qbit >> 1);
@@ -235,9 +262,9 @@ module ctrl #(
                 end
                 S_DONE: begin
                     cnt <= cnt;
-                    if (shcnt != 4'd13) begin
+                    if (shcnt != 4'd15) begin
                         shcnt <= shcnt + 1'b1;
-                        shreg <= {shreg[11:0], 1'b0};
+                        shreg <= {shreg[13:0], 1'b0};
                     end
                 end
                 default: state <= S_IDLE;
@@ -299,7 +326,7 @@ module ctrl #(
                     qc   = qsar;
                     ten  = 1'b0;
                     done = 1'b1;
-                    sdo  = (shcnt != 4'd13) ? shreg[12] : 1'b0;
+                    sdo  = (shcnt != 4'd15) ? shreg[14] : 1'b0;
                 end
                 default: ;
             endcase

@@ -16,14 +16,15 @@ module ctrl_cosim #(
     parameter int SETTLE = 16,
     parameter int QBIT   = 32,
     parameter int FVOTE  = 300,
-    parameter int QVOTE  = 3
+    parameter int QVOTE  = 3,
+    parameter int FMARG  = 100
 ) (
     input  logic [17:0] i,
     output logic [23:0] o
 );
     ctrl #(
         .WARM(WARM), .AZ(AZ), .PHLEAD(PHLEAD), .FBIT(FBIT), .RING(RING), .PDRST(PDRST), .AZQ(AZQ), .SETTLE(SETTLE),
-        .QBIT(QBIT), .FVOTE(FVOTE), .QVOTE(QVOTE)
+        .QBIT(QBIT), .FVOTE(FVOTE), .QVOTE(QVOTE), .FMARG(FMARG)
     ) u_ctrl (
         .clk    (i[17]),
         .rst_n  (i[16]),
@@ -48,10 +49,13 @@ module ctrl_cosim #(
         .done   (o[1]),
         .sdo    (o[0])
     );
-    // The co-simulation's own record of the codes, printed on each change of done: the trim bench
-    // checks that the codes on the analog side at the end are the ones the controller drove.
+    // The co-simulation's own record of the codes and the status, printed on each change of done:
+    // the trim bench checks that the codes on the analog side at the end are the ones the
+    // controller drove, and prints the status (registered on the edge that raises done; read as 0
+    // outside done).
     always @(o[1])
-        $display("ctrl_cosim: t=%0t done=%b fc=%0d fh=%0d qc=%0d", $time, o[1], o[23:18], o[17], o[16:11]);
+        $display("ctrl_cosim: t=%0t done=%b fc=%0d fh=%0d qc=%0d tone_ok=%b range_ok=%b", $time, o[1], o[23:18],
+                 o[17], o[16:11], o[1] & u_ctrl.tone_ok, o[1] & u_ctrl.range_ok);
 
     // One line per decision at its end (the clk rising edge that makes it, read before the edge's
     // updates): the search (f, q0 for swa = 0, q1 for swa = 1), the decision's index, its trial

@@ -30,8 +30,10 @@ F_TONE = 2.0e6
 T_CLK = 1.0 / F_TONE
 # controller windows for ngspice (see rtl/ctrl.sv). The run starts from its DC operating point,
 # so WARM is 48 clk (silicon: 128) to leave A1's ring-down and the detector reset their time.
+# FMARG = 2: tone_ok needs one f decision with its 6 readings at least 5 to 1 (noiseless: a
+# decision away from tune reads 6 to 0).
 WINDOWS = {"WARM": 48, "AZ": 8, "FBIT": 24, "RING": 52, "PDRST": 16, "AZQ": 20, "SETTLE": 16,
-           "QBIT": 32, "FVOTE": 3, "QVOTE": 3}
+           "QBIT": 32, "FVOTE": 3, "QVOTE": 3, "FMARG": 2}
 T_TRIM_ON = 3.0e-6     # trim rises (reset released at 2 us)
 T_USE = 20.0e-6        # use window after done, after T_SETTLE_USE
 # The use window starts 10 us after done, when the filter has settled from the move of the Q code
@@ -71,8 +73,17 @@ def controller_codes(log):
     return tuple(int(v) for v in found[-1])
 
 
+def controller_status(log):
+    """(tone_ok, range_ok) the controller registered at its last rise of done (ctrl_cosim's
+    record; rtl/ctrl.sv has the rules)."""
+    found = re.findall(r"ctrl_cosim: t=\S+ done=1 fc=\d+ fh=\d+ qc=\d+ tone_ok=([01]) range_ok=([01])", log)
+    if not found:
+        raise MeasureError("the controller's record of done with its status (ctrl_cosim) is not in the log")
+    return tuple(int(v) for v in found[-1])
+
+
 # ctrl_cosim's lines: the done record, one line per decision, the code of each Q pass
-DONE_LINE = re.compile(r"ctrl_cosim: t=\d+ done=[01] fc=\d+ fh=[01] qc=\d+")
+DONE_LINE = re.compile(r"ctrl_cosim: t=\d+ done=[01] fc=\d+ fh=[01] qc=\d+ tone_ok=[01] range_ok=[01]")
 DECISION_LINE = re.compile(r"ctrl_cosim: t=(\d+) search=(f|q0|q1) decision=(\d+) (?:fc=(\d+) fh=([01])|qc=(\d+)) "
                            r"kept=([01]) votes=(\d+)/(\d+) toggles=(\d+)")
 PASS_LINE = re.compile(r"ctrl_cosim: t=(\d+) pass=([01]) qc=(\d+)")
@@ -473,6 +484,7 @@ def main():
                            f"the analog side holds {fcode}, {fh}, {qcode}")
     dec = parse_decisions(log)
     check_decisions(dec, fcode, fh, qcode)
+    tone_ok, range_ok = controller_status(log)
     td, (pda, pdb) = read_wrdata(c.dir / "tran_det.txt", 2)
     levels = []
     level_lines = []
@@ -521,6 +533,8 @@ def main():
     print(f"fcode = {fcode}")
     print(f"fh = {fh}")
     print(f"qcode = {qcode}")
+    print(f"tone_ok = {tone_ok}")
+    print(f"range_ok = {range_ok}")
     print(f"tran_gain_db = {tran_gain:.3f}")
     print(f"idd_ua = {idd * 1e6:.3f}")
     print(f"idd_fsearch_ua = {idd_f * 1e6:.2f}")

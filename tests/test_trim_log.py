@@ -8,8 +8,8 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
 
 from cantrim_meas import MeasureError  # noqa: E402
-from trim_bench import (check_decisions, code_margin, decision_lines, parse_decisions,  # noqa: E402
-                        toggles_min)
+from trim_bench import (check_decisions, code_margin, controller_status, decision_lines,  # noqa: E402
+                        parse_decisions, toggles_min)
 
 CASES = Path(__file__).resolve().parent / "cases"
 # the controller's record of a trim with the bench's windows: f code 37, fh 0; Q passes 26 and 20
@@ -42,6 +42,31 @@ def test_codes_other_than_the_decisions_fail():
         check_decisions(dec, 37, 1, 23)
     with pytest.raises(MeasureError):
         check_decisions(dec, 37, 0, 22)
+
+
+# ---- the status in the done record
+
+def test_status_from_done_line():
+    assert controller_status(LOG) == (1, 1)
+    failed = LOG.replace("qc=23 tone_ok=1 range_ok=1", "qc=23 tone_ok=0 range_ok=1")
+    assert controller_status(failed) == (0, 1)
+    failed = LOG.replace("qc=23 tone_ok=1 range_ok=1", "qc=23 tone_ok=1 range_ok=0")
+    assert controller_status(failed) == (1, 0)
+
+
+def test_status_missing_fails():
+    with pytest.raises(MeasureError):
+        controller_status(LOG.replace(" tone_ok=1 range_ok=1", ""))
+    with pytest.raises(MeasureError):
+        controller_status(LOG.replace("done=1", "done=0"))
+
+
+def test_done_line_without_status_fails():
+    # the record of a controller without the status bits is not this controller's
+    with pytest.raises(MeasureError):
+        parse_decisions(LOG.replace(" tone_ok=1 range_ok=1", ""))
+    with pytest.raises(MeasureError):
+        parse_decisions(LOG.replace("tone_ok=1 range_ok=1", "tone_ok=x range_ok=1"))
 
 
 # ---- minima: unequal values in both orders

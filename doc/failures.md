@@ -484,3 +484,23 @@ G_neg = 1.20 uS (the bench's damping) + gQ (0.64 uS at code 32) - 1/Z_peak.
   runs at reltol 5e-7. Fix: the bench's time-out raised (75, then 150 minutes after the CI run
   on 9efe657 took about 55 minutes at tt and ss_cold beside the trim runs); the deck itself is
   not made cheaper (signoff/pending, ci_time).
+- **CI ran past its 7,200 s limit on commit bb17827** (the sign-off's spec group alone took
+  5,632 s; the fault check after it reran the stable deck at three corners). Causes: (1) Magic's
+  extraction of the drawn resonator holds 297 transistor instances (every finger and unit drawn
+  apart, 20 shorted dummies) against 103 in the schematic, and the kit's PSP model is evaluated
+  once per instance, so every bench ran about 1.5 times slower (the stable deck's first case at
+  tt: 347 s against 147 s on the schematic resonator; the device-merged netlist 220 s, with the
+  same supply current to 0.01 %); (2) the stable deck ran its four kicked cases one after another,
+  each with its own 80 us transient operating point (about 3 of its 6 minutes a case). Fix: `make
+  extract` merges the extraction's parallel devices into m= and drops the shorted dummies
+  (scripts/merge_devices.py; the same nets and capacitors, 99 instances; loops_pm at tt 54.969
+  deg both ways), and the stable bench became a command that runs its four cases side by side
+  (scripts/stable_bench.py; tt: 12.60 ... 41.54 dB in 8 minutes, against 12.66 ... 41.56 dB
+  before). Not enough alone: the trim transient's frequency search runs at about 12 s of CPU a
+  microsecond whatever the resonator's netlist (comp_ph's edges set the step), so the trim runs
+  stay the long pole (signoff/pending, ci_time).
+- **The model's first cut ran up to +1.1 % high at ff_hot** (model_f0). Cause: its Gm came from
+  the schematic ota_gyr alone, while the drawn gyrators (pairs split in two fingers, their wiring)
+  carry 0.3 to 0.8 % less Gm and about 1.0 deg of excess phase against 0.6 deg. Fix: the model
+  bench takes the Gm level and the excess phase from each gyrator inside the extracted resonator
+  and keeps the schematic cell's law for how Gm follows the tail current (0.42 % worst after).
