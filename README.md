@@ -195,8 +195,13 @@ Two commands do all the set-up:
 
 `make trim` runs `signoff sim signoff/cantrim.toml trim --corner tt`, which also runs the five
 mismatch samples of the bandwidth row. Other benches: `make sim-loops`, `sim-stable`,
-`sim-cmstate`, `sim-startup`, `sim-tempco`. `make signoff` runs the whole sign-off, as CI does
-(`.ci/run`).
+`sim-cmstate`, `sim-startup`, `sim-tempco`, `sim-model`. `make signoff` runs the whole sign-off, as
+CI does (`.ci/run`). `make build` compiles the controller and the model, draws the resonator and
+extracts it (`make extract`: Magic's extraction through `signoff extract`, with its parallel
+fingers merged into m= and its shorted dummies dropped by scripts/merge_devices.py, the netlist
+every bench simulates). `make logic` runs the controller's logic bench and reset test in Icarus,
+`make flow` the controller through the kit's stock OpenROAD flow, and `make datasheet RUN="..."`
+writes doc/datasheet.md and doc/plots/ from a whole sign-off run's outputs (build/signoff/cantrim).
 
 Outside CI (each writes its record from its own run):
 
@@ -211,6 +216,14 @@ Outside CI (each writes its record from its own run):
 | `make crossings`, `make crossings-blocks` | block benches and the trim at the five crossings of the plan | doc/crossings.md |
 | `make mismatch` | the trim under mismatch at tt, ten samples (the sign-off's draw and a second, seed 2): codes, both Q passes, the level each pass decides at, the common bias, the gain | doc/mismatch.md |
 | `make mismatch-corners` | the trim under mismatch at ss_cold and ff_hot, five samples each | doc/mismatch_corners.md (commit af28a59, not rerun) |
+
+## Tools
+
+ngspice 45 (with d_cosim), Icarus Verilog (iverilog, vvp), OpenVAF, KLayout with the kit's PCells,
+Magic and Netgen (extraction and LVS), Yosys and OpenROAD with the OpenROAD flow scripts
+($FLOW_HOME, platform ihp-sg13g2), Python 3.11 with the packages in requirements.txt, the IHP
+SG13G2 kit under $PDK_ROOT, and the `signoff` command. `.ci/run` checks each and stops if one is
+missing.
 
 ## Sign-off
 
@@ -228,10 +241,12 @@ draws it first.
 | folder | what |
 |---|---|
 | netlist/ | one hand-written subcircuit a file: the leaf blocks (ota_gyr, ota_term, obuf, resonator, idac6, bias, comp, pdet, tsw) and the levels above (filter, cantrim_core, cantrim) |
-| rtl/ | the trim controller (ctrl.sv) and its d_cosim wrapper |
-| benches/ | plain ngspice decks: loops, stable, cmstate, startup; benches/blocks/ holds each block's own benches and blocks.toml, their configuration with the crossing corners (outside the sign-off) |
-| scripts/ | the command benches (trim, tempco, f0_budget, noise_fsearch), their measurements, the start-up post-processing and the record generators (record_runs, headroom_table) |
+| rtl/ | the trim controller (ctrl.sv) and its d_cosim wrapper; rtl/tb/ the logic bench, its model of the analog path and the reset test |
+| model/ | cantrim.va, the Verilog-A model of the filter path (OpenVAF) |
+| flow/ | the controller's configuration and constraints for the stock OpenROAD flow |
+| benches/ | plain ngspice decks: loops, cmstate, startup; benches/blocks/ holds each block's own benches and blocks.toml, their configuration with the crossing corners (outside the sign-off) |
+| scripts/ | the command benches (trim, tempco, stable, model, logic, flow, f0_budget, noise_fsearch), their measurements, the extraction's device merge, the datasheet generator, the start-up post-processing and the record generators (record_runs, headroom_table) |
 | layout/ | resonator.py: the drawn resonator (make layout) |
 | tests/ | tests of the measurement code and generators; tests/cases/ holds the inputs the project wrote; tests/faults/ the planted faults' patches |
 | signoff/ | the sign-off configurations (cantrim.toml, the whole IP; resonator.toml, the drawn resonator), the locked limits and the pending list |
-| doc/ | interfaces.md (ports, levels, currents), headroom.md, f0_budget.md, design_review.rst, failures.md |
+| doc/ | datasheet.md and plots/ (generated, make datasheet), ctrl_phases.md (the trim sequence, the shift-out and the status rules), interfaces.md (ports, levels, currents), headroom.md, f0_budget.md, design_review.rst, failures.md |
