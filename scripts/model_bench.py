@@ -44,7 +44,7 @@ from cantrim_meas import MeasureError, bandpass, read_wrdata
 from model_meas import (admittance, f0_error_pct, im3_dbc, pair_fit, pole_tau, power_law,
                         print_values, wire_loads)
 from spice_run import ROOT, Corner, SimError, bench_exit, run_deck
-from tempco_bench import deck as core_deck_at
+from tempco_bench import deck as core_deck_at, sar_search
 
 F_TONE = 2.0e6
 CODES_CMP = [0, 32, 63]          # f codes compared, fh 0
@@ -510,20 +510,8 @@ def model_point(c, osdi, p, name, fcode, fh, qcode, fsearch):
 
 def model_search(c, osdi, p):
     """The trim's decisions in .ac on the model (as scripts/tempco_bench.py on transistors)."""
-    code7 = 0
-    for k in range(7):
-        trial = code7 | (1 << (6 - k))
-        ha, _ = model_point(c, osdi, p, f"model_fs{k}", trial >> 1, trial & 1, 32, True)
-        if cmath.phase(ha) < 0:          # A1 lags the tone: f0 low, keep the bit
-            code7 = trial
-    fcode, fh = code7 >> 1, code7 & 1
-    qcode = 0
-    for k in range(6):
-        trial = qcode | (1 << (5 - k))
-        _, ho = model_point(c, osdi, p, f"model_qs{k}", fcode, fh, trial, False)
-        if abs(ho) > 1.0:                # output above input: too little damping, keep
-            qcode = trial
-    return fcode, fh, qcode
+    return sar_search(lambda k, f, h: model_point(c, osdi, p, f"model_fs{k}", f, h, 32, True)[0],
+                      lambda k, f, h, q: model_point(c, osdi, p, f"model_qs{k}", f, h, q, False)[1])
 
 
 def model_im3(c, osdi, p, fcode, fh, qcode):

@@ -40,21 +40,28 @@ def point(c, name, fcode, fh, qcode, mode):
     return complex(har[0], hai[0]), complex(hor[0], hoi[0])
 
 
-def search(c):
+def sar_search(a1_at, out_at):
+    """The trim's decisions, bit by bit: the frequency code (MSB first, then fh), keeping a bit
+    when A1 lags the tone, a1_at(k, fcode, fh) giving A1's phasor at decision k; then the Q code,
+    keeping a bit when the output exceeds the input, out_at(k, fcode, fh, qcode) giving the
+    output's phasor over the input's. Returns (fcode, fh, qcode)."""
     code7 = 0
     for k in range(7):
         trial = code7 | (1 << (6 - k))
-        ha, _ = point(c, f"tempco_f{k}", trial >> 1, trial & 1, 32, "f")
-        if cmath.phase(ha) < 0:          # A1 lags the tone: f0 low, keep the bit
+        if cmath.phase(a1_at(k, trial >> 1, trial & 1)) < 0:   # A1 lags the tone: f0 low, keep
             code7 = trial
     fcode, fh = code7 >> 1, code7 & 1
     qcode = 0
     for k in range(6):
         trial = qcode | (1 << (5 - k))
-        _, ho = point(c, f"tempco_q{k}", fcode, fh, trial, "q")
-        if abs(ho) > 1.0:                # output above input: too little damping, keep
+        if abs(out_at(k, fcode, fh, trial)) > 1.0:              # too little damping, keep
             qcode = trial
     return fcode, fh, qcode
+
+
+def search(c):
+    return sar_search(lambda k, f, h: point(c, f"tempco_f{k}", f, h, 32, "f")[0],
+                      lambda k, f, h, q: point(c, f"tempco_q{k}", f, h, q, "q")[1])
 
 
 def main():
