@@ -9,6 +9,7 @@ import os
 import re
 import subprocess
 import sys
+import threading
 from pathlib import Path
 
 from cantrim_meas import MeasureError
@@ -60,9 +61,18 @@ class Corner:
 
 
 def prepare(folder):
+    """The run folder and its .spiceinit. Benches run decks side by side in one folder, so the
+    file is replaced in one step (a rename), never truncated under an ngspice that is reading it
+    (an ngspice that read it empty lacked the kit's OSDI models: 'Unknown model type psp103va')."""
     folder.mkdir(parents=True, exist_ok=True)
     pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
-    (folder / ".spiceinit").write_text(SPICEINIT.format(pdk=pdk))
+    text = SPICEINIT.format(pdk=pdk)
+    init = folder / ".spiceinit"
+    if init.is_file() and init.read_text() == text:
+        return
+    tmp = folder / f".spiceinit.{os.getpid()}.{threading.get_ident()}"
+    tmp.write_text(text)
+    os.replace(tmp, init)
 
 
 # The controller's co-simulation (d_cosim with Icarus) is advanced when ngspice has solved a
