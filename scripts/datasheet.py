@@ -251,32 +251,63 @@ def corner_table(values, limits):
     return "\n".join(lines)
 
 
+def sample_figures(log):
+    """A mismatch sample's trim figures, or the reason its run gave none (its log's first line):
+    a sample whose run stopped is printed as stopped, with the reason, never left out."""
+    path = Path(log)
+    if not path.is_file():
+        raise DatasheetError(f"missing {path}")
+    try:
+        return figures(path)
+    except DatasheetError:
+        first = path.read_text(errors="replace").strip().splitlines()
+        if not first or "failed" not in first[0]:
+            raise
+        return first[0].split(": ngspice failed")[0].strip() + ": " + " ".join(first[1:2]).strip()
+
+
 def sample_table(values, limits, trims):
-    rows = [n for n in limits if any(w.startswith("tt sample") for w, *_ in values.get(n, []))]
-    head = "| sample | f code | fh | Q code | output offset (mV) | " + " | ".join(rows) + " |"
-    lines = [head, "|" + "---|" * (5 + len(rows))]
-    for k, s in enumerate(SAMPLES, 1):
-        fg = trims[s]
-        vals = []
-        for n in rows:
-            v = [val for w, val, *_ in values.get(n, []) if w == f"tt sample {k}"]
-            vals.append(", ".join(fmt(x) for x in v))
-        lines.append(f"| {k} | {one(fg, 'fcode', s):.0f} | {one(fg, 'fh', s):.0f} | {one(fg, 'qcode', s):.0f} | "
-                     f"{one(fg, 'out_offset_mv', s):+.2f} | " + " | ".join(vals) + " |")
+    """One line a sample: its codes and figures from its trim run's log, and the worst of the
+    wrong-state deck's figure under the same sample (values.csv)."""
+    cols = [("bw_khz", "bandwidth (kHz)", "{:.2f}"), ("gain_db", "gain at centre (dB)", "{:+.3f}"),
+            ("q_bias_db", "q_bias (dB)", "{:+.3f}"), ("f0_mhz", "centre (MHz)", "{:.4f}"),
+            ("out_offset_mv", "output offset (mV)", "{:+.2f}")]
+    head = "| sample | f code, fh, Q code | " + " | ".join(c[1] for c in cols) + " | cm_state_mismatch (mV) |"
+    lines = [head, "|" + "---|" * (3 + len(cols))]
+    for k, smp in enumerate(SAMPLES, 1):
+        fg = trims[smp]
+        cm = [val for w, val, *_ in values.get("cm_state_mismatch", []) if w == f"tt sample {k}"]
+        cm_text = fmt(max(cm)) if cm else "no value"
+        if isinstance(fg, str):
+            lines.append(f"| {k} | no value: the trim run stopped ({fg.split('/')[-1]}) |"
+                         + " |" * len(cols) + f" {cm_text} |")
+            continue
+        codes = f"{one(fg, 'fcode', smp):.0f}, {one(fg, 'fh', smp):.0f}, {one(fg, 'qcode', smp):.0f}"
+        cells = [form.format(one(fg, name, smp)) for name, _, form in cols]
+        lines.append(f"| {k} | {codes} | " + " | ".join(cells) + f" | {cm_text} |")
     return "\n".join(lines)
+
+
+def stopped_text(stopped):
+    if not stopped:
+        return ""
+    return " (sample " + ", ".join(map(str, stopped)) + ": its trim run stopped, signoff/pending timestep_stop)"
 
 
 def write(run, run_name, doc):
     values = read_values(run / "spec" / "values.csv")
     limits = read_limits(ROOT / "signoff" / "cantrim.limits.toml", ROOT / "signoff" / "cantrim.toml")
-    trims = {c: figures(run / "spec" / "trim" / c / "command.log") for c in CORNERS + SAMPLES}
+    trims = {c: figures(run / "spec" / "trim" / c / "command.log") for c in CORNERS}
+    for smp in SAMPLES:
+        trims[smp] = sample_figures(run / "spec" / "trim" / smp / "command.log")
     phases = ROOT / "doc" / "ctrl_phases.md"
     if not phases.is_file():
         raise DatasheetError(f"missing {phases}")
     tempco = figures(run / "spec" / "tempco" / "tt" / "command.log")
     pend = pending_keys(ROOT / "signoff" / "pending")
     plots = plot_all(run, doc, run_name)
-    offsets = [one(trims[s], "out_offset_mv", s) for s in SAMPLES]
+    offsets = [one(trims[s], "out_offset_mv", s) for s in SAMPLES if not isinstance(trims[s], str)]
+    stopped = [k for k, s in enumerate(SAMPLES, 1) if isinstance(trims[s], str)]
 
     codes = ["| corner | f code | fh | Q code | supply current in use (uA) | output offset (mV) |",
              "|---|---|---|---|---|---|"]
@@ -332,8 +363,8 @@ Trimmed codes, supply current and output offset in use (the trim run at each cor
 {sample_table(values, limits, trims)}
 
 The output offset in use (outp - outn, mean over the use window of the trim run) under mismatch
-spans {min(offsets):+.2f} ... {max(offsets):+.2f} mV in these five samples; the project holds no
-limit on it (signoff/pending, out_offset).
+spans {min(offsets):+.2f} ... {max(offsets):+.2f} mV in the {len(offsets)} samples that ran to their end{stopped_text(stopped)}; the
+project holds no limit on it (signoff/pending, out_offset).
 
 ## Stretch figures
 

@@ -22,11 +22,18 @@ import concurrent.futures as cf
 import re
 
 from spice_run import Corner, SimError, bench_exit, run_deck
-from trim_bench import CODES, OPTRAN
+from trim_bench import CODES
 
 # (f code with fh, Q code): the four corners of the code plane
 CASES = [(0, 0), (0, 63), (63, 63), (63, 0)]
 CASE_TIMEOUT_S = 5400
+# The operating point: straight to an 80 us transient from zero (no Newton, gmin or source
+# stepping first). In every case of this deck those fail at each corner and the transient gives
+# the operating point anyway; with gQ wired as a negative conductance (the planted fault
+# gq_negative) the gmin and source stepping at ff_hot and Q code 63 took about 10 CPU minutes
+# before failing. Skipping them moved the ff_hot figures by at most 0.03 dB and 0.6 % of kick_uv
+# (the four cases against the sign-off run of .ci/run on commit 5f69c85).
+OPTRAN = "optran 0 0 0 50n 80u 0"
 
 # The transients' tolerances (design review NR-5): with the header's reltol 1e-4 and the default
 # vntol 1 uV and abstol 1 pA, a pin (0.55 V) is held to 55 uV, far above the ring at 30 us. Here
@@ -76,7 +83,7 @@ Xdut vdd 0 ibias inp inn outp outn vcm {' '.join(CODES)}
 Bvd vd 0 V=v(outp)-v(outn)
 .save v(vd) v(outp) v(outn)
 .control
-* operating point: a transient of 80 us settles it where Newton fails at -40 C (scripts/trim_bench.py, OPTRAN)
+* operating point: a transient of 80 us from zero (Newton, gmin and source stepping skipped: see OPTRAN)
 {OPTRAN}
 set rtol = {RTOL}
 set vtol = {VTOL}

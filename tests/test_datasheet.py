@@ -62,3 +62,15 @@ def test_pending_keys(tmp_path):
     p.write_text("# header\n\nout_offset   design review OF-2: the output offset; more\nci_time  CI is slow. Much.\n")
     assert ds.pending_keys(p) == [("out_offset", "design review OF-2: the output offset"),
                                   ("ci_time", "CI is slow")]
+
+
+def test_stopped_sample_is_named_not_dropped(tmp_path):
+    log = tmp_path / "command.log"
+    log.write_text("trim bench failed: /x/trim_tran.sp: ngspice failed (exit 1):\n"
+                   "doAnalyses: TRAN:  Timestep too small; time = 0.000336326\n")
+    assert "Timestep too small" in ds.sample_figures(log)
+    log.write_text("something else\n")
+    with pytest.raises(ds.DatasheetError):
+        ds.sample_figures(log)
+    with pytest.raises(ds.DatasheetError):
+        ds.sample_figures(tmp_path / "none.log")

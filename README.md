@@ -61,40 +61,52 @@ simulates the extracted resonator (the other blocks are schematic); the planted 
 gq_negative (gQ wired as a negative conductance, redrawn from the patched schematic) is caught
 by filter_stable (the stable deck at tt: the Q-code-63 case grows, -2.37 dB, against at least 6).
 
-The trim at tt with the extracted resonator (signoff sim signoff/cantrim.toml trim --corner tt,
-commit 8e1c7ff; extracted resonator, other blocks schematic): codes 25, 1, 34 (both Q passes 34),
-f0 2.0022 MHz, bw 200.12 kHz, gain +0.102 dB, att_1m2 / att_3m0 36.79 / 40.38 dB, noise 379.9
-uVrms, idd 55.96 uA, op_dev 0.01 mV, tran_vs_ac +0.011 dB, q_bias -0.078 dB, code_margin 25.5,
-output offset 0.005 mV: every row met. The Q code rose from 23 to 34: the drawn fold nodes' wiring
-adds excess phase (doc/failures.md, design review LY-1). The drawing's wiring across A and B (82
-and 86 fF) is taken off C_A's and C_B's MIMs so that each node keeps the plan's capacitance.
+## Results
 
-The sign-off run of `.ci/run` in a fresh clone of commit 9efe657 (8 cores, empty HOME; extracted
-resonator, other blocks schematic), read from its run folder while its last benches ran (the
-stable deck's last cases and the fault check had not ended when this was written):
+The full datasheet is doc/datasheet.md (`make datasheet`, generated from one sign-off run's own
+outputs, with the plots in doc/plots/). The figures below come from the sign-off run of
+`.ci/run` in a fresh clone of commit 7d2bfdf (8 cores, empty HOME); the circuit is the same as on
+commit 5f69c85, whose run gave the same figures. Transistor figures have the resonator drawn and
+extracted (C only, parallel devices merged) and every other block from its schematic; the model
+rows are the Verilog-A model; the logic rows RTL in Icarus; the flow rows the routed controller.
 
-| row (limit) | tt | ff_hot | ss_cold |
+| row (limit) | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| codes: f code, fh, Q code | 26, 0, 34 | 11, 1, 29 | 37, 1, 36 |
-| code_margin (>= 2 LSB) | 26.0 | 11.5 | 26.0 |
-| function: tone gain in use (+/-1.5 dB) | +0.110 dB | +0.102 dB | +0.115 dB |
-| f0 (1.98 ... 2.02 MHz) | 2.0091 MHz | 2.0038 MHz | 2.0122 MHz |
-| bw, extracted (180 ... 220 kHz) | 200.72 kHz | 198.22 kHz | 202.60 kHz |
-| gain at centre (+/-1.5 dB) | +0.097 dB | +0.019 dB | +0.128 dB |
-| att_1m2 / att_3m0 (>= 30 dB) | 36.88 / 40.19 dB | 36.80 / 40.33 dB | 36.94 / 40.09 dB |
-| noise, extracted (<= 800 uVrms) | 378.0 uVrms | 430.2 uVrms | 315.5 uVrms |
-| idd (<= 80 uA at tt) | 56.11 uA | 65.76 uA | 44.94 uA |
-| op_dev / tran_vs_ac / q_bias | 0.00 mV / +0.009 / -0.078 dB | 0.00 mV / +0.082 / +0.001 dB | 0.00 mV / -0.021 / -0.079 dB |
-| output offset in use (printed) | +0.005 mV | +0.006 mV | +0.006 mV |
+| codes: f code, fh, Q code; status tone_ok, range_ok (own rows, >= 1) | 26, 0, 34; 1, 1 | 37, 1, 36; 1, 1 | 11, 1, 29; 1, 1 |
+| code_margin (>= 2 LSB) | 26.0 | 26.0 | 11.5 |
+| function: tone gain in use (+/-1.5 dB) | +0.111 dB | +0.115 dB | +0.102 dB |
+| f0 (1.98 ... 2.02 MHz) | 2.0091 MHz | 2.0122 MHz | 2.0038 MHz |
+| bw (180 ... 220 kHz) | 200.72 kHz | 202.60 kHz | 198.22 kHz |
+| gain at centre (+/-1.5 dB) | +0.097 dB | +0.128 dB | +0.019 dB |
+| att_1m2 / att_3m0 (>= 30 dB) | 36.88 / 40.19 dB | 36.94 / 40.09 dB | 36.80 / 40.33 dB |
+| noise 1.9 ... 2.1 MHz, .noise (<= 800 uVrms) | 378.0 uVrms | 315.5 uVrms | 430.2 uVrms |
+| idd in use (<= 80 uA, tt) | 56.11 uA | 44.94 uA | 65.76 uA |
+| op_unique / tran_vs_ac / q_bias (own rows) | 0.01 mV / +0.009 / -0.078 dB | 0.00 mV / -0.021 / -0.079 dB | 0.00 mV / +0.082 / +0.001 dB |
+| model_f0, model against transistors, f codes 0 / 32 / 63 (<= 2 %) | 0.415 / 0.111 / 0.182 % | see the datasheet | 0.304 / 0.134 / 0.313 % |
+| im3, model (stretch, <= -40 dBc) | -31.0 dBc, missed | see the datasheet | -34.2 dBc, missed |
 
-The five tt mismatch samples (new draws on the drawn resonator): bw_mismatch 200.12 to 201.55 kHz
-(sample 1: 200.82 kHz), Q codes 31 to 35, gain_mismatch +0.066 to +0.127 dB, q_bias -0.114 to
-0.000 dB, centres 1.9997 to 2.0133 MHz, output offset -8.36 to +10.77 mV. loops_pm 50.8 deg worst
-(ff_hot; 56.3 on the schematic: the CMFB nets' drawn wiring, design review LY-6), startup 11.8 to
-17.3 us, cm_state 1.8 to 10.8 mV (samples 5.1 to 11.7 mV), f0_tempco 1.538 % at tt, filter_stable
-12.7 to 40.4 dB in the cases ended.
+Over the three corners: loops_pm 50.8 to 77.6 deg (>= 45; the worst at ff_hot, 56.3 on the
+schematic resonator: the CMFB nets' drawn wiring, design review LY-6); filter_stable 12.6 to 41.5
+dB (>= 6); filter_alive 3,328 to 13,699 uV (>= 1,000); startup 11.8 to 17.3 us (<= 50);
+cm_state 1.8 to 10.8 mV (<= 30); f0_tempco (stretch) 1.537 % at tt (<= 3). The controller: the
+logic bench 0 failed checks (355 at the short windows, 249 at the silicon windows), the reset test
+0 unknown outputs, and through the stock OpenROAD flow 0 violations, setup slack 149.03 ns and
+hold slack 0.099 ns (worst of the slow and fast Liberty, 5 % derate). The four planted faults are
+caught: gq_negative by filter_stable, dac_segment by model_f0 (3.79 % at f code 63), swap_not_undone
+by the logic bench (66 failed checks), mim_short by the resonator's LVS.
 
-## Results (schematic)
+Under mismatch, five fixed-seed samples at tt (new draws on the merged extraction): samples 1, 2,
+3 and 5 trim to bandwidths of 200.33 to 202.01 kHz, gains of +0.081 to +0.185 dB and q_bias -0.036
+to +0.008 dB, with output offsets of -11.59 to +9.27 mV; sample 4's trim transient stops on
+'timestep too small' at 336.33 us, 1.2 us before done, so bw_mismatch, gain_mismatch and
+q_bias_mismatch are not met (signoff/pending, timestep_stop). cm_state_mismatch 4.9 to 17.8 mV
+(<= 30) in all five.
+
+Time: `.ci/run` on commit 5f69c85 took TIME3 (its spec group 2,983 s, against 5,632 s for the
+same group on bb17827, whose CI run went past its 7,200 s limit), and on commit 7d2bfdf TIME4;
+over the 30 minutes aimed at (signoff/pending, ci_time).
+
+## Earlier results (schematic)
 
 The figures below are **schematic** (before the resonator was drawn) and come from the
 sign-off run of `.ci/run` in a fresh clone of commit d575667 (2026-12-23, alone on the machine,
