@@ -65,8 +65,8 @@ by filter_stable (the stable deck at tt: the Q-code-63 case grows, -2.37 dB, aga
 
 The full datasheet is doc/datasheet.md (`make datasheet`, generated from one sign-off run's own
 outputs, with the plots in doc/plots/). The figures below come from the sign-off run of
-`.ci/run` in a fresh clone of commit 7d2bfdf (8 cores, empty HOME); the circuit is the same as on
-commit 5f69c85, whose run gave the same figures. Transistor figures have the resonator drawn and
+`.ci/run` in a fresh clone of commit eda5070 (8 cores, empty HOME); the trim figures are the same
+as in the run on commit 5f69c85. Transistor figures have the resonator drawn and
 extracted (C only, parallel devices merged) and every other block from its schematic; the model
 rows are the Verilog-A model; the logic rows RTL in Icarus; the flow rows the routed controller.
 
@@ -82,12 +82,13 @@ rows are the Verilog-A model; the logic rows RTL in Icarus; the flow rows the ro
 | noise 1.9 ... 2.1 MHz, .noise (<= 800 uVrms) | 378.0 uVrms | 315.5 uVrms | 430.2 uVrms |
 | idd in use (<= 80 uA, tt) | 56.11 uA | 44.94 uA | 65.76 uA |
 | op_unique / tran_vs_ac / q_bias (own rows) | 0.01 mV / +0.009 / -0.078 dB | 0.00 mV / -0.021 / -0.079 dB | 0.00 mV / +0.082 / +0.001 dB |
-| model_f0, model against transistors, f codes 0 / 32 / 63 (<= 2 %) | 0.415 / 0.111 / 0.182 % | see the datasheet | 0.304 / 0.134 / 0.313 % |
-| im3, model (stretch, <= -40 dBc) | -31.0 dBc, missed | see the datasheet | -34.2 dBc, missed |
+| model_f0, model against transistors, worst of f codes 0 / 32 / 63 (<= 2 %) | 0.415 % | 0.257 % | 0.313 % |
+| im3, model (stretch, <= -40 dBc) | -31.0 dBc, missed | -26.1 dBc, missed | -34.2 dBc, missed |
 
 Over the three corners: loops_pm 50.8 to 77.6 deg (>= 45; the worst at ff_hot, 56.3 on the
-schematic resonator: the CMFB nets' drawn wiring, design review LY-6); filter_stable 12.6 to 41.5
-dB (>= 6); filter_alive 3,328 to 13,699 uV (>= 1,000); startup 11.8 to 17.3 us (<= 50);
+schematic resonator: the CMFB nets' drawn wiring, design review LY-6); filter_stable 12.1 to 41.5
+dB (>= 6; 12.1 at tt since the stable bench's operating point skips the stepping methods, 12.6
+before); filter_alive 3,280 to 13,710 uV (>= 1,000); startup 11.8 to 17.3 us (<= 50);
 cm_state 1.8 to 10.8 mV (<= 30); f0_tempco (stretch) 1.537 % at tt (<= 3). The controller: the
 logic bench 0 failed checks (355 at the short windows, 249 at the silicon windows), the reset test
 0 unknown outputs, and through the stock OpenROAD flow 0 violations, setup slack 149.03 ns and
@@ -102,9 +103,14 @@ to +0.008 dB, with output offsets of -11.59 to +9.27 mV; sample 4's trim transie
 q_bias_mismatch are not met (signoff/pending, timestep_stop). cm_state_mismatch 4.9 to 17.8 mV
 (<= 30) in all five.
 
-Time: `.ci/run` on commit 5f69c85 took TIME3 (its spec group 2,983 s, against 5,632 s for the
-same group on bb17827, whose CI run went past its 7,200 s limit), and on commit 7d2bfdf TIME4;
-over the 30 minutes aimed at (signoff/pending, ci_time).
+Time: `.ci/run` on commit 5f69c85: its spec group 2,983 s, against 5,632 s for the same group on
+bb17827, whose CI run went past its 7,200 s limit (the run on 5f69c85 was stopped in its fault
+check, whose gq_negative stable runs at ff_hot sat in Newton's stepping methods: fixed in
+eda5070). On commit eda5070 (alone on the machine but for the first 20 minutes): set-up, tests and
+the resonator's sign-off about 2 minutes, the spec group 3,485 s, and the fault check (the three
+faults together; gq_negative's stable runs take 20 to 40 minutes a corner at Q code 63) still
+running 22 minutes in, when this was written: about 100 minutes in all, over the 30 minutes aimed
+at (signoff/pending, ci_time).
 
 ## Earlier results (schematic)
 

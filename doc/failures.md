@@ -504,3 +504,21 @@ G_neg = 1.20 uS (the bench's damping) + gQ (0.64 uS at code 32) - 1/Z_peak.
   carry 0.3 to 0.8 % less Gm and about 1.0 deg of excess phase against 0.6 deg. Fix: the model
   bench takes the Gm level and the excess phase from each gyrator inside the extracted resonator
   and keeps the schematic cell's law for how Gm follows the tail current (0.42 % worst after).
+- **tt mismatch sample 4's trim transient stopped** on 'timestep too small' at 336.33 us (the last
+  Q decision, 1.2 us before done; cause unrecorded) in the sign-off run on commit 5f69c85, the
+  first with the device-merged extraction (its mismatch draws are new). Attempt: the sample's deck
+  rerun with Newton's iteration limit a time point raised from 10 to 100 (.option itl4=100) stopped
+  at the same time point. Not fixed: the three mismatch rows that this sample feeds are pending
+  (signoff/pending, timestep_stop).
+- **The model bench at ss_cold read an empty .spiceinit** (its cantrim_core deck: 'Unknown model
+  type psp103va') in the same run. Cause: two decks run side by side in one folder, and each run
+  rewrote .spiceinit, truncating it under the other's starting ngspice. Fix: the file is replaced
+  in one step by a rename, and not rewritten when it already holds the same text
+  (scripts/spice_run.py, prepare).
+- **The gq_negative fault's stable runs at ff_hot sat in their operating point for more than 25
+  minutes** (Q code 63: Newton, gmin and source stepping before the transient operating point, the
+  fault check of the same run). Cause: with gQ a negative conductance the stepping methods flail
+  before failing. Fix: the stable bench goes straight to its 80 us transient operating point, as
+  every case ended there anyway; both ff_hot Q-code-63 cases of the fault then ran to their end
+  (decay -5.76 and +0.07 dB, caught), and the good circuit's four ff_hot figures moved by 0.03 dB
+  at most.
