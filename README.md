@@ -106,7 +106,7 @@ q_bias_mismatch are not met (signoff/pending, timestep_stop). cm_state_mismatch 
 Time: `.ci/run` on commit 5f69c85: its spec group 2,983 s, against 5,632 s for the same group on
 bb17827, whose CI run went past its 7,200 s limit (the run on 5f69c85 was stopped in its fault
 check, whose gq_negative stable runs at ff_hot sat in Newton's stepping methods: fixed in
-eda5070). On commit eda5070 (alone on the machine but for the first 20 minutes): set-up, tests and
+eda5070). On commit eda5070 (alone on the machine but for its first 7 minutes): set-up, tests and
 the resonator's sign-off about 2 minutes, the spec group 3,485 s, and the fault check (the three
 faults together; gq_negative's stable runs take 20 to 40 minutes a corner at Q code 63) still
 running 22 minutes in, when this was written: about 100 minutes in all, over the 30 minutes aimed
