@@ -107,10 +107,10 @@ Time: `.ci/run` on commit 5f69c85: its spec group 2,983 s, against 5,632 s for t
 bb17827, whose CI run went past its 7,200 s limit (the run on 5f69c85 was stopped in its fault
 check, whose gq_negative stable runs at ff_hot sat in Newton's stepping methods: fixed in
 eda5070). On commit eda5070 (alone on the machine but for its first 7 minutes): set-up, tests and
-the resonator's sign-off about 2 minutes, the spec group 3,485 s, and the fault check (the three
-faults together; gq_negative's stable runs take 20 to 40 minutes a corner at Q code 63) still
-running 22 minutes in, when this was written: about 100 minutes in all, over the 30 minutes aimed
-at (signoff/pending, ci_time).
+the resonator's sign-off about 2 minutes, the spec group 3,485 s and the fault check 1,828 s
+(the three faults together, all caught; gq_negative's stable runs at Q code 63 set its length):
+5,334 s in all (88.9 min, exit 0, SIGNOFF OPEN), under CI's 7,200 s limit and over the 30 minutes
+aimed at (signoff/pending, ci_time).
 
 ## Earlier results (schematic)
 
