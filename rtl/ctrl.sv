@@ -163,6 +163,8 @@ module ctrl #(
     wire [6:0] qsum = {1'b0, qfirst} + {1'b0, qnext} + 7'd1;
     wire [6:0] fnext = win_f ? fsar : (fsar & ~fbit);  // {fc, fh} with the present decision made
     wire       qnext_rail = (qnext == 6'd0) || (qnext == 6'd63);
+    // no search railed, with the last Q decision made (range_ok at the edge that enters done)
+    wire       range_now = !(frail || qrail || qnext_rail);
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -250,8 +252,8 @@ module ctrl #(
                                 qsar     <= qsum[6:1];
                                 state    <= S_DONE;
                                 tone_ok  <= fdec;
-                                range_ok <= !(frail || qrail || qnext_rail);
-                                shreg    <= {fsar, qsum[6:1], fdec, !(frail || qrail || qnext_rail)};
+                                range_ok <= range_now;
+                                shreg    <= {fsar, qsum[6:1], fdec, range_now};
                                 shcnt    <= '0;
                             end
                         end else begin
