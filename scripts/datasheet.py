@@ -206,7 +206,8 @@ def plot_all(run, doc, run_name):
 PINS = [
     ("vdd, vss", "supply", "1.2 V (1.08 ... 1.32 V)"),
     ("ibias", "in", "PTAT bias current, 1.00 uA at 27 C"),
-    ("inp, inn", "in", "filter input, differential around vcm"),
+    ("inp, inn", "in", "filter input, differential around vcm; in the trim, the tester tone at 8 mV peak "
+                       "differential through 1 kOhm a side"),
     ("outp, outn", "out", "filter output, differential around vcm; 200 fF a side"),
     ("vcm", "out", "the filter's common-mode reference"),
     ("clk", "in", "2.000 MHz tester clock, phase-locked to the trim tone (trim only)"),
@@ -328,7 +329,9 @@ Cantrim is a 2.000 MHz fourth-order Gm-C bandpass IF filter (200 kHz bandwidth) 
 1.2 V, under 80 uA. Two coupled gyrator resonators set the response; an on-chip
 successive-approximation trim sets the centre frequency (6-bit f code and a half-LSB bit) and the
 Q (6-bit Q code) against a 2.000 MHz tester tone, and shifts the codes out for fusing. In use the
-codes come from the code pins.
+codes come from the code pins. The trim must run at the supply that the part will use: at fixed
+codes the centre moves with the supply, enough to leave the f0 row between 1.2 V and either end
+of the 1.08 ... 1.32 V range.
 
 Every figure below comes from one sign-off run: **{run_name}** (`signoff run
 signoff/cantrim.toml`). Unless a row says otherwise, a figure is a transistor-level simulation

@@ -3,7 +3,9 @@
 Cantrim is a hard macro for a low-power radio receiver on IHP SG13G2: a fourth-order Gm-C
 bandpass IF filter centred on 2.000 MHz with 200 kHz bandwidth, drawing under 80 uA from
 1.08 to 1.32 V over -40 to 85 C. Its centre frequency and Q are set in production by an
-on-chip successive-approximation trim against a tester tone; in use the codes are pins.
+on-chip successive-approximation trim against a tester tone; in use the codes are pins. The
+trim must run at the supply that the part will use: at fixed codes the centre moves with the
+supply, enough to leave the f0 row between 1.2 V and either end of the range.
 
 The filter is a doubly terminated coupled-resonator ladder (Butterworth, n = 2): two gyrator
 resonators coupled by a capacitor at their B nodes, with termination and Q-compensation

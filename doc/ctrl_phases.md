@@ -67,6 +67,9 @@ searches' results, also on fail (they tell what the search saw).
 - The tone and clk must come from one reference, phase-locked (clk rising at the tone's rising
   zero crossing), with clk's duty cycle 50 +/- 0.3 % at the pin. A tone locked to clk but at the
   wrong frequency trims to that frequency; a slow beat between tone and clk can pass tone_ok.
+  The tone is 8 mV peak differential around vcm through 1 kOhm a side, as the trim bench drives
+  it. A larger tone compresses the filter and moves both codes, enough at a few times that level
+  to trim the centre outside the f0 row.
 - At the short windows (6 readings a decision, for ngspice's noiseless transient) no rule can
   tell no tone in noise, a weak tone or a 2.05 MHz tone from a good tone; these are checked at
   the silicon windows. The logic bench runs them at the short windows too and prints what they

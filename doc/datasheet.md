@@ -6,7 +6,9 @@ Cantrim is a 2.000 MHz fourth-order Gm-C bandpass IF filter (200 kHz bandwidth) 
 1.2 V, under 80 uA. Two coupled gyrator resonators set the response; an on-chip
 successive-approximation trim sets the centre frequency (6-bit f code and a half-LSB bit) and the
 Q (6-bit Q code) against a 2.000 MHz tester tone, and shifts the codes out for fusing. In use the
-codes come from the code pins.
+codes come from the code pins. The trim must run at the supply that the part will use: at fixed
+codes the centre moves with the supply, enough to leave the f0 row between 1.2 V and either end
+of the 1.08 ... 1.32 V range.
 
 Every figure below comes from one sign-off run: **.ci/run on commit eda5070 (8 cores, empty HOME)** (`signoff run
 signoff/cantrim.toml`). Unless a row says otherwise, a figure is a transistor-level simulation
@@ -19,7 +21,7 @@ its schematic netlist. ngspice's transient is noiseless: the noise row is from .
 |---|---|---|
 | vdd, vss | supply | 1.2 V (1.08 ... 1.32 V) |
 | ibias | in | PTAT bias current, 1.00 uA at 27 C |
-| inp, inn | in | filter input, differential around vcm |
+| inp, inn | in | filter input, differential around vcm; in the trim, the tester tone at 8 mV peak differential through 1 kOhm a side |
 | outp, outn | out | filter output, differential around vcm; 200 fF a side |
 | vcm | out | the filter's common-mode reference |
 | clk | in | 2.000 MHz tester clock, phase-locked to the trim tone (trim only) |
@@ -101,6 +103,9 @@ searches' results, also on fail (they tell what the search saw).
 - The tone and clk must come from one reference, phase-locked (clk rising at the tone's rising
   zero crossing), with clk's duty cycle 50 +/- 0.3 % at the pin. A tone locked to clk but at the
   wrong frequency trims to that frequency; a slow beat between tone and clk can pass tone_ok.
+  The tone is 8 mV peak differential around vcm through 1 kOhm a side, as the trim bench drives
+  it. A larger tone compresses the filter and moves both codes, enough at a few times that level
+  to trim the centre outside the f0 row.
 - At the short windows (6 readings a decision, for ngspice's noiseless transient) no rule can
   tell no tone in noise, a weak tone or a 2.05 MHz tone from a good tone; these are checked at
   the silicon windows. The logic bench runs them at the short windows too and prints what they
