@@ -38,7 +38,7 @@ OPTRAN = "optran 0 0 0 50n 80u 0"
 # The transients' tolerances (design review NR-5): with the header's reltol 1e-4 and the default
 # vntol 1 uV and abstol 1 pA, a pin (0.55 V) is held to 55 uV, far above the ring at 30 us. Here
 # each node is held to rtol x its voltage + vtol (0.29 uV at 0.58 V, ff_hot's pins) and each
-# current to rtol x itself + 1 fA. The deck's accuracy floor on the differential envelope (peak
+# current to rtol x itself + ATOL. The deck's accuracy floor on the differential envelope (peak
 # to peak of v(outp) - v(outn)) is four times a pin's tolerance: each pin's error may lie anywhere
 # within plus or minus its tolerance, so the difference's error spans four tolerances peak to
 # peak. rtol 5e-7: the smallest envelope at 10 us (3.8 uV, f code 63 and Q code 63 at ff_hot; 4.0
@@ -47,6 +47,14 @@ OPTRAN = "optran 0 0 0 50n 80u 0"
 # took 7.2 min a case at tt against 1.6 min at 1e-6 (stable bench, schematic).
 RTOL = 5e-7
 VTOL = 1e-9
+# ATOL 10 fA, and KLU as the solver: at 1 fA a case (tt, f code 63, Q code 63, beside three other
+# runs) took 86,342 Newton iterations for 4,206 time points (its operating point's transient
+# included) and 724 s; at 10 fA, 18,310 iterations and 163 s. There the
+# figures at 10 fA against 1 fA: kick_uv 5368.4 against 5388.1 uV, decay_db 32.20 against 32.10 dB
+# (both decays lower bounds on the floor); Sparse in place of KLU at 1 fA read 5448.1 uV and
+# 32.10 dB (the sign-off run of .ci/run on commit 21210d5). At ff_hot, Q code 63, f codes 0 and
+# 63, the figures at 10 fA with KLU equal that run's within 0.001 dB and 0.1 uV.
+ATOL = 1e-14
 
 FIGURE = re.compile(r"^(decay_db|kick_uv) = ([-+0-9.eE]+)\s*$")
 
@@ -60,8 +68,8 @@ def case_deck(c, fcode, qcode):
     return f"""* stable: {label}, kicked, {c.name}
 {c.includes(["filter", "cantrim_core"])}
 * trapezoidal integration with a 10 ns maximum step: gear's numerical damping would add decay
-* and could show an unstable filter as stable
-.option method=trap
+* and could show an unstable filter as stable; KLU solves the matrix (see scripts/stable_bench.py)
+.option method=trap klu
 .param vdd={c.vdd}
 Vdd vdd 0 {c.vdd}
 Vbench vb 0 {c.vdd}
@@ -87,7 +95,7 @@ Bvd vd 0 V=v(outp)-v(outn)
 {OPTRAN}
 set rtol = {RTOL}
 set vtol = {VTOL}
-option reltol=$rtol vntol=$vtol abstol=1e-15
+option reltol=$rtol vntol=$vtol abstol={ATOL:g}
 tran 5n 31u 0 10n
 meas tran ak pp v(vd) from=3u to=5u
 meas tran a10 pp v(vd) from=10u to=10.5u

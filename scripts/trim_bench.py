@@ -44,6 +44,10 @@ T_SETTLE_USE = 10.0e-6
 # by 3 % over 40 periods). reltol is the header's 1e-4: at 1e-3 steps crossed the comparators'
 # output edges and the run stopped (doc/failures.md, 'timestep too small').
 MAXSTEP = "10n"
+# The trim transient solves its matrix with KLU: the tt deck's operating point and first 45 us
+# took 564 s against 636 s with ngspice's default Sparse 1.3 (the two run side by side; device
+# evaluation is 85 % of the time, the rest is what the solver moves). ngspice runs no .noise with
+# KLU, so the .ac and .noise deck keeps the default.
 # A run that stops fails; the stops not yet removed are listed in signoff/pending (timestep_stop).
 # CANTRIM_FINE_STEP=1 (make trim-fine, outside CI) holds the step at 2.8 ns or less over the last
 # FINE_CLK periods of each frequency decision, so the search does not trim the trapezoidal rule's
@@ -340,8 +344,8 @@ def tran_deck(c, t_stop):
 {c.includes()}
 .param vdd={c.vdd}
 .temp {c.temp}
-* the transient's own settings: trapezoidal with xmu 0.499; reltol is the header's (see scripts/trim_bench.py)
-.option method=trap xmu=0.499
+* the transient's own settings: trapezoidal with xmu 0.499, KLU; reltol is the header's (see scripts/trim_bench.py)
+.option method=trap xmu=0.499 klu
 Vdd vdd 0 {c.vdd}
 * PTAT bias from the bench's own supply
 Vbench vb 0 {c.vdd}
