@@ -66,9 +66,11 @@ by filter_stable (the stable deck at tt: the Q-code-63 case grows, -2.37 dB, aga
 ## Results
 
 The full datasheet is doc/datasheet.md (`make datasheet`, generated from one sign-off run's own
-outputs, with the plots in doc/plots/). The figures below come from the sign-off run of
-`.ci/run` in a fresh clone of commit eda5070 (8 cores, empty HOME); the trim figures are the same
-as in the run on commit 5f69c85. Transistor figures have the resonator drawn and
+outputs, with the plots in doc/plots/). The figures below come from the spec group of `.ci/run`
+in a fresh clone of commit b250d66 (8 cores of a 2.0 GHz machine, empty HOME; the run was stopped
+in its fault check, whose figures below name their run); the corners' trim figures are those of
+the runs on commits 5f69c85 and eda5070 but for tt's tone gain in use (+0.111 dB there, before
+the trim transient's solver became KLU). Transistor figures have the resonator drawn and
 extracted (C only, parallel devices merged) and every other block from its schematic; the model
 rows are the Verilog-A model; the logic rows RTL in Icarus; the flow rows the routed controller.
 
@@ -76,7 +78,7 @@ rows are the Verilog-A model; the logic rows RTL in Icarus; the flow rows the ro
 |---|---|---|---|
 | codes: f code, fh, Q code; status tone_ok, range_ok (own rows, >= 1) | 26, 0, 34; 1, 1 | 37, 1, 36; 1, 1 | 11, 1, 29; 1, 1 |
 | code_margin (>= 2 LSB) | 26.0 | 26.0 | 11.5 |
-| function: tone gain in use (+/-1.5 dB) | +0.111 dB | +0.115 dB | +0.102 dB |
+| function: tone gain in use (+/-1.5 dB) | +0.110 dB | +0.115 dB | +0.102 dB |
 | f0 (1.98 ... 2.02 MHz) | 2.0091 MHz | 2.0122 MHz | 2.0038 MHz |
 | bw (180 ... 220 kHz) | 200.72 kHz | 202.60 kHz | 198.22 kHz |
 | gain at centre (+/-1.5 dB) | +0.097 dB | +0.128 dB | +0.019 dB |
@@ -88,22 +90,22 @@ rows are the Verilog-A model; the logic rows RTL in Icarus; the flow rows the ro
 | im3, model (stretch, <= -40 dBc) | -31.0 dBc, missed | -26.1 dBc, missed | -34.2 dBc, missed |
 
 Over the three corners: loops_pm 50.8 to 77.6 deg (>= 45; the worst at ff_hot, 56.3 on the
-schematic resonator: the CMFB nets' drawn wiring, design review LY-6); filter_stable 12.1 to 41.5
-dB (>= 6; 12.1 at tt since the stable bench's operating point skips the stepping methods, 12.6
-before); filter_alive 3,280 to 13,710 uV (>= 1,000); startup 11.8 to 17.3 us (<= 50);
+schematic resonator: the CMFB nets' drawn wiring, design review LY-6); filter_stable 12.3 to 41.3
+dB (>= 6); filter_alive 3,295 to 13,705 uV (>= 1,000); startup 11.8 to 17.3 us (<= 50);
 cm_state 1.8 to 10.8 mV (<= 30); f0_tempco (stretch) 1.537 % at tt (<= 3). The controller: the
 logic bench 0 failed checks (355 at the short windows, 249 at the silicon windows), the reset test
-0 unknown outputs, and through the stock OpenROAD flow 0 violations, setup slack 149.03 ns and
-hold slack 0.099 ns (worst of the slow and fast Liberty, 5 % derate). The four planted faults are
-caught: gq_negative by filter_stable, dac_segment by model_f0 (3.79 % at f code 63), swap_not_undone
+0 unknown outputs, and through the stock OpenROAD flow 0 violations, setup slack 149.07 ns and
+hold slack 0.096 ns (worst of the slow and fast Liberty, 5 % derate). The four planted faults are
+caught (the fault checks of the runs on commits eda5070 and 21210d5): gq_negative by filter_stable, dac_segment by model_f0 (3.79 % at f code 63), swap_not_undone
 by the logic bench (66 failed checks), mim_short by the resonator's LVS.
 
-Under mismatch, five fixed-seed samples at tt (new draws on the merged extraction): samples 1, 2,
-3 and 5 trim to bandwidths of 200.33 to 202.01 kHz, gains of +0.081 to +0.185 dB and q_bias -0.036
-to +0.008 dB, with output offsets of -11.59 to +9.27 mV; sample 4's trim transient stops on
-'timestep too small' at 336.33 us, 1.2 us before done, so bw_mismatch, gain_mismatch and
-q_bias_mismatch are not met (signoff/pending, timestep_stop). cm_state_mismatch 4.9 to 17.8 mV
-(<= 30) in all five.
+Under mismatch, five fixed-seed samples at tt (new draws on the merged extraction): all five trim
+to bandwidths of 200.33 to 202.80 kHz, gains of +0.081 to +0.235 dB and q_bias -0.036 to +0.060
+dB, with output offsets of -11.59 to +9.27 mV, so bw_mismatch, gain_mismatch and q_bias_mismatch
+are met. Sample 4's trim transient, which had stopped on 'timestep too small' at 336.33 us with
+ngspice's Sparse solver (runs on 5f69c85, eda5070, 21210d5), reached done with KLU; the cause of
+that stop is not known (signoff/pending, timestep_stop). cm_state_mismatch 4.9 to 17.8 mV (<= 30)
+in all five.
 
 Time: `.ci/run` on commit 5f69c85: its spec group 2,983 s, against 5,632 s for the same group on
 bb17827, whose CI run went past its 7,200 s limit (the run on 5f69c85 was stopped in its fault
@@ -112,7 +114,10 @@ eda5070). On commit eda5070 (alone on the machine but for its first 7 minutes): 
 the resonator's sign-off about 2 minutes, the spec group 3,485 s and the fault check 1,828 s
 (the three faults together, all caught; gq_negative's stable runs at Q code 63 set its length):
 5,334 s in all (88.9 min, exit 0, SIGNOFF OPEN), under CI's 7,200 s limit and over the 30 minutes
-aimed at (signoff/pending, ci_time).
+aimed at (signoff/pending, ci_time). On a machine about half as fast (8 cores of a 2.0 GHz Xeon)
+the run on commit 21210d5 took 10,437 s, over the limit (spec group 7,190 s, fault check 3,192 s);
+with the trim transient and the stable deck solved with KLU and the stable deck at abstol 10 fA
+(commit b250d66) the spec group took 5,434 s there.
 
 ## Earlier results (schematic)
 

@@ -522,3 +522,16 @@ G_neg = 1.20 uS (the bench's damping) + gQ (0.64 uS at code 32) - 1/Z_peak.
   every case ended there anyway; both ff_hot Q-code-63 cases of the fault then ran to their end
   (decay -5.76 and +0.07 dB, caught), and the good circuit's four ff_hot figures moved by 0.03 dB
   at most.
+- **CI ran past its 7,200 s limit on commit 21210d5** (10,437 s on a 2.0 GHz machine, about half
+  as fast as the one before: the spec group 7,190 s, the fault check 3,192 s; tt sample 3's trim
+  transient cut by the trim bench's 6,600 s limit). Causes: (1) each trim transient loads the
+  kit's PSP model for about 750 devices at every Newton iteration (85 % of its time), so it runs
+  at the machine's speed; (2) the stable deck's current tolerance, abstol 1 fA, made Newton take
+  about 20 iterations a time point, most of them in its 80 us transient operating point (a tt
+  case 862 s alone), and its twelve cases ran beside the corners' trim runs; the gq_negative
+  fault reran them at Q code 63. Fix (commit b250d66): KLU in place of Sparse 1.3 for the trim
+  transient (its first 45 us at tt: 564 s against 636 s) and the stable deck, and the stable
+  deck at abstol 10 fA (the same case 163 s; figures at tt within 0.1 dB and 1.5 %, at ff_hot
+  unchanged). In .ci/run on b250d66 the spec group took 5,434 s, and tt sample 4, whose
+  transient had stopped at 336.33 us with Sparse, reached done. Not fixed: the trim run itself
+  (design review RW-3); its time sets CI's (signoff/pending, ci_time).
