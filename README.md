@@ -117,7 +117,7 @@ the resonator's sign-off about 2 minutes, the spec group 3,485 s and the fault c
 aimed at (signoff/pending, ci_time). On a machine about half as fast (8 cores of a 2.0 GHz Xeon)
 the run on commit 21210d5 took 10,437 s, over the limit (spec group 7,190 s, fault check 3,192 s);
 with the trim transient and the stable deck solved with KLU and the stable deck at abstol 10 fA
-(commit b250d66) the spec group took 5,434 s there.
+(commit b250d66) the spec group took 5,434 s there, and `.ci/run` on commit 416c034 took 7,182 s in all (exit 0, SIGNOFF PASS; spec group 5,758 s, fault check 1,383 s): 18 s under the limit.
 
 ## Earlier results (schematic)
 
